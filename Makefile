@@ -1,0 +1,22 @@
+# GIRTH build and checks
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlist clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# netlist each leaf schematic; xschem wants its own folder under HOME and a memory undo buffer
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist for $<"; exit 1; }
+
+clean:
+	rm -rf build
