@@ -7,7 +7,7 @@ NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlist clean
 
-all: netlist
+all: netlist cosim
 
 netlist: $(NETLISTS)
 
@@ -20,3 +20,14 @@ build/netlist/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# co-simulated control logic, loaded by ngspice's d_cosim through the installed ivlng.vpi
+COSIM_VVP := build/cosim/girth_ctrl.vvp
+
+.PHONY: cosim
+
+cosim: $(COSIM_VVP)
+
+$(COSIM_VVP): rtl/girth_ctrl.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -s girth_ctrl -o $@ $<

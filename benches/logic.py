@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+# girth_ctrl logic bench
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "girth_ctrl.sv"
+BENCH = ROOT / "tests" / "logic" / "girth_ctrl_tb.sv"
+RESET_BENCH = ROOT / "tests" / "logic" / "girth_ctrl_reset_tb.sv"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def read_figure(text, name):
+    values = re.findall(rf"^{re.escape(name)} = (\d+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"expected one '{name} = N' line, found {len(values)}")
+    return int(values[0])
+
+
+def simulate(bench, workdir, plusargs=()):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    image = workdir / (Path(bench).stem + ".vvp")
+
+    # compile the design with its bench
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RTL), str(bench)],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError(f"iverilog failed on {Path(bench).name}:\n{built.stderr}")
+
+    # run it to its $finish
+    run = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True,
+                         timeout=600)
+    if run.returncode != 0 or "$finish called" not in run.stdout + run.stderr:
+        raise BenchError(f"vvp did not finish {Path(bench).name}:\n{run.stdout}\n{run.stderr}")
+    return run.stdout
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+
+    # run the self-checking bench
+    print("logic: running the girth_ctrl testbench", flush=True)
+    text = simulate(BENCH, workdir)
+    (workdir / "girth_ctrl_tb.log").write_text(text)
+    checks = read_figure(text, "checks")
+    failures = read_figure(text, "failures")
+    if checks == 0:
+        raise BenchError("the testbench ran no check")
+    for line in text.splitlines():
+        if "FAILED" in line:
+            print(f"logic: {line.strip()}")
+    print(f"logic: {checks} checks, {failures} failed", flush=True)
+
+    # run the reset test
+    print("logic: running the reset test", flush=True)
+    text = simulate(RESET_BENCH, workdir)
+    (workdir / "girth_ctrl_reset_tb.log").write_text(text)
+    unknown = read_figure(text, "unknown_outputs")
+
+    print(f"rtl_failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, subprocess.SubprocessError) as problem:
+        print(f"logic: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and saw only the
+requirements and the plan. They worked concrete cases through it by reading and arithmetic, with no
+simulation, and reported only faults that they could show. A second reading of the plan added the
+cases marked SR. The table keeps each fault, how it was fixed in the plan or the design, and the test
+or run that covers it. A cover that is not built yet names the pending item that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A comparator trip lasts 30 to 110 ns while the 8 MHz clock samples every 125 ns. A two-flop
+       synchroniser then misses trips in runs, because a trimmed period is exactly 64 cycles and the
+       phase hardly moves. At a 60 % catch rate the typical code reads about 3400.
+     - Blocks the conversion rows.
+     - A toggle flip-flop at the comparator output turns each trip into one level change of osc, and
+       girth_ctrl counts both edges.
+     - Logic test of 20 ns trips at a period of exactly 64 cycles in 16 phases; the conversion bench.
+   * - DR-2
+     - A reset switch sized for 5 mV of residual at ss, 1.62 V leaves 0.9 mV at 1.98 V, and 12.7 mV
+       at 70 °C. The changing start voltage costs 1.7 %/V of line sensitivity and 1.2 °C.
+     - Blocks line_sensitivity, costs temp_error.
+     - The reset holds the ramp for at least ten R_on·C so that it starts below 0.1 mV at ss, 0 °C,
+       1.62 V, and the one-shot is timed by a bias current.
+     - The line bench prints the ramp start voltage at both supplies; the crossing run at ff, 70 °C,
+       1.62 V is pending (``crossings``).
+   * - DR-3
+     - A 500 nA comparator needs 150 to 300 ns to trip on an 80 mV/µs ramp, and a first stage that
+       swings to VDDA − V_SG changes its delay by about 100 ns over the supply range, 3.5 %/V.
+     - Costs margin, blocks line_sensitivity.
+     - The comparator is sized from its delay on the real ramp slope, below 3 % of T and 4 ns/V, with
+       a first-stage swing that does not follow VDDA and inputs at 0.5 to 0.7 V.
+     - The comparator bench prints t_d on the real ramp at 1.62 and 1.98 V; the line row.
+   * - DR-4
+     - Only the charging time scales with the trim word, so a procedure that scales the whole code is
+       6.8 codes (0.83 °C) off at ss with the high capacitor.
+     - Blocks temp_error at ss and ff.
+     - The code is modelled as c(w) = a/(K0 + w) + b with b from the typical block benches, and the
+       temperature bench simulates the transistors at the new word.
+     - Known-answer test of the trim procedure with b; temp_error at ss and ff (pending, the
+       temperature bench).
+   * - DR-5
+     - The typical word sits on the 15 to 16 carry. With small trim units on the OTA node the worst of
+       20 mismatch samples exceeds 3 °C with a probability of 20 to 75 %, and large units put 26 to
+       33 pF on that node, so wake takes up to 170 µs.
+     - Blocks temp_error_mismatch or wake_time.
+     - The trim mirror has its own gate line fed by a diode from one core tap, the OTA node carries at
+       most 5 pF, and the trim units run at a low g_m/I_D.
+     - wake_time at every corner; temp_error_mismatch over 20 samples (pending, the temperature
+       bench).
+   * - DR-6
+     - V_EB of pnp_05v5 is about 0.62 V at 27 °C, not 0.8 V, so a 1 pF ramp gives 6.2 µs and the trim
+       centre and comparator range were wrong.
+     - Costs margin and trim range.
+     - The ramp is about 1.3 pF, the trim range is recentred with K0 = 46, and the comparator takes
+       inputs at 0.5 to 0.7 V.
+     - The conversion bench prints the trim word at each corner.
+   * - DR-7
+     - A wrapping 13-bit counter reads a 40 µs period as a valid code, and a conversion ended by a
+       watchdog never raised done, so a host waiting on done hangs.
+     - A silent wrong reading or a hang.
+     - The counter saturates, watchdogs end the conversion at 256 cycles between edges or 4000 in all,
+       a count outside 1024 to 8190 sets error, and done always rises.
+     - Logic tests of a stalled, a 40 µs and a 4 µs oscillator.
+   * - DR-8
+     - The trim procedure took the watchdog code 8191 as a read, clamped its word silently, divided by
+       zero on a zero read and accepted a tester temperature in kelvin.
+     - Breaks the rule that a garbled input fails.
+     - Error reads and codes, words or temperatures outside their ranges are rejected, a word outside
+       0 to 31 raises, and the correction is r·c*/(c* + residual) with a positive denominator.
+     - pytest cases of the trim procedure for each input.
+   * - DR-9
+     - A whole-circuit conversion at about 700 transistors was estimated at 3 to 8 minutes, and the
+       sign-off run at 11 to 42 minutes on 8 cores.
+     - Misses the CI aim.
+     - The temperature bench runs mismatch samples at three temperatures only, and the conversion bench
+       takes its trim word from an oscillator-only run.
+     - The bench CPU times and the sign-off wall time in the README.
+   * - SR-1
+     - In power-down the bias line sits at VDDA and only its own 100 nA pulls it down, 11 µs for each
+       pF. Large trim units on that line settle after osc_en has risen, so the first counted periods
+       are long while wake_time, taken on an SCM branch, passes.
+     - Costs conversion accuracy, seen by no row.
+     - The bias line's capacitance and settling are budgeted in the reference design.
+     - The wake bench also prints the wake time of the ramp and pnp currents.
+   * - SR-2
+     - done stays high for a few clocks after a new start while the start synchroniser works, so a host
+       that polls done by level straight after start reads the old code as new.
+     - A stale reading.
+     - The port table states the latency, and the host waits for busy high or done low before it polls
+       done.
+     - Logic test that polls by level straight after start.
+   * - SR-3
+     - The port table called clk an input that is gated off while idle, but the start synchroniser needs
+       a running clock. A host that stops clk while idle never starts a conversion, and no watchdog
+       raises error.
+     - A hang.
+     - clk is free-running and gated inside girth_ctrl. A host that stops it restarts it before start
+       rises and keeps it running until done.
+     - Logic test of a host that stops and restarts clk before start.
