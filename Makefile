@@ -31,3 +31,24 @@ cosim: $(COSIM_VVP)
 $(COSIM_VVP): rtl/girth_ctrl.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -s girth_ctrl -o $@ $<
+
+# main job and tests
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: deps sim test pytest signoff
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+sim: deps all
+	signoff sim benches/sim.toml sim --corner tt_027C_1v80
+
+pytest: deps all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: pytest signoff

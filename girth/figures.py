@@ -40,9 +40,10 @@ def summarise_conversions(results):
     codes = {t: results[t]["code"] for t in CONVERSION_TEMPERATURES}
     times = [results[t]["time_us"] for t in CONVERSION_TEMPERATURES]
     cold, room, hot = (codes[t] for t in CONVERSION_TEMPERATURES)
+    clean = not any(results[t].get("error", 0) for t in CONVERSION_TEMPERATURES)
     return {
         "time_us": max(times),
-        "monotonic": 1 if cold > room > hot else 0,
+        "monotonic": 1 if clean and cold > room > hot else 0,
         "code_0c": cold,
         "code_27c": room,
         "code_70c": hot,

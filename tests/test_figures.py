@@ -42,6 +42,12 @@ def test_summary_flags_codes_out_of_order():
     assert summarise_conversions({0: run(2048, 1.0), 27: run(2048, 1.0), 70: run(1660, 1.0)})["monotonic"] == 0
 
 
+def test_summary_error_read_is_not_monotonic():
+    results = {0: run(2300, 1.0), 27: run(2048, 1.0), 70: run(1660, 1.0)}
+    results[70]["error"] = 1
+    assert summarise_conversions(results)["monotonic"] == 0
+
+
 def test_summary_missing_temperature_fails():
     with pytest.raises(FigureError):
         summarise_conversions({0: run(2300, 1.0), 27: run(2048, 1.0)})

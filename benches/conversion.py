@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+# Conversion bench
+
+import argparse
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from girth.figures import FigureError, period_code, read_figures, summarise_conversions  # noqa: E402
+from girth.oscillator import oscillator_body  # noqa: E402
+from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
+from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
+
+CHARACTERISTIC = ROOT / "girth" / "characteristic.json"
+START_WORD = 16
+TESTER_C = 27.0
+TEMPERATURES = (0, 27, 70)
+CONVERSION_STOP_US = 700
+
+CONVERSION = """
+* supply and host inputs with real edges
+vsupply vdda 0 {{vdd}}
+vclk clk_source 0 pulse(0 {{vdd}} 200n 2n 2n 60.5n 125n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 500n 0 502n {{vdd}})
+rrst rst_source rst_n 50
+vstart start_source 0 pwl(0 0 1.03u 0 1.032u {{vdd}} 3u {{vdd}} 3.002u 0)
+rstart start_source start 50
+{trim}
+xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
+xctrl vdda 0 clk rst_n start osc en osc_en busy done error
++ code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 girth_ctrl_cosim
+
+.options num_threads=1
+.save v(start) v(done) v(error) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
++ v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+.control
+stop when v(done) > 0.5
+tran 50n {stop}u
+meas tran t_start when v(start)=0.9 rise=1
+meas tran t_done when v(done)=0.5 rise=1
+let last = length(time) - 1
+let code = 0
+foreach bit 12 11 10 9 8 7 6 5 4 3 2 1 0
+  let code = code + (v(code$bit)[last] > 0.5) * 2^$bit
+end
+let time_us = (t_done - t_start) * 1e6
+let error = v(error)[last] > 0.5
+echo "code = $&code"
+echo "time_us = $&time_us"
+echo "error = $&error"
+.endc
+.end
+"""
+
+
+def oscillator_period(workdir, word):
+    body = oscillator_body(trim_sources(word), vdd=float(environment("SIGNOFF_VDD")))
+    deck = write_deck(workdir, f"oscillator_w{word}", TESTER_C, body)
+    return read_figures(simulate(deck, "conversion"), ["period_us"])["period_us"] * 1e-6
+
+
+def convert(workdir, word, temperature):
+    body = CONVERSION.format(trim=trim_sources(word), stop=CONVERSION_STOP_US)
+    deck = write_deck(workdir, f"conversion_{temperature}c", temperature, body)
+    figures = read_figures(simulate(deck, "conversion"), ["code", "time_us", "error"])
+    print(f"conversion: {temperature} degC code {figures['code']:.0f}, {figures['time_us']:.1f} us, "
+          f"error {figures['error']:.0f}", flush=True)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--temperatures", type=int, nargs="+", default=list(TEMPERATURES))
+    temperatures = parser.parse_args().temperatures
+    workdir = Path(environment("SIGNOFF_DIR"))
+    characteristic = Characteristic.load(CHARACTERISTIC)
+
+    # trim from an oscillator-only read at the tester temperature
+    period = oscillator_period(workdir, START_WORD)
+    read = round(period_code(period))
+    trim = find_trim(read, START_WORD, TESTER_C, characteristic)
+    print(f"conversion: word {START_WORD} reads {read}, trim word {trim.word}, "
+          f"residual {trim.residual:.1f}", flush=True)
+
+    # convert at each temperature in parallel
+    with ThreadPoolExecutor(len(temperatures)) as pool:
+        runs = {t: pool.submit(convert, workdir, trim.word, t) for t in temperatures}
+        results = {t: run.result() for t, run in runs.items()}
+    print(f"word = {trim.word}")
+    print(f"read_27c_word16 = {read}")
+
+    # convert each clean code to a temperature
+    for t, figures in results.items():
+        if figures["error"]:
+            print(f"conversion: error set at {t} degC, so that code gives no reading", flush=True)
+            continue
+        reading = read_temperature(figures["code"], trim, characteristic)
+        print(f"reading_{t}c = {reading:.2f}")
+    if set(temperatures) != set(TEMPERATURES):
+        for t, figures in results.items():
+            print(f"code_{t}c = {figures['code']:g}")
+        return
+
+    summary = summarise_conversions(results)
+    for name, value in summary.items():
+        print(f"{name} = {value:g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, FigureError, TrimError, OSError, subprocess.SubprocessError) as problem:
+        print(f"conversion: {problem}", file=sys.stderr)
+        sys.exit(1)

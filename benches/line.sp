@@ -1,0 +1,61 @@
+GIRTH oscillator line sensitivity
+
+.include $ROOT/cells/girth_analog.spice
+.options num_threads=1
+
+* supply and host levels, trim word 16
+.param vline=1.62
+vsupply vdda 0 {vline}
+ven en_source 0 pwl(0 0 1u 0 1.002u {vline})
+ren en_source en 1k
+vosc_en osc_en_source 0 pwl(0 0 60u 0 60.002u {vline})
+rosc_en osc_en_source osc_en 1k
+vlow low 0 0
+vhigh high 0 {vline}
+rtrim0 low trim0 10k
+rtrim1 low trim1 10k
+rtrim2 low trim2 10k
+rtrim3 low trim3 10k
+rtrim4 high trim4 10k
+
+* circuit and its logic load
+xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
+xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
+
+.save v(osc) v(xdut.ramp)
+.tran 20n 200u
+
+.control
+run
+meas tran edge_first_low when v(osc)=0.81 cross=3
+meas tran edge_last_low when v(osc)=0.81 cross=19
+meas tran ramp_low min v(xdut.ramp) from=edge_first_low to=edge_last_low
+let period_low = (edge_last_low - edge_first_low) / 16
+let ramp_start_162_mv = ramp_low * 1e3
+
+* keep the low-supply results as variables, since the next run opens a new plot
+set period_low_text = "$&period_low"
+set ramp_low_text = "$&ramp_start_162_mv"
+
+* repeat at the top of the supply range
+alterparam vline=1.98
+reset
+run
+meas tran edge_first_high when v(osc)=0.99 cross=3
+meas tran edge_last_high when v(osc)=0.99 cross=19
+meas tran ramp_high min v(xdut.ramp) from=edge_first_high to=edge_last_high
+let period_high = (edge_last_high - edge_first_high) / 16
+let ramp_start_198_mv = ramp_high * 1e3
+
+let period_low = $period_low_text
+let ramp_start_162_mv = $ramp_low_text
+let period_162_us = period_low * 1e6
+let period_198_us = period_high * 1e6
+let sensitivity_pct_per_v = abs(period_high - period_low) / (0.5 * (period_high + period_low)) / 0.36 * 100
+echo "period_162_us = $&period_162_us"
+echo "period_198_us = $&period_198_us"
+echo "ramp_start_162_mv = $&ramp_start_162_mv"
+echo "ramp_start_198_mv = $&ramp_start_198_mv"
+echo "sensitivity_pct_per_v = $&sensitivity_pct_per_v"
+.endc
+.end

@@ -1,0 +1,81 @@
+# ngspice runs for command benches
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ANALOG = ROOT / "cells" / "girth_analog.spice"
+COSIM = ROOT / "benches" / "include" / "ctrl_cosim.sp"
+VVP = ROOT / "build" / "cosim" / "girth_ctrl.vvp"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def header_at(temperature, vdd=None):
+    text = Path(environment("SIGNOFF_HEADER")).read_text()
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temperature}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"expected one .temp line in the header, found {count}")
+    if vdd is not None:
+        text, count = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"expected one .param vdd line in the header, found {count}")
+    return text
+
+
+def trim_sources(word):
+    if not 0 <= word <= 31:
+        raise BenchError(f"trim word {word} outside 0 to 31")
+    lines = ["* trim word from the host"]
+    for bit in range(5):
+        level = "{vdd}" if (word >> bit) & 1 else "0"
+        lines.append(f"vtrim{bit} trim{bit}_source 0 {level}")
+        lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 10k")
+    return "\n".join(lines)
+
+
+def link_logic(workdir):
+    if not VVP.is_file():
+        raise BenchError(f"{VVP} is missing; run make cosim")
+    link = Path(workdir) / "girth_ctrl.vvp"
+    if not link.exists():
+        link.symlink_to(VVP)
+
+    # ngspice lower-cases sim_args, so the image is named relative to the run folder
+    text = COSIM.read_text().replace("$ROOT/build/cosim/girth_ctrl.vvp", "girth_ctrl.vvp")
+    (Path(workdir) / "ctrl_cosim.sp").write_text(text)
+
+
+def write_deck(workdir, name, temperature, body, vdd=None):
+    workdir = Path(workdir)
+    link_logic(workdir)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(f"* GIRTH {name}\n{header_at(temperature, vdd)}\n"
+                    f".include {environment('SIGNOFF_NETLIST')}\n"
+                    f".include {ANALOG}\n"
+                    f".include {workdir / 'ctrl_cosim.sp'}\n{body}")
+    return deck
+
+
+def simulate(deck, label):
+    print(f"{label}: running {deck.name}", flush=True)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as output:
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=output,
+                             stderr=subprocess.STDOUT, timeout=3600)
+    text = log.read_text()
+    if run.returncode != 0 or re.search(r"^\s*error", text, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"ngspice failed on {deck.name}, see {log}")
+    return text
