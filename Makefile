@@ -35,7 +35,7 @@ $(COSIM_VVP): rtl/girth_ctrl.sv
 # main job and tests
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim test pytest signoff
+.PHONY: deps sim test pytest signoff characteristic
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -52,3 +52,7 @@ signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff
+
+# refit the code-to-temperature characteristic at typical from the transistor oscillator
+characteristic: all
+	signoff sim benches/characteristic.toml characteristic --corner tt_027C_1v80

@@ -35,7 +35,7 @@ xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xctrl vdda 0 clk rst_n start osc en osc_en busy done error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 girth_ctrl_cosim
 
-.options num_threads=1
+.options num_threads=1 method=gear
 .save v(start) v(done) v(error) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 

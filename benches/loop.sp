@@ -3,6 +3,7 @@ GIRTH reference OTA loop phase margin
 * The loop is opened at the OTA output, where it passes both the MI and the WI
 * path, by Middlebrook's double injection (a voltage run and a current run), so
 * that the core line keeps its own load and the return ratio is exact.
+.include $ROOT/cells/girth_analog.spice
 .options num_threads=1
 
 * supplies and static inputs
@@ -27,12 +28,13 @@ xmirror VDDA VSSA pgate wi_gate mi_gate tail nbias pbias pcas trim0 trim1 trim2 
 + iramp ipnp icomp ishot pmirror
 xstart VDDA VSSA en pgate pbias pcas nbias mi_gate startup
 
-* next stages
-xq VSSA VSSA ipnp sky130_fd_pr__pnp_05v5_W3p40L3p40
-xncomp icomp icomp VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnshot ishot ishot VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcramp iramp VSSA sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
-xreset iramp hi VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* next stages and wire loads as in girth_analog, with the ramp held at zero
+rosc_en VSSA osc_en 1k
+xpnp ipnp VSSA pnp_ref
+xramp VDDA VSSA en osc_en iramp ishot trip shot_gate ramp
+xcomp VDDA VSSA en iramp ipnp icomp trip comparator
+xtoggle VDDA VSSA en trip shot_gate osc toggle
+xwires VSSA pgate pbias pcas nbias iramp ipnp icomp ishot trip shot_gate osc en osc_en girth_wires
 
 * Pick the running operating point over the zero-current one. The nodes set here
 * sit a gate voltage above VSSA and do not move with the supply. A cleared kick

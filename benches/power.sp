@@ -21,15 +21,17 @@ rtrim4 high trim4 10k
 xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
-.save v(osc) i(vsupply)
+.save v(osc) v(vdda) i(vsupply)
 .tran 20n 200u
 
 .control
 run
-meas tran edge_first when v(osc)='vdd/2' cross=3
-meas tran edge_last when v(osc)='vdd/2' cross=11
-meas tran supply_current avg i(vsupply) from=edge_first to=edge_last
-let active_uw = -supply_current * vdd * 1e6
+meas tran supply_level avg v(vdda) from=1u to=2u
+let half = supply_level / 2
+meas tran edge_first when v(osc)=$&half cross=3
+meas tran edge_last when v(osc)=$&half cross=11
+meas tran supply_current avg i(vsupply) from=$&edge_first to=$&edge_last
+let active_uw = -supply_current * supply_level * 1e6
 let current_na = -supply_current * 1e9
 echo "active_uw = $&active_uw"
 echo "current_na = $&current_na"

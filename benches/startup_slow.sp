@@ -1,43 +1,35 @@
-GIRTH reference start-up on a 1 ms supply ramp
+GIRTH start-up on a 1 ms supply ramp
 
-.include $ROOT/cells/girth_core.spice
+.include $ROOT/cells/girth_analog.spice
 .options num_threads=1
-.param ramp=1m
+.param rise=1m
 .param start=5u
 .param stop=1.2m
 
 * copy A: supply on, enable step at 5 us, gives the final current
-vdda vdda_src 0 {vdd}
-rdda vdda_src VDDA_A 1
-vena ena_src 0 pwl(0 0 5u 0 5.1u {vdd})
-rena ena_src en_A 10k
-xcorea VDDA_A 0 pgate_A pbias_A pcas_A nbias_A mi_gate_A 0 0 0 0 VDDA_A iramp_A ipnp_A icomp_A ishot_A girth_core
-xstarta VDDA_A 0 en_A pgate_A pbias_A pcas_A nbias_A mi_gate_A startup
-xqa 0 0 ipnp_A sky130_fd_pr__pnp_05v5_W3p40L3p40
-xncompa icomp_A icomp_A 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnshota ishot_A ishot_A 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrampa iramp_A 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
-xreseta iramp_A VDDA_A 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vdda supply_a 0 {vdd}
+vena en_source_a 0 pwl(0 0 5u 0 5.1u {vdd})
+rena en_source_a en_a 10k
+rosc_ena 0 osc_en_a 1k
+rtrim4a supply_a trim4_a 10k
+xduta supply_a 0 en_a osc_en_a 0 0 0 0 trim4_a osc_a girth_analog
+xloada osc_a 0 0 supply_a supply_a osc_load_a sky130_fd_sc_hd__buf_1
 
 * copy B: supply ramp with the enable tied high, trim word 16 as in copy A
-vddb vddb_src 0 pwl(0 0 {start} 0 {start+ramp} {vdd})
-rddb vddb_src VDDA_B 1
-renb VDDA_B en_B 10k
-xcoreb VDDA_B 0 pgate_B pbias_B pcas_B nbias_B mi_gate_B 0 0 0 0 VDDA_B iramp_B ipnp_B icomp_B ishot_B girth_core
-xstartb VDDA_B 0 en_B pgate_B pbias_B pcas_B nbias_B mi_gate_B startup
-xqb 0 0 ipnp_B sky130_fd_pr__pnp_05v5_W3p40L3p40
-xncompb icomp_B icomp_B 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnshotb ishot_B ishot_B 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrampb iramp_B 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
-xresetb iramp_B VDDA_B 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vddb supply_b 0 pwl(0 0 {start} 0 {start+rise} {vdd})
+renb supply_b en_b 10k
+rosc_enb 0 osc_en_b 1k
+rtrim4b supply_b trim4_b 10k
+xdutb supply_b 0 en_b osc_en_b 0 0 0 0 trim4_b osc_b girth_analog
+xloadb osc_b 0 0 supply_b supply_b osc_load_b sky130_fd_sc_hd__buf_1
 
-.save @m.xcorea.xmi.xm1.msky130_fd_pr__nfet_01v8[id] @m.xcoreb.xmi.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xduta.xcore.xmi.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdutb.xcore.xmi.xm1.msky130_fd_pr__nfet_01v8[id]
 .tran 1u {stop} 0 1u
 
 .control
 run
-let ia = @m.xcorea.xmi.xm1.msky130_fd_pr__nfet_01v8[id]
-let ib = @m.xcoreb.xmi.xm1.msky130_fd_pr__nfet_01v8[id]
+let ia = @m.xduta.xcore.xmi.xm1.msky130_fd_pr__nfet_01v8[id]
+let ib = @m.xdutb.xcore.xmi.xm1.msky130_fd_pr__nfet_01v8[id]
 let tstop = time[length(time) - 1]
 let tfrom = tstop - 10u
 meas tran iref_final avg ia from=tfrom to=tstop

@@ -11,18 +11,18 @@ xstart VDDA VSSA en pgate pbias pcas nbias mi_gate startup
 
 * oscillator
 xpnp veb VSSA pnp_ref
-xramp VDDA VSSA en osc_en ramp ishot trip fire ramp
+xramp VDDA VSSA en osc_en ramp ishot trip shot_gate ramp
 xcomp VDDA VSSA en ramp veb icomp trip comparator
-xtoggle VDDA VSSA en fire osc toggle
+xtoggle VDDA VSSA en trip shot_gate osc toggle
 
 * estimated wire loads
-xwires VSSA pgate pbias pcas nbias ramp veb icomp ishot trip fire osc en osc_en girth_wires
+xwires VSSA pgate pbias pcas nbias ramp veb icomp ishot trip shot_gate osc en osc_en girth_wires
 
 .ends girth_analog
 
 * Wire capacitance is estimated at about 0.1 fF/um of metal with the block spacing of the plan's
 * floor plan; a drawn block drops its own nets from this list.
-.subckt girth_wires VSSA pgate pbias pcas nbias ramp veb icomp ishot trip fire osc en osc_en
+.subckt girth_wires VSSA pgate pbias pcas nbias ramp veb icomp ishot trip shot_gate osc en osc_en
 cpgate pgate VSSA 20f
 cpbias pbias VSSA 30f
 cpcas pcas VSSA 20f
@@ -32,7 +32,7 @@ cveb veb VSSA 10f
 cicomp icomp VSSA 15f
 cishot ishot VSSA 15f
 ctrip trip VSSA 5f
-cfire fire VSSA 5f
+cshot_gate shot_gate VSSA 5f
 cosc osc VSSA 10f
 cen en VSSA 30f
 cosc_en osc_en VSSA 20f

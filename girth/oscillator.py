@@ -11,7 +11,7 @@ rosc_en osc_en_source osc_en 1k
 xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
-.options num_threads=1
+.options num_threads=1 method=gear
 .save v(osc) v(xdut.ramp) v(xdut.veb)
 
 .control

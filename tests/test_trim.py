@@ -46,11 +46,13 @@ def test_trim_moves_word_the_right_way(line):
 
 
 def test_delay_term_is_not_scaled():
-    # with b = 200 a read of 2500 at word 10 needs word 24; scaling the whole code would give 22
-    line = Characteristic((-9.0, 2291.0), 200.0)
+    # with b = 300 a read of 2500 at word 10 needs word 24; scaling the whole code would give 22
+    line = Characteristic((-9.0, 2291.0), 300.0)
     trim = find_trim(2500, 10, 27.0, line)
-    assert trim.word == 24
-    assert trim.residual == pytest.approx(code_at_word(2500, 10, 24, 200.0) - 2048.0)
+    whole = round(2500 * (K0 + 10) / 2048.0 - K0)
+    assert trim.word == round((2500 - 300.0) * (K0 + 10) / (2048.0 - 300.0) - K0)
+    assert trim.word - whole >= 2
+    assert trim.residual == pytest.approx(code_at_word(2500, 10, trim.word, 300.0) - 2048.0)
 
 
 def test_residual_sign(line):

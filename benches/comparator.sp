@@ -1,0 +1,48 @@
+GIRTH comparator delay on the ramp
+
+.include $ROOT/cells/girth_analog.spice
+.options num_threads=1
+
+* supply and host levels, trim word 16
+.param vline=1.62
+vsupply vdda 0 {vline}
+ven en_source 0 pwl(0 0 1u 0 1.002u {vline})
+ren en_source en 1k
+vosc_en osc_en_source 0 pwl(0 0 60u 0 60.002u {vline})
+rosc_en osc_en_source osc_en 1k
+vlow low 0 0
+vhigh high 0 {vline}
+rtrim0 low trim0 10k
+rtrim1 low trim1 10k
+rtrim2 low trim2 10k
+rtrim3 low trim3 10k
+rtrim4 high trim4 10k
+
+* circuit and its logic load
+xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
+xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
+
+.save v(osc) v(xdut.ramp) v(xdut.veb)
+.tran 20n 100u
+
+.control
+run
+meas tran trip_low when v(xdut.ramp)=v(xdut.veb) rise=3
+meas tran edge_low when v(osc)=0.81 cross=1 td=$&trip_low
+let td_low = (edge_low - trip_low) * 1e9
+set td_low_text = "$&td_low"
+
+* repeat at the top of the supply range
+alterparam vline=1.98
+reset
+run
+meas tran trip_high when v(xdut.ramp)=v(xdut.veb) rise=3
+meas tran edge_high when v(osc)=0.99 cross=1 td=$&trip_high
+let td_198_ns = (edge_high - trip_high) * 1e9
+let td_162_ns = $td_low_text
+let td_change_ns_per_v = (td_198_ns - td_162_ns) / 0.36
+echo "td_162_ns = $&td_162_ns"
+echo "td_198_ns = $&td_198_ns"
+echo "td_change_ns_per_v = $&td_change_ns_per_v"
+.endc
+.end
