@@ -40,17 +40,15 @@ xctrl vdda 0 clk rst_n start osc en osc_en busy done error
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-stop when v(done) > 0.5
+* stop once done is fully high, so that the code bits, which change on the same edge, are settled
+stop when v(done) gt 0.99
 tran 50n {stop}u
 meas tran t_start when v(start)=0.9 rise=1
 meas tran t_done when v(done)=0.5 rise=1
 let last = length(time) - 1
-let code = 0
-foreach bit 12 11 10 9 8 7 6 5 4 3 2 1 0
-  let code = code + (v(code$bit)[last] > 0.5) * 2^$bit
-end
+let code = (v(code12)[last] gt 0.5) * 4096 + (v(code11)[last] gt 0.5) * 2048 + (v(code10)[last] gt 0.5) * 1024 + (v(code9)[last] gt 0.5) * 512 + (v(code8)[last] gt 0.5) * 256 + (v(code7)[last] gt 0.5) * 128 + (v(code6)[last] gt 0.5) * 64 + (v(code5)[last] gt 0.5) * 32 + (v(code4)[last] gt 0.5) * 16 + (v(code3)[last] gt 0.5) * 8 + (v(code2)[last] gt 0.5) * 4 + (v(code1)[last] gt 0.5) * 2 + (v(code0)[last] gt 0.5) * 1
 let time_us = (t_done - t_start) * 1e6
-let error = v(error)[last] > 0.5
+let error = v(error)[last] gt 0.5
 echo "code = $&code"
 echo "time_us = $&time_us"
 echo "error = $&error"

@@ -22,15 +22,17 @@ rtrim4 high trim4 10k
 xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
-.save v(osc) v(xdut.ramp)
-.tran 20n 200u
+.save v(osc) v(xdut.ramp) v(xdut.xramp.rst)
+* Keep the step short enough to resolve the 30 ns reset, whose end gives the ramp's start voltage.
+.tran 20n 220u 0 10n
 
 .control
 run
 meas tran edge_first_low when v(osc)=0.81 cross=3
-meas tran edge_last_low when v(osc)=0.81 cross=19
-meas tran ramp_low min v(xdut.ramp) from=edge_first_low to=edge_last_low
-let period_low = (edge_last_low - edge_first_low) / 16
+meas tran edge_last_low when v(osc)=0.81 cross=13
+meas tran release_low when v(xdut.xramp.rst)=0.81 fall=4
+meas tran ramp_low find v(xdut.ramp) at=$&release_low
+let period_low = (edge_last_low - edge_first_low) / 10
 let ramp_start_162_mv = ramp_low * 1e3
 
 * keep the low-supply results as variables, since the next run opens a new plot
@@ -42,9 +44,10 @@ alterparam vline=1.98
 reset
 run
 meas tran edge_first_high when v(osc)=0.99 cross=3
-meas tran edge_last_high when v(osc)=0.99 cross=19
-meas tran ramp_high min v(xdut.ramp) from=edge_first_high to=edge_last_high
-let period_high = (edge_last_high - edge_first_high) / 16
+meas tran edge_last_high when v(osc)=0.99 cross=13
+meas tran release_high when v(xdut.xramp.rst)=0.99 fall=4
+meas tran ramp_high find v(xdut.ramp) at=$&release_high
+let period_high = (edge_last_high - edge_first_high) / 10
 let ramp_start_198_mv = ramp_high * 1e3
 
 let period_low = $period_low_text

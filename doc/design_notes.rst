@@ -80,6 +80,61 @@ A command bench sees only its listed cells
    The device-parameter bench with one cell in its list got a netlist without scm_wi. A command bench
    now lists every cell whose netlist it reads.
 
+Oscillator
+----------
+
+Toggle that froze or counted twice
+   A transmission-gate master-slave toggle double-toggled or froze at ss, because clock skew let the
+   slave's feedback overwrite the master. A six-NAND edge-triggered flip-flop with a delayed
+   feedback then toggled on falling edges of the slow trip signal and flipped within one simulator
+   step unless the step was held below 0.5 ns, which made every whole-circuit run twenty times
+   slower. The toggle is now a master-slave flip-flop with non-overlapping phases, clocked by trip,
+   whose keepers are starved to 10 nA so that a held node cannot move within one step, and the reset
+   one-shot is combinational (trip and not timed out) instead of latched.
+
+Trapezoidal integration across logic edges
+   With ngspice's default trapezoidal method and charge tolerance the step control ignores nodes of a
+   few femtofarads, steps 10 to 20 ns across the logic edges and kicks floating stack nodes to 4.8
+   and 8.2 V. Only 3 of 10 runs counted right. Every sign-off simulation runs with method=gear,
+   with which 14 of 14 runs over corners and supplies counted each trip once.
+
+Comparator tripping early
+   The second-stage pfet was shorter than the mirror load, so the comparator tripped before the ramp
+   reached V_EB at tt and at ff, 70 °C. The load pair and the second-stage pfet are now the same
+   size (W = 1 µm, L = 0.5 µm), and the first stage swings one V_SG below VDDA at every supply. A
+   wider W = 2 µm second stage gave 157 ns of delay through its 8 fF gate and was dropped.
+
+Logic leaking at the fast corner
+   The ramp and toggle logic drew 178 and 173 nA at ff, 70 °C, because pfets of L = 0.15 µm leak up
+   to 32 nA each there. Logic pfets are now at least 0.35 µm long.
+
+Crossover spikes
+   The one-shot's detector node fell slowly into a short inverter and drew 14 µA spikes, 300 fC a
+   period. The detector is now cleared hard once trip falls, and its inverter is skewed.
+
+Power-down through the input pair
+   Grounding the comparator tail in power-down let the input pair conduct from the pnp node, and the
+   oscillator drew 86 to 152 nA. The grounding device was removed, and the cells now draw 0.30 nA at
+   ff, 70 °C, 1.98 V.
+
+One-shot width following the supply
+   The reset pulse shrank by 9 ns/V, through charge sharing at the discharge switch and the output
+   conductance of the timing current units, which moved the period by −0.14 %/V. The units are
+   cascoded and switched under the cascode, a 10 nA bleed and 18 fF hold the cascode source, and the
+   width now moves by 0.4 ns over the supply range.
+
+Reset ending early at ss
+   trip fell before the one-shot timed out at ss. A 4 µm long pfet in the output inverter keeps trip
+   high for 120 to 145 ns, well past the reset.
+
+Reset pedestal
+   The reset switch's channel charge left a −0.74 mV pedestal on the ramp. A half-width dummy switch
+   driven by the inverted reset takes it below 0.06 mV.
+
+A model bin that stops ngspice
+   A W = 0.42 µm, L = 20 µm nfet stopped ngspice at ss with a negative channel-length modulation
+   parameter in that bin. The device is now 16 µm long.
+
 Control logic
 -------------
 
@@ -97,3 +152,22 @@ A missing co-simulation image hangs ngspice
    ngspice waits for ever when the Icarus image of d_cosim is missing, and it lower-cases sim_args.
    The image is built by ``make cosim``, and the command benches link it into their run folder under
    a lower-case name and check that it exists before they start.
+
+Code window
+   The plan's window of valid counts, 1024 to 8190, was first read as exclusive so that a 4 µs
+   oscillator, exactly 1024, raised error. The window is inclusive as the port table gives it, so
+   1024 is the lowest valid code, and the logic test now checks that 4 µs reads 1024 without error
+   and 3.9 µs reads 998 with error.
+
+Benches
+-------
+
+A comparison that became a redirection
+   The first conversion deck wrote its code and error flags with ``>``, which the ngspice control
+   language takes as an output redirection, and it printed a code of 0 and no error. The deck now
+   uses ``gt``, and it stops the transient only once done is fully high, because the code bits change
+   on the same clock edge as done.
+
+A parameter named after a cell
+   A start-up deck with ``.param ramp`` stopped ngspice with "Undefined parameter", because the
+   ramp subcircuit has the same name. The parameter is now called rise.

@@ -76,6 +76,6 @@ def simulate(deck, label):
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=output,
                              stderr=subprocess.STDOUT, timeout=3600)
     text = log.read_text()
-    if run.returncode != 0 or re.search(r"^\s*error", text, re.MULTILINE | re.IGNORECASE):
+    if run.returncode != 0 or re.search(r"^\s*error\s*:", text, re.MULTILINE | re.IGNORECASE):
         raise BenchError(f"ngspice failed on {deck.name}, see {log}")
     return text
