@@ -8,13 +8,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from girth.spice import BenchError  # noqa: E402
+
 RTL = ROOT / "rtl" / "girth_ctrl.sv"
 BENCH = ROOT / "tests" / "logic" / "girth_ctrl_tb.sv"
 RESET_BENCH = ROOT / "tests" / "logic" / "girth_ctrl_reset_tb.sv"
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def read_figure(text, name):
