@@ -4,7 +4,8 @@ GIRTH oscillator line sensitivity
 .options num_threads=1
 
 * supply and host levels, trim word 16
-.param vline=1.62
+* The first run is at the corner's own supply, whose period normalises the change.
+.param vline={vdd}
 vsupply vdda 0 {vline}
 ven en_source 0 pwl(0 0 1u 0 1.002u {vline})
 ren en_source en 1k
@@ -22,11 +23,22 @@ rtrim4 high trim4 10k
 xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
-.save v(osc) v(xdut.ramp) v(xdut.xramp.rst)
+.save v(vdda) v(osc) v(xdut.ramp) v(xdut.xramp.rst)
 * Keep the step short enough to resolve the 30 ns reset, whose end gives the ramp's start voltage.
 .tran 20n 220u 0 10n
 
 .control
+run
+meas tran supply_level avg v(vdda) from=1u to=2u
+let half = supply_level / 2
+meas tran edge_first when v(osc)=$&half cross=3
+meas tran edge_last when v(osc)=$&half cross=13
+let period_nominal = (edge_last - edge_first) / 10
+set period_nominal_text = "$&period_nominal"
+
+* run at the bottom of the supply range
+alterparam vline=1.62
+reset
 run
 meas tran edge_first_low when v(osc)=0.81 cross=3
 meas tran edge_last_low when v(osc)=0.81 cross=13
@@ -35,7 +47,7 @@ meas tran ramp_low find v(xdut.ramp) at=$&release_low
 let period_low = (edge_last_low - edge_first_low) / 10
 let ramp_start_162_mv = ramp_low * 1e3
 
-* keep the low-supply results as variables, since the next run opens a new plot
+* keep the results as variables, since the next run opens a new plot
 set period_low_text = "$&period_low"
 set ramp_low_text = "$&ramp_start_162_mv"
 
@@ -50,11 +62,14 @@ meas tran ramp_high find v(xdut.ramp) at=$&release_high
 let period_high = (edge_last_high - edge_first_high) / 10
 let ramp_start_198_mv = ramp_high * 1e3
 
+let period_nominal = $period_nominal_text
 let period_low = $period_low_text
 let ramp_start_162_mv = $ramp_low_text
+let period_us = period_nominal * 1e6
 let period_162_us = period_low * 1e6
 let period_198_us = period_high * 1e6
-let sensitivity_pct_per_v = abs(period_high - period_low) / (0.5 * (period_high + period_low)) / 0.36 * 100
+let sensitivity_pct_per_v = abs(period_high - period_low) / period_nominal / 0.36 * 100
+echo "period_us = $&period_us"
 echo "period_162_us = $&period_162_us"
 echo "period_198_us = $&period_198_us"
 echo "ramp_start_162_mv = $&ramp_start_162_mv"

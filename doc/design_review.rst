@@ -89,8 +89,11 @@ or run that covers it. A cover that is not built yet names the pending item that
        pF. Large trim units on that line settle after osc_en has risen, so the first counted periods
        are long while wake_time, taken on an SCM branch, passes.
      - Costs conversion accuracy, seen by no row.
-     - The bias line's capacitance and settling are budgeted in the reference design.
-     - The wake bench also prints the wake time of the ramp and pnp currents.
+     - The bias line's capacitance and settling are budgeted in the reference design. Its diode
+       carries 300 nA and a kick pulls it down until it reaches 150 % of its final current.
+     - The wake bench also prints the wake time of the ramp and pnp currents. The temperature bench
+       will take its periods from a conversion's counting window after a cold enable (pending,
+       temperature_bench).
    * - SR-2
      - done stays high for a few clocks after a new start while the start synchroniser works, so a host
        that polls done by level straight after start reads the old code as new.
