@@ -4,7 +4,8 @@ GIRTH comparator delay on the ramp
 .options num_threads=1
 
 * supply and host levels, trim word 16
-.param vline=1.62
+* The first run is at the corner's own supply.
+.param vline={vdd}
 vsupply vdda 0 {vline}
 ven en_source 0 pwl(0 0 1u 0 1.002u {vline})
 ren en_source en 1k
@@ -22,10 +23,21 @@ rtrim4 high trim4 10k
 xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
-.save v(osc) v(xdut.ramp) v(xdut.veb)
+.save v(vdda) v(osc) v(xdut.ramp) v(xdut.veb)
 .tran 20n 100u
 
 .control
+run
+meas tran supply_level avg v(vdda) from=1u to=2u
+let half = supply_level / 2
+meas tran trip_nominal when v(xdut.ramp)=v(xdut.veb) rise=3
+meas tran edge_nominal when v(osc)=$&half cross=1 td=$&trip_nominal
+let td_nominal = (edge_nominal - trip_nominal) * 1e9
+set td_nominal_text = "$&td_nominal"
+
+* run at the bottom of the supply range
+alterparam vline=1.62
+reset
 run
 meas tran trip_low when v(xdut.ramp)=v(xdut.veb) rise=3
 meas tran edge_low when v(osc)=0.81 cross=1 td=$&trip_low
@@ -40,7 +52,9 @@ meas tran trip_high when v(xdut.ramp)=v(xdut.veb) rise=3
 meas tran edge_high when v(osc)=0.99 cross=1 td=$&trip_high
 let td_198_ns = (edge_high - trip_high) * 1e9
 let td_162_ns = $td_low_text
+let td_ns = $td_nominal_text
 let td_change_ns_per_v = (td_198_ns - td_162_ns) / 0.36
+echo "td_ns = $&td_ns"
 echo "td_162_ns = $&td_162_ns"
 echo "td_198_ns = $&td_198_ns"
 echo "td_change_ns_per_v = $&td_change_ns_per_v"

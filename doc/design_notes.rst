@@ -131,6 +131,13 @@ Reset pedestal
    The reset switch's channel charge left a −0.74 mV pedestal on the ramp. A half-width dummy switch
    driven by the inverted reset takes it below 0.06 mV.
 
+Ramp start above 0.1 mV
+   The line bench reads the ramp at the instant the reset gate passes mid-supply, and it finds
+   0.136 mV at 1.62 V and 0.145 mV at 1.98 V at tt. That is the ramp current flowing through the
+   closed switch (96 nA times a few kΩ) rather than a residual of the discharge, and it moves by
+   0.01 mV over the supply range, 0.002 % of the period. The plan's target of 0.1 mV stands as a
+   stretch row of the project's own configuration, and it is missed.
+
 A model bin that stops ngspice
    A W = 0.42 µm, L = 20 µm nfet stopped ngspice at ss with a negative channel-length modulation
    parameter in that bin. The device is now 16 µm long.
@@ -167,6 +174,18 @@ A comparison that became a redirection
    language takes as an output redirection, and it printed a code of 0 and no error. The deck now
    uses ``gt``, and it stops the transient only once done is fully high, because the code bits change
    on the same clock edge as done.
+
+Figures that only a row records
+   Extra figures that a bench prints are not figures of the sign-off run, so a goal on
+   ``wake.wake_ramp_us`` or on the comparator delay found nothing, and a bench that no row uses is not
+   run. These figures are now rows of the project's own configuration: the ramp and pnp wake, the trim
+   word and the RTL bench bind, and the comparator delay and ramp start voltage are stretch rows.
+
+Supply decks without the corner's supply
+   The line and comparator decks swept their own supply parameter and never used the corner's
+   supply, which the sign-off refuses. Both now run at the corner's supply first. The line deck
+   normalises the period change from 1.62 to 1.98 V by that period, and the comparator deck prints
+   the delay there too.
 
 A parameter named after a cell
    A start-up deck with ``.param ramp`` stopped ngspice with "Undefined parameter", because the
