@@ -27,7 +27,55 @@ ramp trim word, and one fixed characteristic maps codes to temperature.
 
 ## Results
 
-RESULTS_TABLE
+The figures come from the sign-off run of the clean-clone CI run of 2026-12-24 (`bash .ci/run`,
+verdict SIGNOFF OPEN). Every figure is from the schematic netlists with estimated wire loads: no block
+is drawn yet, and nothing here comes from the model or an extracted layout. Corners are
+tt_027C_1v80, ss_000C_1v62 (high res and cap) and ff_070C_1v98 (low res and cap). "Worst" is the
+worst corner of those the row runs at.
+
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| conversion_code_typical | 2007 to 2089 | 2062 | tt | conversion | met |
+| conversion_time | ≤ 500 µs | 399.5 µs | tt | conversion | met |
+| conversion_monotonic | 1 | 1 | all three | conversion | met |
+| wake_time | ≤ 100 µs | 41.4 µs | ss | wake | met |
+| wake_time_stretch | ≤ 30 µs | 41.4 µs | ss | wake | missed (stretch), 34.2 µs at tt, 23.4 µs at ff |
+| line_sensitivity | ≤ 0.5 %/V | 0.152 %/V | ss | line | met on the schematic, not yet with the extracted core |
+| active_power | ≤ 5 µW | 2.74 µW | tt | power | met |
+| powerdown_current | ≤ 50 nA | 0.51 nA | ff | powerdown | met |
+| ota_loop_phase_margin | ≥ 45° | 55.6° | ff | loop | met |
+| startup_fast_ramp | ≤ 100 µs | 78.7 µs | ss | startup_fast | met |
+| startup_slow_ramp | ≤ 100 µs | 0.57 µs | ss | startup_slow | met |
+| logic_reset | 0 | 0 | RTL | logic | met |
+| temp_error, temp_error_mismatch and their stretch rows | ≤ 3.0 °C (2.0 °C) | | | | pending, the temperature bench is not built |
+| model_period | ≤ 0.5 % | | | | pending, the real-number model is not built |
+| logic_bench | 0 | | | | pending, the bench around the model is not built |
+| flow rows | 0 violations, no negative slack | | | | pending, the OpenROAD flow is not built |
+
+The project's own rows in signoff/girth.toml hold design targets of the plan.
+
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| wake_ramp | ≤ 100 µs | 74.2 µs | ss | wake | met |
+| wake_pnp | ≤ 100 µs | 70.0 µs | ss | wake | met |
+| conversion_trim_word | 0 to 31 | 29 (9 at ff, 18 at tt) | ss | conversion | met |
+| logic_rtl_bench | 0 | 0 | RTL | logic | met |
+| comparator_delay_low_supply | ≤ 200 ns | 164.8 ns | ss | comparator | met (stretch) |
+| comparator_delay_high_supply | ≤ 200 ns | 165.7 ns | ss | comparator | met (stretch) |
+| comparator_delay_supply_change | ≤ 4 ns/V | 2.39 ns/V | ss | comparator | met (stretch) |
+| ramp_start_low_supply | ≤ 0.1 mV | 0.164 mV | ss | line | missed (stretch) |
+| ramp_start_high_supply | ≤ 0.1 mV | 0.154 mV | ff | line | missed (stretch) |
+
+The conversion bench of the same run trimmed and converted at each corner as follows.
+
+| Corner | Code at word 16, 27 °C | Trim word | Code at 0 / 27 / 70 °C | Reading at 0 / 27 / 70 °C | Slowest conversion |
+|---|---|---|---|---|---|
+| tt_027C_1v80 | 2128 | 18 | 2319 / 2062 / 1681 | −0.01 / 26.97 / 69.99 °C | 399.5 µs |
+| ss_000C_1v62 | 2467 | 29 | 2296 / 2042 / 1668 | −0.07 / 26.87 / 69.50 °C | 396.5 µs |
+| ff_070C_1v98 | 1818 | 9 | 2306 / 2051 / 1670 | −0.22 / 26.71 / 70.00 °C | 397.8 µs |
+
+These readings are three points of one trimmed part at each corner, not the temperature rows, which
+need the temperature bench.
 
 ## Ports
 
@@ -94,4 +142,23 @@ d_cosim loads), `make characteristic` (refits girth/characteristic.json at tt).
 
 ## Bench CPU time
 
-BENCH_TIMES
+The CPU time of one run of each bench at tt_027C_1v80 was measured with `/usr/bin/time` around
+`signoff sim` on the 8-core development machine on 2026-12-24. The conversion bench runs its three
+conversions in parallel, one ngspice thread each.
+
+| Bench | CPU time of one corner |
+|---|---|
+| conversion | about 31 min (oscillator trim read 1.7 min, then conversions of 9.0, 9.5 and 10.7 min), 12.5 min of wall time |
+| line | 4.4 min (three oscillator runs) |
+| comparator | 1.3 min (three oscillator runs) |
+| power | 1.3 min |
+| startup_slow | 74 s |
+| startup_fast | 36 s |
+| wake | 19 s |
+| powerdown | 9 s |
+| loop | 8 s |
+| devparams | 2 s (not run by the sign-off, since no row uses it) |
+| logic | 2 s, once for all corners |
+
+The whole of `bash .ci/run` on a clean clone took 16 min 42 s of wall time and 125 CPU-minutes on 8
+cores, of which the sign-off run took 16.5 min (spec 987 s, faults 10 s).
