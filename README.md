@@ -142,15 +142,15 @@ d_cosim loads), `make characteristic` (refits girth/characteristic.json at tt).
 
 ## Bench CPU time
 
-The CPU time of one run of each bench at tt_027C_1v80 was measured with `/usr/bin/time` around
+The CPU time of one run of each bench at tt_027C_1v80, or at the corner that a line names, was measured with `/usr/bin/time` around
 `signoff sim` on the 8-core development machine on 2026-12-24. The conversion bench runs its three
 conversions in parallel, one ngspice thread each.
 
 | Bench | CPU time of one corner |
 |---|---|
 | conversion | about 31 min (oscillator trim read 1.7 min, then conversions of 9.0, 9.5 and 10.7 min), 12.5 min of wall time |
-| line | 4.4 min (three oscillator runs) |
-| comparator | 1.3 min (three oscillator runs) |
+| line | 4.4 min at ss_000C_1v62 (three oscillator runs) |
+| comparator | 1.3 min at ss_000C_1v62 (three oscillator runs) |
 | power | 1.3 min |
 | startup_slow | 74 s |
 | startup_fast | 36 s |
