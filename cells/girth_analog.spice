@@ -20,8 +20,8 @@ xwires VSSA pgate pbias pcas nbias ramp veb icomp ishot trip shot_gate osc en os
 
 .ends girth_analog
 
-* Wire capacitance is estimated at about 0.1 fF/um of metal with the block spacing of the plan's
-* floor plan; a drawn block drops its own nets from this list.
+* Wire capacitance is estimated at about 0.1 fF/um of metal over the expected route lengths
+* between blocks. A drawn block drops its own nets from this list.
 .subckt girth_wires VSSA pgate pbias pcas nbias ramp veb icomp ishot trip shot_gate osc en osc_en
 cpgate pgate VSSA 20f
 cpbias pbias VSSA 30f

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 # The fixed block of the ramp mirror is built from half-length stacks that carry two units each,
-# so it is worth 45.1 units at tt rather than the 46 of the plan (44.8 to 45.3 over the corners).
+# so it is worth 45.1 units at tt rather than 46 (44.8 to 45.3 over the corners).
 K0 = 45.1
 WORD_MIN = 0
 WORD_MAX = 31
