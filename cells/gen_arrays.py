@@ -67,7 +67,7 @@ class Sheet:
             % (kind, x, y, name, width, length, area, area, perimeter, perimeter,
                0.29 / width, 0.29 / width, kind, ))
 
-        # place one label on each pin; drain sits below an nfet's origin and above a pfet's
+        # place one label on each pin; the drain pin is at y - 30 on an nfet and y + 30 on a pfet
         drain_y, source_y = (-30, 30) if kind == "nfet" else (30, -30)
         self.label(x + 20, y + drain_y, drain)
         self.label(x - 20, y, gate)
@@ -75,6 +75,7 @@ class Sheet:
         self.label(x + 20, y, bulk)
 
     def write(self, name):
+        self.note(-400, -400, "typed out by cells/gen_arrays.py, edit that script and not this file")
         path = HERE / (name + ".sch")
         path.write_text("\n".join(self.lines) + "\n")
         print("wrote %s with %d devices" % (path.name, self.count["M"]))

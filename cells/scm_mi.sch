@@ -84,3 +84,4 @@ C {devices/lab_pin.sym} 1420 170 0 0 {name=l57 lab=m3_11}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l58 lab=gate}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l59 lab=VSSA}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l60 lab=VSSA}
+T {typed out by cells/gen_arrays.py, edit that script and not this file} -400 -400 0 0 0.2 0.2 {}

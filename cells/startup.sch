@@ -287,3 +287,4 @@ C {devices/lab_pin.sym} 920 1970 0 0 {name=l207 lab=limit}
 C {devices/lab_pin.sym} 880 2000 0 0 {name=l208 lab=nbias}
 C {devices/lab_pin.sym} 920 2030 0 0 {name=l209 lab=VSSA}
 C {devices/lab_pin.sym} 920 2000 0 0 {name=l210 lab=VSSA}
+T {typed out by cells/gen_arrays.py, edit that script and not this file} -400 -400 0 0 0.2 0.2 {}
