@@ -13,16 +13,16 @@ about 2048 at 27 °C after trim and falls with temperature. A one-point trim at 
 ramp trim word, and one fixed characteristic maps codes to temperature.
 
 ```
- en ──► startup ──────┐
-                      ▼
-   ┌──────────── girth_core ─────────────────────────────────────────┐
-   │ scm_wi (α1) ─► V_REF ─► ota (−)     pmirror core line           │
-   │ scm_mi (α3) ─► V_X ───► ota (+) ─►  OTA tail, one tap ─► bias    │
-   │                                     line: pnp, comparator,      │
-   │                                     one-shot, trim mirror ──────┼─► i_ramp ─► ramp ─► comparator (+) ─► one-shot ─► toggle ─► osc
-   └─────────────────────────────────────────────────────────────────┘                              ▲
-                                     untrimmed tap ─► pnp_ref ─► V_EB ────────────► comparator (−)
- clk, rst_n, start ─► girth_ctrl ─► en, osc_en          osc ─► girth_ctrl ─► code[12:0], done, busy, error
+ en ──► startup ──► girth_core: scm_wi (α1) ─► V_REF ─► ota (−)
+                                scm_mi (α3) ─► V_X ───► ota (+) ─► pmirror core line
+                                pmirror bias line ─► pnp, comparator, one-shot, trim mirror (trim[4:0])
+
+ trim mirror ─► i_ramp ─► ramp ─► comparator (+) ─► trip ─► toggle ─► osc
+                           ▲                          │
+                           └──── reset one-shot ◄─────┘
+ untrimmed tap ─► pnp_ref ─► V_EB ─► comparator (−)
+
+ clk, rst_n, start ─► girth_ctrl ─► en, osc_en      osc ─► girth_ctrl ─► code[12:0], done, busy, error
 ```
 
 ## Results
@@ -52,7 +52,7 @@ worst corner of those the row runs at.
 | logic_bench | 0 | | | | pending, the bench around the model is not built |
 | flow rows | 0 violations, no negative slack | | | | pending, the OpenROAD flow is not built |
 
-The project's own rows in signoff/girth.toml hold design targets of the plan.
+The project's own rows in signoff/girth.toml hold the design's own targets.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
