@@ -19,8 +19,6 @@ OUTPUT = ROOT / "girth" / "characteristic.json"
 WORD = 16
 TEMPERATURES = (0, 10, 20, 27, 40, 50, 60, 70)
 TARGET_27C = 2048.0
-CLOCK_HZ = 8e6
-PERIODS = 32
 
 
 def measure(workdir, temperature):
@@ -44,7 +42,7 @@ def main():
 
     # scale the charging term so that 27 degC reads the target, as a trim would
     codes = np.array([period_code(results[t]["period_us"] * 1e-6) for t in TEMPERATURES])
-    offset = PERIODS * CLOCK_HZ * results[27]["td_ns"] * 1e-9
+    offset = period_code(results[27]["td_ns"] * 1e-9)
     scale = (TARGET_27C - offset) / (codes[TEMPERATURES.index(27)] - offset)
     trimmed = (codes - offset) * scale + offset
     coefficients = np.polyfit(TEMPERATURES, trimmed, 2)

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a design failure met while building GIRTH, with its cause and the fix that was kept.
-Figures come from schematic runs at the typical corner unless an entry says otherwise.
+Figures come from the development runs of 2026-12-24, ``signoff sim`` on the schematics of that day,
+at tt_027C_1v80 unless an entry names another corner.
 
 Reference
 ---------
@@ -186,6 +187,16 @@ Supply decks without the corner's supply
    supply, which the sign-off refuses. Both now run at the corner's supply first. The line deck
    normalises the period change from 1.62 to 1.98 V by that period, and the comparator deck prints
    the delay there too.
+
+A log line taken for an ngspice error
+   The command benches first failed every run whose log listed the initial vector ``error`` with its
+   value, because the check for an ngspice error matched any line that began with the word. The check
+   now matches ``error:`` only, as ngspice writes its errors, besides the exit code.
+
+A line deck shorter than its measurement
+   The first line deck ended at 200 µs and asked for the 19th osc crossing after the ramp was
+   released at 60 µs, which comes at about 218 µs, so every measure failed. It now runs 220 µs and
+   measures over ten periods.
 
 A parameter named after a cell
    A start-up deck with ``.param ramp`` stopped ngspice with "Undefined parameter", because the

@@ -20,13 +20,10 @@ meas tran edge_first when v(osc)={half} cross=3
 meas tran edge_last when v(osc)={half} cross={last_cross}
 meas tran trip when v(xdut.ramp)=v(xdut.veb) rise=3
 meas tran trip_edge when v(osc)={half} cross=1 td=$&trip
-meas tran ramp_low min v(xdut.ramp) from=edge_first to=edge_last
 let period_us = (edge_last - edge_first) / {periods} * 1e6
 let td_ns = (trip_edge - trip) * 1e9
-let ramp_start_mv = ramp_low * 1e3
 echo "period_us = $&period_us"
 echo "td_ns = $&td_ns"
-echo "ramp_start_mv = $&ramp_start_mv"
 .endc
 .end
 """

@@ -22,16 +22,11 @@ def environment(name):
     return value
 
 
-def header_at(temperature, vdd=None):
+def header_at(temperature):
     text = Path(environment("SIGNOFF_HEADER")).read_text()
     text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temperature}", text, flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"expected one .temp line in the header, found {count}")
-    if vdd is not None:
-        text, count = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text,
-                              flags=re.MULTILINE)
-        if count != 1:
-            raise BenchError(f"expected one .param vdd line in the header, found {count}")
     return text
 
 
@@ -58,11 +53,11 @@ def link_logic(workdir):
     (Path(workdir) / "ctrl_cosim.sp").write_text(text)
 
 
-def write_deck(workdir, name, temperature, body, vdd=None):
+def write_deck(workdir, name, temperature, body):
     workdir = Path(workdir)
     link_logic(workdir)
     deck = workdir / f"{name}.sp"
-    deck.write_text(f"* GIRTH {name}\n{header_at(temperature, vdd)}\n"
+    deck.write_text(f"* GIRTH {name}\n{header_at(temperature)}\n"
                     f".include {environment('SIGNOFF_NETLIST')}\n"
                     f".include {ANALOG}\n"
                     f".include {workdir / 'ctrl_cosim.sp'}\n{body}")
