@@ -4,12 +4,13 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+SUBCIRCUITS := $(patsubst cells/%.sch,build/netlist/sub/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlist clean
 
-all: netlist cosim
+all: netlist cosim layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(SUBCIRCUITS)
 
 # netlist each leaf schematic; xschem wants its own folder under HOME and a memory undo buffer
 build/netlist/%.spice: cells/%.sch
@@ -18,8 +19,32 @@ build/netlist/%.spice: cells/%.sch
 	    --tcl 'set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist for $<"; exit 1; }
 
+# the same netlists as subcircuits, for decks that hold a cell the sign-off does not list
+build/netlist/sub/%.spice: build/netlist/%.spice
+	@mkdir -p build/netlist/sub
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
+
 clean:
 	rm -rf build
+
+# girth_core drawn by Magic from its script; a failed script leaves no layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/girth_core.gds
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/girth_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/girth_core.tcl </dev/null >girth_core.log 2>&1
+	@grep -q '^girth_core: ' build/layout/girth_core.log && test -s $@ || { cat build/layout/girth_core.log; echo "no layout from layout/girth_core.tcl"; rm -f $@; exit 1; }
+	@grep '^girth_core: ' build/layout/girth_core.log
+
+# picture of the layout for the documents
+layout-png: $(LAYOUT)
+	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/girth_core_layout.png -r layout/render.py
 
 # co-simulated control logic, loaded by ngspice's d_cosim through the installed ivlng.vpi
 COSIM_VVP := build/cosim/girth_ctrl.vvp

@@ -18,37 +18,37 @@ rt3 VSSA trim3 10k
 rt4 hi trim4 10k
 ren hi en 10k
 
-* reference core as in girth_core, with the probe between the OTA and the core line
-xwi wi_gate vref VSSA scm_wi
-xmi mi_gate vx VSSA scm_mi
-xota VDDA VSSA tail vx vref otaout ota
+* reference core with the probe between its OTA output and gate line
+xcore VDDA VSSA otaout pgate pbias pcas nbias mi_gate trim0 trim1 trim2 trim3 trim4 iramp ipnp icomp ishot
++ girth_core
 vinj otaout pgate dc 0 ac 0
 iinj VSSA pgate dc 0 ac 0
-xmirror VDDA VSSA pgate wi_gate mi_gate tail nbias pbias pcas trim0 trim1 trim2 trim3 trim4
-+ iramp ipnp icomp ishot pmirror
 xstart VDDA VSSA en pgate pbias pcas nbias mi_gate startup
 
-* next stages and wire loads as in girth_analog, with the ramp held at zero
+* next stages and wire loads as in girth_analog, with the ramp held at zero; the
+* untrimmed tap's current is read in vipnp
 rosc_en VSSA osc_en 1k
-xpnp ipnp VSSA pnp_ref
+vipnp ipnp veb dc 0
+xpnp veb VSSA pnp_ref
 xramp VDDA VSSA en osc_en iramp ishot trip shot_gate ramp
-xcomp VDDA VSSA en iramp ipnp icomp trip comparator
+xcomp VDDA VSSA en iramp veb icomp trip comparator
 xtoggle VDDA VSSA en trip shot_gate osc toggle
-xwires VSSA pgate pbias pcas nbias iramp ipnp icomp ishot trip shot_gate osc en osc_en girth_wires
+xwires VSSA pgate pbias pcas nbias iramp veb icomp ishot trip shot_gate osc en osc_en girth_wires
 
-* Pick the running operating point over the zero-current one. The nodes set here
-* sit a gate voltage above VSSA and do not move with the supply. A cleared kick
-* lets the start-up hold its sense node at VDDA.
-.nodeset v(mi_gate)=0.7 v(wi_gate)=0.55 v(vx)=0.09 v(vref)=0.09 v(nbias)=0.55 v(tail)=1.1
-.nodeset v(xota.left)=0.45 v(xota.right)=0.45 v(xstart.kick)=0
+* Pick the running operating point over the zero-current one. Most nodes set here
+* sit a gate voltage above VSSA; the gate lines sit a gate voltage below the
+* supply. A cleared kick lets the start-up hold its sense node at VDDA.
+.nodeset v(mi_gate)=0.7 v(nbias)=0.55 v(xcore.wi_gate)=0.55 v(xcore.vx)=0.09 v(xcore.vref)=0.09
+.nodeset v(pgate)={vdd-0.95} v(otaout)={vdd-0.95} v(pbias)={vdd-0.95} v(pcas)={vdd-1.15} v(xcore.tail)=1.1
+.nodeset v(xcore.xota.left)=0.45 v(xcore.xota.right)=0.45 v(xstart.kick)=0
 
-.save v(otaout) v(pgate) i(vinj) @m.xmi.xm1.msky130_fd_pr__nfet_01v8[id]
+.save v(otaout) v(pgate) i(vinj) i(vipnp)
 
 .control
 * check the operating point
 op
-let iref_na = @m.xmi.xm1.msky130_fd_pr__nfet_01v8[id] * 1e9
-print iref_na
+let ipnp_na = i(vipnp) * 1e9
+print ipnp_na
 
 * voltage injection
 alter vinj acmag = 1
@@ -72,7 +72,7 @@ let phase_margin_deg = 180 + phase_deg
 print unity_hz dc_gain_db
 
 * report a margin only when the point found is the running one
-if op1.iref_na > 20
+if op1.ipnp_na > 20
   print phase_margin_deg
 else
   echo "loop: operating point carries no reference current"

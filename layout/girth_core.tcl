@@ -1,0 +1,940 @@
+# GIRTH reference core layout
+
+# device sizes in um: model, W, L, fingers; they follow the schematics, and LVS holds them to it
+set size {
+    trim_segment  {pfet 0.45 19  1}
+    cascode_bias  {pfet 0.42 20  1}
+    cascode       {pfet 4    1   1}
+    switch        {pfet 1    0.5 1}
+    inverter_n    {nfet 0.5  0.5 1}
+    scm_unit      {nfet 3.5  7   1}
+    sink_cascode  {nfet 16   4   4}
+    nmirror_unit  {nfet 1.5  10  1}
+    core_pfet     {pfet 8    10  2}
+    ota_input     {pfet 50   5   8}
+    ota_nmirror   {nfet 1.5  16  2}
+    ota_pmirror   {pfet 2    10  2}
+}
+
+# unit counts and stack depths
+set count {
+    wi_m1_chains 2  wi_m1_series 2  wi_m2 15
+    mi_m4_chains 1  mi_m4_series 3  mi_m3_series 12
+    unit_segments 8  fixed_segments 4  fixed_stacks 23  trim_bits 5
+    diode_segments 23  tap_segments 8  cascode_bias_series 3
+    nmirror_diode 4  bias_sink 12  cascode_sink 1
+}
+
+# drawing pitches, um
+set track_pitch 0.6
+set trunk_pitch 0.8
+set row_left 4.0
+set row_pitch 1.0
+
+# ---------------------------------------------------------------- primitives
+
+set dry 0
+
+proc snapped {value} { return [expr {round($value * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} { return }
+    box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
+    paint $layer
+}
+
+proc dims {name} { return [dict get $::size $name] }
+proc num {name} { return [dict get $::count $name] }
+
+# diffusion contact across a strip at x, with mcon and m1 when wired
+proc diff_contact {type x y1 y2 wired} {
+    rect $type [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
+    rect li [expr {$x - 0.085}] [expr {$y1 - 0.02}] [expr {$x + 0.085}] [expr {$y2 + 0.02}]
+    if {$wired} {
+        rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
+        rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    }
+}
+
+# via1 on a vertical (v) or horizontal (h) m1 wire
+proc via1_at {x y {along v}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$along eq "v"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+        rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    } else {
+        rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    }
+}
+
+proc via2_at {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc mcon_at {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+# horizontal tap strip (well or substrate tie) from x1 to x2 centred on y
+proc tap_strip {type x1 x2 y} {
+    set diff [expr {$type eq "nsc" ? "nsd" : "psd"}]
+    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect $type [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+}
+
+proc tap_column {type x y1 y2} {
+    set diff [expr {$type eq "nsc" ? "nsd" : "psd"}]
+    rect $diff [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2
+    rect $type [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
+    rect li [expr {$x - 0.085}] [expr {$y1 + 0.04}] [expr {$x + 0.085}] [expr {$y2 - 0.04}]
+}
+
+# ---------------------------------------------------------------- transistor strips
+
+# One strip of diffusion, current along x, with gates in series. nets holds the
+# diffusion nodes from left to right, "" where two gates share uncontacted
+# diffusion. All gates join on a poly bar below the strip, contacted under the
+# first gate. Returns the right edge and the terminals {net x y}, whose m1 runs
+# down from y.
+proc strip {model width length nets gate x y} {
+    set diff [expr {$model eq "nfet" ? "ndiff" : "pdiff"}]
+    set cont [expr {$model eq "nfet" ? "ndc" : "pdc"}]
+    set terminals {}
+    set gates {}
+    set cursor $x
+    set last [expr {[llength $nets] - 1}]
+    for {set i 0} {$i <= $last} {incr i} {
+        set net [lindex $nets $i]
+        if {$i == 0} {
+            set centre [expr {$cursor + 0.145}]
+        } elseif {$net eq ""} {
+            lappend gates $gate_left
+            set cursor [expr {$gate_left + $length + 0.3}]
+            set gate_left $cursor
+            continue
+        } else {
+            lappend gates $gate_left
+            set centre [expr {$gate_left + $length + 0.25 + 0.085}]
+        }
+        diff_contact $cont $centre $y [expr {$y + $width}] 1
+        lappend terminals [list $net $centre $y]
+        set gate_left [expr {$centre + 0.085 + 0.25}]
+    }
+    set right [expr {$centre + 0.145}]
+    rect $diff $x $y $right [expr {$y + $width}]
+
+    # gates, and a bar below that joins them; a lone gate gets a neck to its contact
+    set first [lindex $gates 0]
+    set middle [expr {$first + $length / 2.0}]
+    set half [expr {min($length - 0.16, 1.0) / 2.0}]
+    if {[llength $gates] > 1} {
+        foreach left $gates {
+            rect poly $left [expr {$y - 0.35}] [expr {$left + $length}] [expr {$y + $width + 0.15}]
+        }
+        rect poly $first [expr {$y - 0.8}] [expr {[lindex $gates end] + $length}] [expr {$y - 0.35}]
+    } else {
+        rect poly $first [expr {$y - 0.15}] [expr {$first + $length}] [expr {$y + $width + 0.15}]
+        rect poly [expr {$middle - $half - 0.08}] [expr {$y - 0.8}] [expr {$middle + $half + 0.08}] [expr {$y - 0.15}]
+    }
+    set pc_y [expr {$y - 0.575}]
+    rect pc [expr {$middle - $half}] [expr {$pc_y - 0.085}] [expr {$middle + $half}] [expr {$pc_y + 0.085}]
+    rect li [expr {$middle - $half - 0.08}] [expr {$pc_y - 0.085}] [expr {$middle + $half + 0.08}] [expr {$pc_y + 0.085}]
+    mcon_at $middle $pc_y
+    rect m1 [expr {$middle - 0.13}] [expr {$pc_y - 0.145}] [expr {$middle + 0.13}] [expr {$pc_y + 0.115}]
+    lappend terminals [list $gate $middle [expr {$pc_y - 0.145}]]
+    return [list $right $terminals]
+}
+
+# ---------------------------------------------------------------- rows
+
+# a unit cell spec {model W L nets gate}, split into its fingers
+proc fingers {name nets gate} {
+    lassign [dims $name] model width length parts
+    set finger [expr {double($width) / $parts}]
+    if {abs([snapped $finger] - $finger) > 1e-9} { error "$name: W/$parts is off the 5 nm grid" }
+    return [lrepeat $parts [list $model $finger $length $nets $gate]]
+}
+
+proc dummy_of {spec} {
+    lassign $spec model width length nets
+    set rail [expr {$model eq "nfet" ? "VSSA" : "VDDA"}]
+    return [list $model $width $length [lrepeat [llength $nets] $rail] $rail]
+}
+
+# Order groups of equal cells {count spec} symmetrically about the centre, with
+# the groups interleaved in proportion to their counts and a dummy at each end.
+proc interleave {groups} {
+    set centre {}
+    set half {}
+    set need {}
+    foreach group $groups {
+        lassign $group number spec
+        if {$number % 2} {
+            if {$centre ne ""} { error "two groups of odd count cannot share one centre" }
+            set centre [list $spec]
+        }
+        lappend need [expr {$number / 2}]
+    }
+    set left $need
+    set total [tcl::mathop::+ {*}$need]
+    for {set step 0} {$step < $total} {incr step} {
+        set best -1
+        set best_share -1
+        for {set i 0} {$i < [llength $need]} {incr i} {
+            set have [lindex $left $i]
+            if {$have == 0} { continue }
+            set share [expr {double($have) / [lindex $need $i]}]
+            if {$share > $best_share} { set best $i; set best_share $share }
+        }
+        lset left $best [expr {[lindex $left $best] - 1}]
+        lappend half [lindex $groups $best 1]
+    }
+    set cells [concat [lreverse $half] $centre $half]
+    set dummy [dummy_of [lindex $cells 0]]
+    return [concat [list $dummy] $cells [list $dummy]]
+}
+
+# Place a row of strips from row_left with diffusion bottom at y; "space N"
+# leaves room. Returns {right top terminals}.
+proc place_row {cells y} {
+    set x $::row_left
+    set top $y
+    set terminals {}
+    foreach cell $cells {
+        if {[lindex $cell 0] eq "space"} {
+            set x [expr {$x + [lindex $cell 1]}]
+            continue
+        }
+        lassign $cell model width length nets gate
+        lassign [strip $model $width $length $nets $gate $x $y] right found
+        foreach terminal $found { lappend terminals [concat $terminal m1] }
+        set x [expr {$right + 0.5}]
+        set top [expr {max($top, $y + $width + 0.15)}]
+    }
+    return [list [expr {$x - 0.5}] $top $terminals]
+}
+
+# ---------------------------------------------------------------- channels
+
+# small-signal nets of the reference loop, each kept on its own shielded track
+set loop_nets {vref vx wi_gate mi_gate tail left right fold otaout pgate}
+
+# Pack the nets of a channel onto horizontal m2 tracks, each net on one track
+# from its leftmost to its rightmost stub or trunk. Quiet nets share tracks;
+# every loop net gets a track of its own with a rail track (shield) below it,
+# because a few femtofarads from the OTA output into a mirror node act through
+# the Miller effect. Returns {net track ...}, shields under the key "".
+proc pack {terminals} {
+    set span {}
+    foreach terminal $terminals {
+        lassign $terminal net x
+        set points [list $x]
+        if {[dict exists $::trunk $net]} { lappend points [dict get $::trunk $net] }
+        if {[dict exists $span $net]} { lappend points {*}[dict get $span $net] }
+        dict set span $net [list [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
+    }
+    set order [lsort -real -index 1 [lmap net [dict keys $span] { list $net [lindex [dict get $span $net] 0] }]]
+    set ends {}
+    set result {}
+    foreach item $order {
+        set net [lindex $item 0]
+        if {$net in $::loop_nets} { continue }
+        lassign [dict get $span $net] low high
+        set track -1
+        for {set i 0} {$i < [llength $ends]} {incr i} {
+            if {[lindex $ends $i] < $low - 1.0} { set track $i; break }
+        }
+        if {$track < 0} { set track [llength $ends]; lappend ends 0 }
+        lset ends $track $high
+        dict set result $net $track
+    }
+    set next [llength $ends]
+    set shields {}
+    foreach net [lsort [dict keys $span]] {
+        if {$net ni $::loop_nets} { continue }
+        lappend shields $next
+        dict set result $net [expr {$next + 1}]
+        incr next 2
+    }
+    dict set result "" $shields
+    return $result
+}
+
+proc track_count {tracks} {
+    set used [concat [dict values [dict remove $tracks ""]] [dict get $tracks ""]]
+    if {![llength $used]} { return 0 }
+    return [expr {[tcl::mathfunc::max {*}$used] + 1}]
+}
+
+# height from the channel bottom to the diffusion bottom of the row above it
+proc channel_height {tracks} {
+    return [expr {0.45 + ([track_count $tracks] - 1) * $::track_pitch + 0.9 + 0.205 + 0.5 + 0.8}]
+}
+
+# Draw the stubs, vias and tracks of a channel whose bottom is at y. A terminal
+# {net x y m1} comes down from the row above, {net x y m3} up from below.
+proc route_channel {name terminals tracks y} {
+    set span {}
+    foreach terminal $terminals {
+        lassign $terminal net x from layer
+        set level [expr {$y + 0.45 + [dict get $tracks $net] * $::track_pitch}]
+        if {$layer in {m1 m1tie}} {
+            rect m1 [expr {$x - 0.13}] $level [expr {$x + 0.13}] $from
+            via1_at $x $level v
+        } else {
+            rect m3 [expr {$x - 0.2}] $from [expr {$x + 0.2}] $level
+            via2_at $x $level
+        }
+        dict lappend span $net $x
+    }
+    set shields [dict get $tracks ""]
+    if {[llength $shields]} {
+        set all [concat {*}[dict values $span]]
+        foreach net [dict keys $span] { if {[dict exists $::trunk $net]} { lappend all [dict get $::trunk $net] } }
+        set low [expr {[tcl::mathfunc::min {*}$all] - 0.18}]
+        set high [expr {[tcl::mathfunc::max {*}$all] + 0.18}]
+        set tie [lsearch -inline -index 3 $terminals m1tie]
+        lassign $tie rail x from
+        set bottom [expr {$y + 0.45 + [tcl::mathfunc::min [dict get $tracks $rail] {*}$shields] * $::track_pitch}]
+        rect m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $from
+        foreach shield $shields {
+            set level [expr {$y + 0.45 + $shield * $::track_pitch}]
+            rect m2 $low [expr {$level - 0.13}] $high [expr {$level + 0.13}]
+            via1_at $x $level v
+        }
+    }
+    dict for {net xs} $span {
+        set level [expr {$y + 0.45 + [dict get $tracks $net] * $::track_pitch}]
+        if {[dict exists $::trunk $net]} {
+            set x [dict get $::trunk $net]
+            lappend xs $x
+            via2_at $x $level
+            dict lappend ::trunk_levels $net $level
+        }
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
+        rect m2 $low [expr {$level - 0.13}] $high [expr {$level + 0.13}]
+        dict set ::track_place $net [list $name [expr {($low + $high) / 2.0}] $level]
+    }
+}
+
+# ---------------------------------------------------------------- trim mirror array
+
+# Contact slots of a stack row: the left tier from the VDDA end to the middle,
+# then the right tier, whose diffusion may break from the left one.
+proc trim_slots {x0} {
+    set length [lindex [dims trim_segment] 2]
+    set half [expr {[num unit_segments] / 2}]
+    set slots [list [expr {$x0 + 0.145}]]
+    set bands {}
+    set left [expr {$x0 + 0.545}]
+    for {set k 1} {$k <= 2 * $half} {incr k} {
+        lappend bands $left
+        set right [expr {$left + $length}]
+        if {$k == $half} {
+            lappend slots [expr {$right + 0.4}] [expr {$right + 1.0}]
+            set left [expr {$right + 1.4}]
+        } else {
+            lappend slots [expr {$right + 0.4}]
+            set left [expr {$right + 0.8}]
+        }
+    }
+    return [list $slots $bands]
+}
+
+proc alternate {first second count last} {
+    set nets {}
+    for {set j 0} {$j < $count} {incr j} { lappend nets [expr {$j % 2 ? $second : $first}] }
+    lset nets end $last
+    return $nets
+}
+
+# Rows of the trim mirror from bottom to top, each {kind nets}. The bits and the
+# fixed block are paired about the centre row, which holds bit 0.
+proc trim_rows {} {
+    set half [expr {[num unit_segments] / 2}]
+    set slots [expr {2 * $half + 2}]
+    if {[num fixed_segments] != $half || [num tap_segments] != 2 * $half || $half % 2} {
+        error "the trim array wants fixed stacks and tap halves of half a unit, and an even half"
+    }
+    set fixed_rows [expr {([num fixed_stacks] + 1) / 2}]
+    if {$fixed_rows % 2} { error "the fixed block must fill an even number of rows" }
+
+    # pair the bits and the fixed rows about the centre
+    set groups {}
+    for {set bit 1} {$bit < [num trim_bits]} {incr bit} { lappend groups [list U$bit [expr {1 << ($bit - 1)}]] }
+    lappend groups [list F [expr {$fixed_rows / 2}]]
+    set left [lmap group $groups { lindex $group 1 }]
+    set pairs [tcl::mathop::+ {*}$left]
+    set order {}
+    for {set i 1} {$i <= $pairs} {incr i} {
+        set best -1
+        set best_share -1
+        for {set g 0} {$g < [llength $groups]} {incr g} {
+            set have [lindex $left $g]
+            if {$have == 0} { continue }
+            set share [expr {double($have) / [lindex $groups $g 1]}]
+            if {$share > $best_share} { set best $g; set best_share $share }
+        }
+        lset left $best [expr {[lindex $left $best] - 1}]
+        lappend order [lindex $groups $best 0]
+    }
+    set central [concat [lreverse $order] U0 $order]
+
+    # an odd fixed block leaves the row nearest the centre above it half used
+    if {[num fixed_stacks] % 2} {
+        set index [expr {$pairs + 1 + [lsearch $order F]}]
+        lset central $index H
+    }
+
+    # taps in a third of the way out, so that no diffusion is 15 um from a tie
+    set inner [expr {($pairs + 1) / 3}]
+    set central [linsert $central [expr {$pairs + 1 + $inner}] T]
+    set central [linsert $central [expr {$pairs - $inner}] T]
+
+    set taps {ipnp_s icomp_s ishot_s}
+    set side [expr {max([llength $taps], ([num diode_segments] + 2 * $half - 1) / (2 * $half))}]
+    set spare [expr {2 * $side * $half - [num diode_segments]}]
+    if {$spare > 1} { error "the diode leaves $spare spare segments; only one is drawn as a dummy" }
+
+    set rows [list [list D [lrepeat $slots pbias]]]
+    for {set k [expr {$side - 1}]} {$k >= 0} {incr k -1} {
+        set tap [lindex $taps $k]
+        set last [expr {$k == $side - 1 && $spare ? "pbias" : "VDDA"}]
+        lappend rows [list S [concat [alternate VDDA $tap [expr {$half + 1}] VDDA] [alternate VDDA pbias [expr {$half + 1}] $last]]]
+    }
+    foreach kind $central {
+        switch -glob $kind {
+            U* {
+                set nets [lrepeat $slots ""]
+                lset nets 0 VDDA
+                lset nets end b[string range $kind 1 end]_s
+            }
+            F {
+                set nets [concat VDDA [lrepeat [expr {$half - 1}] ""] fixed_s fixed_s [lrepeat [expr {$half - 1}] ""] VDDA]
+            }
+            H {
+                set nets [concat VDDA [lrepeat [expr {$half - 1}] ""] fixed_s [lrepeat [expr {$half + 1}] pbias]]
+            }
+            T { set nets {} }
+        }
+        lappend rows [list [string index $kind 0] $nets]
+    }
+    for {set k 0} {$k < $side} {incr k} {
+        set tap [lindex $taps $k]
+        lappend rows [list S [concat [alternate VDDA $tap [expr {$half + 1}] VDDA] [alternate VDDA pbias [expr {$half + 1}] VDDA]]]
+    }
+    lappend rows [list D [lrepeat $slots pbias]]
+    return $rows
+}
+
+# Draw the trim mirror with its lower well tie at y0. Its connections leave
+# upwards on m3 lines. Returns {right top terminals}.
+proc trim_array {x0 y0} {
+    lassign [dims trim_segment] model width length
+    lassign [trim_slots $x0] slots bands
+    set half [expr {[num unit_segments] / 2}]
+    set last [expr {[llength $slots] - 1}]
+    set rows [trim_rows]
+    set first_y [expr {$y0 + 1.4}]
+    set top_y [expr {$first_y + ([llength $rows] - 1) * $::row_pitch + 1.4}]
+    set end [lindex $slots end]
+    set start [lindex $slots 0]
+    set hw [expr {$width / 2.0}]
+
+    # local lines beside the array
+    set right_nets [list pbias fixed_s VDDA]
+    for {set bit 0} {$bit < [num trim_bits]} {incr bit} { lappend right_nets b${bit}_s }
+    set line {}
+    foreach net $right_nets { dict set line $net [expr {$end + 1.0 + 0.8 * [llength [dict keys $line]]}] }
+    set index 0
+    foreach net {ipnp_s icomp_s ishot_s} { dict set line $net [expr {$start - 1.0 - 0.8 * $index}]; incr index }
+    set lowest [dict create VDDA $y0]
+
+    # gates: one poly band per segment position, tied at both ends
+    set pc_low [expr {$y0 + 0.775}]
+    set pc_high [expr {$top_y - 0.775}]
+    foreach left $bands {
+        set right [expr {$left + $length}]
+        set middle [expr {$left + $length / 2.0}]
+        rect poly $left [expr {$y0 + 0.55}] $right [expr {$top_y - 0.55}]
+        foreach pcy [list $pc_low $pc_high] dy [list $first_y [expr {$top_y - 1.4}]] {
+            rect pc [expr {$left + 0.2}] [expr {$pcy - 0.085}] [expr {$right - 0.2}] [expr {$pcy + 0.085}]
+            rect li [expr {$left + 0.12}] [expr {$pcy - 0.085}] [expr {$right - 0.12}] [expr {$pcy + 0.085}]
+            rect li [expr {$middle - 0.5}] [expr {min($pcy, $dy)}] [expr {$middle + 0.5}] [expr {max($pcy, $dy)}]
+        }
+    }
+
+    # stack rows
+    set fixed_ys {}
+    set groups {bottom {} top {}}
+    set y $first_y
+    foreach row $rows {
+        lassign $row kind nets
+        if {$kind eq "T"} {
+            rect li [expr {$x0 - 0.8}] [expr {$y - 0.085}] [expr {$end + 0.945}] [expr {$y + 0.085}]
+            mcon_at $start $y
+            for {set k 0} {$k <= $last} {incr k} {
+                if {$k == $half + 1} { continue }
+                set x [lindex $slots $k]
+                if {$k == 0} { set x [expr {$x0 - 0.6}] }
+                if {$k == $last} { set x [expr {$end + 0.745}] }
+                if {$k == $half} { set x [expr {($x + [lindex $slots [expr {$half + 1}]]) / 2.0}] }
+                rect nsd [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
+                rect nsc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            }
+            set y [expr {$y + $::row_pitch}]
+            continue
+        }
+
+        # diffusion, broken in the middle where the right tier is a dummy
+        set split [expr {$kind eq "H"}]
+        if {$split} {
+            rect pdiff $x0 [expr {$y - $hw}] [expr {[lindex $slots $half] + 0.145}] [expr {$y + $hw}]
+            rect pdiff [expr {[lindex $slots [expr {$half + 1}]] - 0.145}] [expr {$y - $hw}] [expr {$end + 0.145}] [expr {$y + $hw}]
+        } else {
+            rect pdiff $x0 [expr {$y - $hw}] [expr {$end + 0.145}] [expr {$y + $hw}]
+        }
+        for {set k 0} {$k <= $last} {incr k} {
+            set net [lindex $nets $k]
+            if {$net eq ""} { continue }
+            set strapped [expr {$kind eq "D" || ($kind eq "H" && $k > $half)}]
+            diff_contact pdc [lindex $slots $k] [expr {$y - $hw}] [expr {$y + $hw}] [expr {!$strapped || $k == $last}]
+        }
+
+        # dummy segments: drain, source and gate all on pbias
+        if {$kind eq "D"} {
+            rect li [expr {$start - 0.085}] [expr {$y - 0.245}] [expr {$end + 0.085}] [expr {$y + 0.245}]
+        } elseif {$kind eq "H"} {
+            rect li [expr {[lindex $slots [expr {$half + 1}]] - 0.085}] [expr {$y - 0.245}] [expr {$end + 0.085}] [expr {$y + 0.245}]
+        }
+
+        # tap drains leave left on m2, diode drains right
+        if {$kind eq "S"} {
+            set tap [lindex $nets 1]
+            set xs {}
+            set ds {}
+            for {set k 1} {$k < $last} {incr k} {
+                set net [lindex $nets $k]
+                if {$net eq $tap} { lappend xs [lindex $slots $k]; via1_at [lindex $slots $k] $y v }
+                if {$net eq "pbias"} { lappend ds [lindex $slots $k]; via1_at [lindex $slots $k] $y v }
+            }
+            set x [dict get $line $tap]
+            rect m2 [expr {$x - 0.14}] [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.18}] [expr {$y + 0.13}]
+            via2_at $x $y
+            if {![dict exists $lowest $tap]} { dict set lowest $tap $y }
+            set x [dict get $line pbias]
+            rect m2 [expr {[tcl::mathfunc::min {*}$ds] - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.14}] [expr {$y + 0.13}]
+            via2_at $x $y
+            dict lappend groups [expr {$y < ($first_y + $top_y) / 2.0 ? "bottom" : "top"}] $y
+        }
+        if {$kind in {F H}} { lappend fixed_ys $y }
+
+        # row end to its local line
+        set net [lindex $nets $last]
+        set x [dict get $line $net]
+        rect m1 [expr {$end - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+        via1_at $x $y h
+        via2_at $x $y
+        if {![dict exists $lowest $net]} { dict set lowest $net $y }
+        set y [expr {$y + $::row_pitch}]
+    }
+
+    # VDDA ends of the stacks
+    rect m1 [expr {$start - 0.13}] $y0 [expr {$start + 0.13}] $top_y
+
+    # fixed block node, and its way out to the local line
+    set low [tcl::mathfunc::min {*}$fixed_ys]
+    set high [tcl::mathfunc::max {*}$fixed_ys]
+    set mid_left [lindex $slots $half]
+    set mid_right [lindex $slots [expr {$half + 1}]]
+    rect m1 [expr {$mid_left - 0.13}] [expr {$low - $hw}] [expr {$mid_right + 0.13}] [expr {$high + $hw}]
+    set x [expr {($mid_left + $mid_right) / 2.0}]
+    via1_at $x $high v
+    rect m2 $x [expr {$high - 0.13}] [dict get $line fixed_s] [expr {$high + 0.13}]
+    via2_at [dict get $line fixed_s] $high
+    dict set lowest fixed_s $high
+
+    # VDDA contacts inside the single-segment rows join the outer ties
+    foreach {group ys} $groups {
+        if {$group eq "bottom"} {
+            set from $y0
+            set to [expr {[tcl::mathfunc::max {*}$ys] + $hw}]
+        } else {
+            set from [expr {[tcl::mathfunc::min {*}$ys] - $hw}]
+            set to $top_y
+        }
+        for {set k 1} {$k < $last} {incr k} {
+            if {$k == $half + 1} { continue }
+            set net [lindex $rows 1 1 $k]
+            if {$net ne "VDDA"} { continue }
+            set x1 [lindex $slots $k]
+            set x2 [expr {$k == $half ? [lindex $slots [expr {$half + 1}]] : $x1}]
+            rect m1 [expr {$x1 - 0.13}] $from [expr {$x2 + 0.13}] $to
+        }
+    }
+
+    # well ties at both ends, on the outer VDDA lines
+    set vdd [dict get $line VDDA]
+    foreach ty [list $y0 $top_y] {
+        tap_strip nsc [expr {$x0 - 0.15}] [expr {$vdd + 0.3}] $ty
+        rect mcon [expr {$x0 + 0.1}] [expr {$ty - 0.085}] [expr {$vdd - 0.3}] [expr {$ty + 0.085}]
+        rect m1 [expr {$start - 0.13}] [expr {$ty - 0.25}] [expr {$vdd + 0.2}] [expr {$ty + 0.25}]
+        via1_at $vdd $ty h
+        via2_at $vdd $ty
+    }
+
+    # local lines run up to the channel above
+    set terminals {}
+    set line_top [expr {$top_y + 0.5}]
+    dict for {net x} $line {
+        rect m3 [expr {$x - 0.2}] [expr {[dict get $lowest $net] - 0.2}] [expr {$x + 0.2}] $line_top
+        lappend terminals [list $net $x $line_top m3]
+    }
+    set right [expr {[tcl::mathfunc::max {*}[dict values $line]] + 0.2}]
+    return [list $right $line_top $terminals]
+}
+
+# ---------------------------------------------------------------- SCM array
+
+# Place the units of both SCMs on one grid of three rows so that every device
+# has its centroid on the centre cell: an odd device takes the centre or a
+# triangle of cells about it, the rest go in pairs mirrored through the centre.
+proc scm_grid {} {
+    set groups [list \
+        wi_m1 [expr {[num wi_m1_chains] * [num wi_m1_series]}] \
+        wi_m2 [num wi_m2] \
+        mi_m4 [expr {[num mi_m4_chains] * [num mi_m4_series]}] \
+        mi_m3 [num mi_m3_series]]
+    set total [tcl::mathop::+ {*}[dict values $groups]]
+    set columns [expr {($total + 2) / 3}]
+    if {$columns % 2 == 0} { incr columns }
+    set half [expr {$columns / 2}]
+    set grid {}
+    set left {}
+    set odd {}
+    dict for {name number} $groups {
+        dict set left $name $number
+        if {$number % 2} { lappend odd $name }
+    }
+
+    # odd devices
+    set sign 1
+    set by_size [lsort -integer -decreasing -index 1 [lmap name $odd { list $name [dict get $groups $name] }]]
+    foreach name [lmap item $by_size { lindex $item 0 }] {
+        if {![dict exists $grid "0 0"]} {
+            dict set grid "0 0" $name
+            dict incr left $name -1
+            continue
+        }
+        set found 0
+        for {set k 1} {$k <= $half && !$found} {incr k} {
+            set cells [list "0 $sign" "$k [expr {-$sign}]" "[expr {-$k}] 0"]
+            set found 1
+            foreach cell $cells { if {[dict exists $grid $cell]} { set found 0 } }
+        }
+        if {!$found} { error "no free triangle of cells for $name" }
+        foreach cell $cells { dict set grid $cell $name }
+        dict incr left $name -3
+        set sign [expr {-$sign}]
+    }
+
+    # mirrored pairs, nearest the centre first
+    set pairs {}
+    for {set x 0} {$x <= $half} {incr x} {
+        foreach y {-1 0 1} {
+            if {$x == 0 && $y <= 0} { continue }
+            lappend pairs [list $x $y [expr {$x * $x + $y * $y}]]
+        }
+    }
+    foreach pair [lsort -integer -index 2 [lsort -integer -index 0 $pairs]] {
+        lassign $pair x y
+        set mirror "[expr {-$x}] [expr {-$y}]"
+        if {[dict exists $grid "$x $y"] || [dict exists $grid $mirror]} { continue }
+        set best ""
+        set best_share -1
+        dict for {name have} $left {
+            if {$have < 2} { continue }
+            set share [expr {double($have) / [dict get $groups $name]}]
+            if {$share > $best_share} { set best $name; set best_share $share }
+        }
+        if {$best eq ""} { break }
+        dict set grid "$x $y" $best
+        dict set grid $mirror $best
+        dict incr left $best -2
+    }
+    dict for {name have} $left { if {$have} { error "$name: $have units left over" } }
+    return [list $half $grid]
+}
+
+# the chain nodes of one SCM device, bottom to top of its stacks
+proc chain {prefix top bottom chains series} {
+    set units {}
+    for {set c 0} {$c < $chains} {incr c} {
+        set nodes [list $top]
+        for {set k 1} {$k < $series} {incr k} { lappend nodes ${prefix}_${c}_$k }
+        lappend nodes $bottom
+        for {set k 0} {$k < $series} {incr k} { lappend units [lrange $nodes $k [expr {$k + 1}]] }
+    }
+    return $units
+}
+
+# rows of strip specs for the SCM grid, a dummy row above and below
+proc scm_rows {} {
+    lassign [scm_grid] half grid
+    lassign [dims scm_unit] model width length
+    set nets [dict create \
+        wi_m1 [chain wi_m1 vref VSSA [num wi_m1_chains] [num wi_m1_series]] \
+        wi_m2 [lrepeat [num wi_m2] {wi_gate vref}] \
+        mi_m4 [chain mi_m4 mi_gate vx [num mi_m4_chains] [num mi_m4_series]] \
+        mi_m3 [chain mi_m3 vx VSSA 1 [num mi_m3_series]]]
+    set gates {wi_m1 wi_gate wi_m2 wi_gate mi_m4 mi_gate mi_m3 mi_gate}
+
+    # hand out each device's units in reading order, so that chains stay short
+    set cells [lsort -command {apply {{a b} {
+        lassign $a ax ay; lassign $b bx by
+        expr {$ay != $by ? $ay - $by : $ax - $bx}
+    }}} [dict keys $grid]]
+    set spec {}
+    set next {}
+    foreach cell $cells {
+        set name [dict get $grid $cell]
+        set index [expr {[dict exists $next $name] ? [dict get $next $name] : 0}]
+        dict set next $name [expr {$index + 1}]
+        dict set spec $cell [list $model $width $length [lindex [dict get $nets $name] $index] [dict get $gates $name]]
+    }
+    set dummy [list $model $width $length {VSSA VSSA} VSSA]
+    set rows [list [lrepeat [expr {2 * $half + 3}] $dummy]]
+    foreach y {-1 0 1} {
+        set row [list $dummy]
+        for {set x [expr {-$half}]} {$x <= $half} {incr x} {
+            lappend row [expr {[dict exists $spec "$x $y"] ? [dict get $spec "$x $y"] : $dummy}]
+        }
+        lappend row $dummy
+        lappend rows $row
+    }
+    lappend rows [lrepeat [expr {2 * $half + 3}] $dummy]
+    return $rows
+}
+
+# ---------------------------------------------------------------- floorplan
+
+proc group {name nets gate} {
+    set cells [fingers $name $nets $gate]
+    return [list [llength $cells] [lindex $cells 0]]
+}
+
+proc units {number name nets gate} {
+    lassign [dims $name] model width length
+    return [list $number [list $model $width $length $nets $gate]]
+}
+
+# Rows from the bottom. The n-well holds the trim array and the p rows above it;
+# the OTA's n mirrors and the SCMs sit on top, next to the OTA input pair.
+proc rows {} {
+    set rows {}
+    set sinks [concat [fingers sink_cascode {pbias sink_b} mi_gate] [fingers sink_cascode {pcas sink_c} mi_gate]]
+    for {set bit 0} {$bit < [num trim_bits]} {incr bit} {
+        lappend sinks {*}[fingers inverter_n [list trim${bit}_b VSSA] trim$bit]
+    }
+    lappend rows [list sinks nfet $sinks]
+
+    lappend rows [list nmirror nfet [interleave [list \
+        [units [num nmirror_diode] nmirror_unit {nbias VSSA} nbias] \
+        [units [num bias_sink] nmirror_unit {sink_b VSSA} nbias] \
+        [units [num cascode_sink] nmirror_unit {sink_c VSSA} nbias]]]]
+
+    lappend rows [list trim pfet {}]
+
+    set switches {}
+    foreach tap {ipnp icomp ishot} { lappend switches {*}[fingers cascode [list $tap ${tap}_s] pcas] }
+    lappend switches {*}[fingers cascode {iramp fixed_s} pcas]
+    for {set bit 0} {$bit < [num trim_bits]} {incr bit} {
+        lappend switches {*}[fingers cascode [list b${bit}_c b${bit}_s] pcas]
+        lappend switches {*}[fingers switch [list iramp b${bit}_c] trim${bit}_b]
+        lappend switches {*}[fingers switch [list VSSA b${bit}_c] trim$bit]
+        lappend switches {*}[fingers switch [list trim${bit}_b VDDA] trim$bit]
+    }
+    lappend rows [list switches pfet $switches]
+
+    lassign [dims cascode_bias] model width length
+    set stack [concat VDDA [lrepeat [expr {[num cascode_bias_series] - 1}] ""] pcas]
+    set core [interleave [list \
+        [group core_pfet {wi_gate VDDA} pgate] [group core_pfet {mi_gate VDDA} pgate] \
+        [group core_pfet {tail VDDA} pgate] [group core_pfet {nbias VDDA} pgate]]]
+    lappend rows [list core pfet [concat $core {{space 2}} [list [list $model $width $length $stack pcas]]]]
+
+    set pair [interleave [list [group ota_input {left tail} vx] [group ota_input {right tail} vref]]]
+    set load [interleave [list [group ota_pmirror {otaout VDDA} fold] [group ota_pmirror {fold VDDA} fold]]]
+    lappend rows [list ota_p pfet [concat $pair {{space 2}} $load]]
+
+    lappend rows [list ota_n nfet [interleave [list \
+        [group ota_nmirror {left VSSA} left] [group ota_nmirror {right VSSA} right] \
+        [group ota_nmirror {otaout VSSA} left] [group ota_nmirror {fold VSSA} right]]]]
+
+    set index 0
+    foreach row [scm_rows] { lappend rows [list scm$index nfet $row]; incr index }
+    return $rows
+}
+
+proc rail {model} { return [expr {$model eq "nfet" ? "VSSA" : "VDDA"}] }
+
+# dry run: where every terminal falls along x, which nets need a trunk
+set dry 1
+set plan [rows]
+set row_terminals {}
+set widest 0
+foreach row $plan {
+    lassign $row name model cells
+    set tie [list [rail $model] [expr {$row_left - 1.2}] 0 m1tie]
+    if {$name eq "trim"} {
+        lassign [trim_array $row_left 0] right top terminals
+        set trim_terminals $terminals
+    } else {
+        lassign [place_row $cells 0] right top terminals
+        dict set row_terminals $name [concat $terminals [list $tie]]
+    }
+    set widest [expr {max($widest, $right)}]
+}
+dict set row_terminals switches [concat [dict get $row_terminals switches] $trim_terminals]
+
+# A net that leaves one channel gets a vertical m3 trunk near the middle of its
+# stubs, clear of the other trunks beside it and of the trim array's lines.
+set order [lmap row $plan { lindex $row 0 }]
+set span {}
+set xs {}
+dict for {name terminals} $row_terminals {
+    set index [lsearch $order $name]
+    foreach terminal $terminals {
+        lassign $terminal net x
+        dict lappend span $net $index
+        dict lappend xs $net $x
+    }
+}
+set trim_index [lsearch $order trim]
+set trim_lines [lmap terminal $trim_terminals { lindex $terminal 1 }]
+set trunk {}
+set placed {}
+set nets [lsort [dict keys $span]]
+set nets [lsort -integer -decreasing -command {apply {{a b} {
+    expr {([tcl::mathfunc::max {*}[dict get $::span $a]] - [tcl::mathfunc::min {*}[dict get $::span $a]]) -
+          ([tcl::mathfunc::max {*}[dict get $::span $b]] - [tcl::mathfunc::min {*}[dict get $::span $b]])}
+}}} $nets]
+foreach net $nets {
+    set low [tcl::mathfunc::min {*}[dict get $span $net]]
+    set high [tcl::mathfunc::max {*}[dict get $span $net]]
+    if {$low == $high} { continue }
+    set sorted [lsort -real [dict get $xs $net]]
+    set wanted [expr {$trunk_pitch * round([lindex $sorted [expr {[llength $sorted] / 2}]] / $trunk_pitch)}]
+    set avoid [expr {$low <= $trim_index + 1 && $high >= $trim_index ? $trim_lines : {}}]
+    for {set step 0} {1} {incr step} {
+        set x [expr {$wanted + ($step % 2 ? -1 : 1) * $trunk_pitch * (($step + 1) / 2)}]
+        set free 1
+        foreach other $placed {
+            lassign $other ox olow ohigh
+            if {abs($ox - $x) < $trunk_pitch - 1e-6 && $olow <= $high && $ohigh >= $low} { set free 0 }
+        }
+        foreach line $avoid { if {abs($line - $x) < 0.9} { set free 0 } }
+        if {$free} { break }
+    }
+    dict set trunk $net $x
+    lappend placed [list $x $low $high]
+}
+set trunk_levels {}
+set track_place {}
+
+set extent [concat [dict values $trunk] $trim_lines 0.0 $widest]
+set outer_left [expr {[tcl::mathfunc::min {*}$extent] - 2.0}]
+set outer_right [expr {[tcl::mathfunc::max {*}$extent] + 3.0}]
+set nring_left 0.8
+set nring_right [expr {$widest + 1.5}]
+
+# draw from the bottom up
+set dry 0
+drc off
+cellname rename (UNNAMED) girth_core
+load girth_core
+set y 1.0
+set well ""
+foreach row $plan {
+    lassign $row name model cells
+
+    # open the n-well below the first p row and close it above the last
+    if {$model eq "pfet" && $well eq ""} {
+        set nwell_bottom [expr {$y + 0.4}]
+        set nring_bottom [expr {$nwell_bottom + 0.6}]
+        set y [expr {$nring_bottom + 0.6}]
+        set well open
+    } elseif {$model eq "nfet" && $well eq "open"} {
+        set nring_top [expr {$y + 0.6}]
+        set nwell_top [expr {$nring_top + 0.6}]
+        set y [expr {$nwell_top + 1.0}]
+        set well closed
+    }
+    if {$name eq "trim"} {
+        lassign [trim_array $row_left [expr {$y + 0.9}]] right top trim_terminals
+        set y [expr {$top + 0.3}]
+        continue
+    }
+    set terminals [dict get $row_terminals $name]
+    set tracks [pack $terminals]
+    set row_y [expr {$y + [channel_height $tracks]}]
+    lassign [place_row $cells $row_y] right top drawn
+    set tie_y [expr {$y + 0.45 + ([track_count $tracks] - 1) * $track_pitch + 0.9}]
+    set tie_x [expr {$row_left - 1.2}]
+    if {$model eq "nfet"} {
+        tap_strip psc $outer_left $outer_right $tie_y
+    } else {
+        tap_strip nsc [expr {$nring_left - 0.205}] [expr {$nring_right + 0.205}] $tie_y
+    }
+    mcon_at $tie_x $tie_y
+    lappend drawn [list [rail $model] $tie_x [expr {$tie_y - 0.115}] m1tie]
+    if {$name eq "switches"} { lappend drawn {*}$trim_terminals }
+    route_channel $name $drawn $tracks $y
+    set y [expr {$top + 0.3}]
+}
+
+# trunks
+dict for {net levels} $trunk_levels {
+    set x [dict get $trunk $net]
+    rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$levels] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$levels] + 0.2}]
+}
+
+# n-well with its tie ring, and the substrate ring around everything
+rect nwell [expr {$nring_left - 0.6}] $nwell_bottom [expr {$nring_right + 0.6}] $nwell_top
+tap_strip nsc [expr {$nring_left - 0.205}] [expr {$nring_right + 0.205}] $nring_bottom
+tap_strip nsc [expr {$nring_left - 0.205}] [expr {$nring_right + 0.205}] $nring_top
+tap_column nsc $nring_left [expr {$nring_bottom - 0.205}] [expr {$nring_top + 0.205}]
+tap_column nsc $nring_right [expr {$nring_bottom - 0.205}] [expr {$nring_top + 0.205}]
+set outer_top [expr {$y + 1.0}]
+tap_strip psc $outer_left $outer_right 0.0
+tap_strip psc $outer_left $outer_right $outer_top
+tap_column psc [expr {$outer_left + 0.205}] -0.205 [expr {$outer_top + 0.205}]
+tap_column psc [expr {$outer_right - 0.205}] -0.205 [expr {$outer_top + 0.205}]
+
+# port labels on the trunks, or on the track of a net that has none
+set ports {VDDA VSSA otaout pgate pbias pcas nbias mi_gate trim0 trim1 trim2 trim3 trim4 iramp ipnp icomp ishot}
+foreach net $ports {
+    if {[dict exists $trunk $net]} {
+        set levels [dict get $trunk_levels $net]
+        set x [dict get $trunk $net]
+        set ly [expr {([tcl::mathfunc::min {*}$levels] + [tcl::mathfunc::max {*}$levels]) / 2.0}]
+        set layer metal3
+    } else {
+        lassign [dict get $track_place $net] channel x ly
+        set layer metal2
+    }
+    box values [snapped [expr {$x - 0.1}]]um [snapped [expr {$ly - 0.1}]]um [snapped [expr {$x + 0.1}]]um [snapped [expr {$ly + 0.1}]]um
+    label $net c $layer
+}
+
+select top cell
+save girth_core
+gds write girth_core.gds
+puts "girth_core: [format %.1f [expr {$outer_right - $outer_left}]] x [format %.1f [expr {$outer_top + 0.2}]] um"
+quit -noprompt
