@@ -392,7 +392,7 @@ proc trim_rows {} {
         lset central $index H
     }
 
-    # taps in a third of the way out, so that no diffusion is 15 um from a tie
+    # ties a third of the way out, so that every diffusion lies within 15 um of one
     set inner [expr {($pairs + 1) / 3}]
     set central [linsert $central [expr {$pairs + 1 + $inner}] T]
     set central [linsert $central [expr {$pairs - $inner}] T]
@@ -783,6 +783,24 @@ proc rows {} {
 }
 
 proc rail {model} { return [expr {$model eq "nfet" ? "VSSA" : "VDDA"}] }
+
+# report the common-centroid orders
+set names {}
+foreach row [trim_rows] {
+    lassign $row kind nets
+    lappend names [expr {$kind eq "U" ? [string map {_s ""} [lindex $nets end]] : $kind}]
+}
+puts "girth_core: trim rows from the bottom, b = bit, F = fixed, H = half fixed, S = diode and taps, D = dummy, T = tie"
+puts "girth_core:   [join $names { }]"
+lassign [scm_grid] half grid
+puts "girth_core: SCM grid, A = WI M1, B = WI M2, C = MI M4, D = MI M3, . = dummy"
+foreach y {1 0 -1} {
+    set line ""
+    for {set x [expr {-$half}]} {$x <= $half} {incr x} {
+        append line [string map {wi_m1 A wi_m2 B mi_m4 C mi_m3 D} [expr {[dict exists $grid "$x $y"] ? [dict get $grid "$x $y"] : "."}]]
+    }
+    puts "girth_core:   $line"
+}
 
 # dry run: where every terminal falls along x, which nets need a trunk
 set dry 1

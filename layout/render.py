@@ -1,6 +1,4 @@
 # Layout picture of girth_core
-#
-# klayout -zz -rd gds=build/layout/girth_core.gds -rd png=doc/girth_core_layout.png -r layout/render.py
 
 import os
 import sys
