@@ -39,7 +39,7 @@ $(LAYOUT): layout/girth_core.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/girth_core.tcl </dev/null >girth_core.log 2>&1
-	@grep -q '^girth_core: ' build/layout/girth_core.log && test -s $@ || { cat build/layout/girth_core.log; echo "no layout from layout/girth_core.tcl"; rm -f $@; exit 1; }
+	@grep -q '^girth_core: wrote' build/layout/girth_core.log && test -s $@ || { cat build/layout/girth_core.log; echo "no layout from layout/girth_core.tcl"; rm -f $@; exit 1; }
 	@grep '^girth_core: ' build/layout/girth_core.log
 
 # picture of the layout for the documents

@@ -954,5 +954,5 @@ foreach net $ports {
 select top cell
 save girth_core
 gds write girth_core.gds
-puts "girth_core: [format %.1f [expr {$outer_right - $outer_left}]] x [format %.1f [expr {$outer_top + 0.2}]] um"
+puts "girth_core: wrote girth_core.gds, [format %.1f [expr {$outer_right - $outer_left}]] x [format %.1f [expr {$outer_top + 0.2}]] um"
 quit -noprompt
