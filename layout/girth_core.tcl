@@ -221,14 +221,15 @@ proc place_row {cells y} {
 
 # ---------------------------------------------------------------- channels
 
-# small-signal nets of the reference loop, each kept on its own shielded track
+# small-signal nets of the reference loop, each kept on a track of its own
 set loop_nets {vref vx wi_gate mi_gate tail left right fold otaout pgate}
 
 # Pack the nets of a channel onto horizontal m2 tracks, each net on one track
-# from its leftmost to its rightmost stub or trunk. Quiet nets share tracks;
-# every loop net gets a track of its own with a rail track (shield) below it,
-# because a few femtofarads from the OTA output into a mirror node act through
-# the Miller effect. Returns {net track ...}, shields under the key "".
+# from its leftmost to its rightmost stub or trunk. Quiet nets share tracks.
+# Every loop net gets a track of its own with an empty one below it, because a
+# few femtofarads from the OTA output into a mirror node act through the Miller
+# effect; a grounded shield there cost more margin than the coupling it removed.
+# Returns {net track ...}.
 proc pack {terminals} {
     set span {}
     foreach terminal $terminals {
@@ -254,21 +255,17 @@ proc pack {terminals} {
         dict set result $net $track
     }
     set next [llength $ends]
-    set shields {}
     foreach net [lsort [dict keys $span]] {
         if {$net ni $::loop_nets} { continue }
-        lappend shields $next
         dict set result $net [expr {$next + 1}]
         incr next 2
     }
-    dict set result "" $shields
     return $result
 }
 
 proc track_count {tracks} {
-    set used [concat [dict values [dict remove $tracks ""]] [dict get $tracks ""]]
-    if {![llength $used]} { return 0 }
-    return [expr {[tcl::mathfunc::max {*}$used] + 1}]
+    if {[dict size $tracks] == 0} { return 0 }
+    return [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
 }
 
 # height from the channel bottom to the diffusion bottom of the row above it
@@ -283,7 +280,7 @@ proc route_channel {name terminals tracks y} {
     foreach terminal $terminals {
         lassign $terminal net x from layer
         set level [expr {$y + 0.45 + [dict get $tracks $net] * $::track_pitch}]
-        if {$layer in {m1 m1tie}} {
+        if {$layer eq "m1"} {
             rect m1 [expr {$x - 0.13}] $level [expr {$x + 0.13}] $from
             via1_at $x $level v
         } else {
@@ -291,22 +288,6 @@ proc route_channel {name terminals tracks y} {
             via2_at $x $level
         }
         dict lappend span $net $x
-    }
-    set shields [dict get $tracks ""]
-    if {[llength $shields]} {
-        set all [concat {*}[dict values $span]]
-        foreach net [dict keys $span] { if {[dict exists $::trunk $net]} { lappend all [dict get $::trunk $net] } }
-        set low [expr {[tcl::mathfunc::min {*}$all] - 0.18}]
-        set high [expr {[tcl::mathfunc::max {*}$all] + 0.18}]
-        set tie [lsearch -inline -index 3 $terminals m1tie]
-        lassign $tie rail x from
-        set bottom [expr {$y + 0.45 + [tcl::mathfunc::min [dict get $tracks $rail] {*}$shields] * $::track_pitch}]
-        rect m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $from
-        foreach shield $shields {
-            set level [expr {$y + 0.45 + $shield * $::track_pitch}]
-            rect m2 $low [expr {$level - 0.13}] $high [expr {$level + 0.13}]
-            via1_at $x $level v
-        }
     }
     dict for {net xs} $span {
         set level [expr {$y + 0.45 + [dict get $tracks $net] * $::track_pitch}]
@@ -809,7 +790,7 @@ set row_terminals {}
 set widest 0
 foreach row $plan {
     lassign $row name model cells
-    set tie [list [rail $model] [expr {$row_left - 1.2}] 0 m1tie]
+    set tie [list [rail $model] [expr {$row_left - 1.2}] 0 m1]
     if {$name eq "trim"} {
         lassign [trim_array $row_left 0] right top terminals
         set trim_terminals $terminals
@@ -911,7 +892,7 @@ foreach row $plan {
         tap_strip nsc [expr {$nring_left - 0.205}] [expr {$nring_right + 0.205}] $tie_y
     }
     mcon_at $tie_x $tie_y
-    lappend drawn [list [rail $model] $tie_x [expr {$tie_y - 0.115}] m1tie]
+    lappend drawn [list [rail $model] $tie_x [expr {$tie_y - 0.115}] m1]
     if {$name eq "switches"} { lappend drawn {*}$trim_terminals }
     route_channel $name $drawn $tracks $y
     set y [expr {$top + 0.3}]
