@@ -53,7 +53,7 @@ meas tran edge_high when v(osc)=0.99 cross=1 td=$&trip_high
 let td_198_ns = (edge_high - trip_high) * 1e9
 let td_162_ns = $td_low_text
 let td_ns = $td_nominal_text
-let td_change_ns_per_v = (td_198_ns - td_162_ns) / 0.36
+let td_change_ns_per_v = abs(td_198_ns - td_162_ns) / 0.36
 echo "td_ns = $&td_ns"
 echo "td_162_ns = $&td_162_ns"
 echo "td_198_ns = $&td_198_ns"
