@@ -23,7 +23,10 @@ SWITCH_P = (1.0, 0.5)
 INVERTER_N = (0.5, 0.5)
 STARTUP_SENSE = (1.0, 10.0)
 KICK_LIMIT = (20.0, 1.0)
-START_CAP = 5
+DEAD_SENSE = (1.0, 1.0)
+NOR_PULLUP = (0.42, 1.0)
+NOR_PULLDOWN = (0.42, 16.0)
+START_CAP = 10
 
 # counts on the bias line
 K0 = 46
@@ -55,17 +58,17 @@ class Sheet:
     def note(self, x, y, text):
         self.lines.append("T {%s} %g %g 0 0 0.2 0.2 {}" % (text, x, y))
 
-    def fet(self, kind, x, y, size, drain, gate, source, bulk, name=None):
+    def fet(self, kind, x, y, size, drain, gate, source, bulk, name=None, flavour=""):
         self.count["M"] += 1
         name = name or "M%d" % self.count["M"]
         width, length = size
         area = 0.29 * width
         perimeter = 2 * (width + 0.29)
         self.lines.append(
-            "C {sky130_fd_pr/%s_01v8.sym} %g %g 0 0 {name=%s W=%g L=%g nf=1 mult=1 ad=%.4g as=%.4g pd=%.4g ps=%.4g "
-            "nrd=%.4g nrs=%.4g sa=0 sb=0 sd=0 model=%s_01v8 spiceprefix=X}"
-            % (kind, x, y, name, width, length, area, area, perimeter, perimeter,
-               0.29 / width, 0.29 / width, kind, ))
+            "C {sky130_fd_pr/%s_01v8%s.sym} %g %g 0 0 {name=%s W=%g L=%g nf=1 mult=1 ad=%.4g as=%.4g pd=%.4g ps=%.4g "
+            "nrd=%.4g nrs=%.4g sa=0 sb=0 sd=0 model=%s_01v8%s spiceprefix=X}"
+            % (kind, flavour, x, y, name, width, length, area, area, perimeter, perimeter,
+               0.29 / width, 0.29 / width, kind, flavour))
 
         # place one label on each pin; the drain pin is at y - 30 on an nfet and y + 30 on a pfet
         drain_y, source_y = (-30, 30) if kind == "nfet" else (30, -30)
@@ -236,19 +239,22 @@ def startup():
     sheet.fet("pfet", 0, 500, STARTUP_SENSE, "st", "pgate", "VDDA", "VDDA")
     sheet.note(300, 590, "clears the start-up cap in power-down")
     sheet.fet("nfet", 300, 700, (1.0, 0.5), "st", "enb", "VSSA", "VSSA")
-    sheet.note(600, 390, "kick gate: NOR of the sensed core and the power-down level")
-    sheet.fet("pfet", 600, 500, SWITCH_P, "nor1", "st", "VDDA", "VDDA")
+    sheet.note(600, 390, "kick gate: NOR of st and the power-down level, skewed by a W 0.42 L 1 lvt pull-up and a "
+               "W 0.42 L 16 pull-down to trip at 0.9 V at ss, 0 degC, 1.62 V, above the 0.8 V that a dip to 0.6 V "
+               "leaves on st; the lvt pfet leaks 1 nA at ff, 70 degC, a W 1 L 0.5 one 26 nA")
+    sheet.fet("pfet", 600, 500, NOR_PULLUP, "nor1", "st", "VDDA", "VDDA", flavour="_lvt")
     sheet.fet("pfet", 600, 700, SWITCH_P, "kick", "enb", "nor1", "VDDA")
-    sheet.fet("nfet", 900, 700, INVERTER_N, "kick", "st", "VSSA", "VSSA")
+    sheet.fet("nfet", 900, 700, NOR_PULLDOWN, "kick", "st", "VSSA", "VSSA")
     sheet.fet("nfet", 1200, 700, INVERTER_N, "kick", "enb", "VSSA", "VSSA")
-    sheet.note(1200, 290, "holds the sense node high after release so that no kick repeats")
-    sheet.fet("pfet", 1200, 400, SWITCH_P, "hold", "enb", "VDDA", "VDDA")
-    sheet.fet("pfet", 1500, 400, SWITCH_P, "st", "kick", "hold", "VDDA")
+    sheet.note(1200, 290, "dead-core sense: conducts once pgate sits a threshold above mi_gate, which a running core never reaches")
+    sheet.fet("nfet", 1200, 400, DEAD_SENSE, "st", "pgate", "mi_gate", "VSSA")
     sheet.note(1500, 590, "core kick: ties the core line to the MI SCM gate, so the core runs as a diode "
                "into the SCM and both SCMs carry current")
     sheet.fet("nfet", 1500, 700, (1.0, 0.5), "pgate", "kick", "mi_gate", "VSSA")
 
-    sheet.note(1800, 350, "start-up cap: MIM %g x %g um, small so that the kick ends before the core overshoots" % (START_CAP, START_CAP))
+    sheet.note(1800, 350, "start-up cap: MIM %g x %g um, long enough that the OTA inputs, which a fast supply return "
+               "couples up, discharge before release, and short enough that the kick ends within 40 us at ss, 0 degC, "
+               "1.62 V, where the tied core carries only 15 nA" % (START_CAP, START_CAP))
     sheet.lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=C1 model=cap_mim_m3_1 W=%g L=%g "
                        "MF=1 spiceprefix=X}" % (START_CAP, START_CAP))
     sheet.label(1800, 470, "st")
@@ -264,8 +270,9 @@ def startup():
         x = 600 + 200 * chain
         sheet.fet("nfet", x, 1300, NMIRROR_UNIT, "sense_s", "nbias", "sense_%d" % chain, "VSSA")
         sheet.fet("nfet", x, 1500, NMIRROR_UNIT, "sense_%d" % chain, "nbias", "VSSA", "VSSA")
-    sheet.note(300, 1690, "holds the sense node low in power-down")
+    sheet.note(300, 1690, "holds the sense node low in power-down and while the core kick is on")
     sheet.fet("nfet", 300, 1800, INVERTER_N, "sense", "enb", "VSSA", "VSSA")
+    sheet.fet("nfet", 300, 2000, INVERTER_N, "sense", "kick", "VSSA", "VSSA")
     sheet.note(600, 1690, "kick driver")
     sheet.fet("pfet", 600, 1800, SWITCH_P, "boost", "sense", "VDDA", "VDDA")
     sheet.fet("nfet", 600, 2000, INVERTER_N, "boost", "sense", "VSSA", "VSSA")
