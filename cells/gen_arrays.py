@@ -25,6 +25,7 @@ STARTUP_SENSE = (1.0, 10.0)
 KICK_LIMIT = (20.0, 1.0)
 DEAD_SENSE = (1.0, 1.0)
 NOR_PULLUP = (0.42, 1.0)
+NBIAS_CLEAR = (0.42, 4.0)
 NOR_PULLDOWN = (0.42, 16.0)
 START_CAP = 10
 
@@ -233,6 +234,10 @@ def startup():
     sheet.note(300, -110, "power-down pull-ups: W 1 L 0.5, off and leaking below 1 pA in operation")
     for k, line in enumerate(["pgate", "pbias", "pcas"]):
         sheet.fet("pfet", 300 * (k + 1), 0, SWITCH_P, line, "en", "VDDA", "VDDA")
+    sheet.note(1200, -110, "power-down pull-down: W 0.42 L 4 clears nbias, which a conversion leaves charged and whose "
+               "slow decay would keep the bias-line sinks drawing from the pulled-up pbias; it leaks below 5 pA "
+               "into the 100 nA diode in operation")
+    sheet.fet("nfet", 1200, 200, NBIAS_CLEAR, "nbias", "enb", "VSSA", "VSSA")
 
     # core kick, released by a copy of the core current charging a MIM node
     sheet.note(0, 390, "start-up sense: W 1 L 10 copies the core line into the MIM node, no current once charged")
