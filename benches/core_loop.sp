@@ -24,11 +24,11 @@ rt4 hi trim4 10k
 ren hi en 10k
 
 * core with the probe between its OTA output and gate line
-xcore VDDA VSSA otaout pgate pbias pcas nbias mi_gate trim0 trim1 trim2 trim3 trim4 iramp ipnp icomp ishot
+xcore VDDA VSSA otaout pgate pbias pcas nbias mi_gate wi_gate trim0 trim1 trim2 trim3 trim4 iramp ipnp icomp ishot
 + girth_core
 vinj otaout pgate dc 0 ac 0
 iinj VSSA pgate dc 0 ac 0
-xstart VDDA VSSA en pgate pbias pcas nbias mi_gate startup
+xstart VDDA VSSA en pgate pbias pcas nbias mi_gate wi_gate startup
 
 * next stages with the ramp held at zero; the untrimmed tap's current is read in vipnp
 rosc_en VSSA osc_en 1k

@@ -19,11 +19,11 @@ rt4 hi trim4 10k
 ren hi en 10k
 
 * reference core with the probe between its OTA output and gate line
-xcore VDDA VSSA otaout pgate pbias pcas nbias mi_gate trim0 trim1 trim2 trim3 trim4 iramp ipnp icomp ishot
+xcore VDDA VSSA otaout pgate pbias pcas nbias mi_gate wi_gate trim0 trim1 trim2 trim3 trim4 iramp ipnp icomp ishot
 + girth_core
 vinj otaout pgate dc 0 ac 0
 iinj VSSA pgate dc 0 ac 0
-xstart VDDA VSSA en pgate pbias pcas nbias mi_gate startup
+xstart VDDA VSSA en pgate pbias pcas nbias mi_gate wi_gate startup
 
 * next stages and wire loads as in girth_analog, with the ramp held at zero; the
 * untrimmed tap's current is read in vipnp
@@ -35,20 +35,27 @@ xcomp VDDA VSSA en iramp veb icomp trip comparator
 xtoggle VDDA VSSA en trip shot_gate osc toggle
 xwires VSSA pgate pbias pcas nbias iramp veb icomp ishot trip shot_gate osc en osc_en girth_wires
 
-* Pick the running operating point over the zero-current one. Most nodes set here
-* sit a gate voltage above VSSA; the gate lines sit a gate voltage below the
-* supply. A cleared kick lets the start-up hold its sense node at VDDA.
-.nodeset v(mi_gate)=0.7 v(nbias)=0.55 v(xcore.wi_gate)=0.55 v(xcore.vx)=0.09 v(xcore.vref)=0.09
-.nodeset v(pgate)={vdd-0.95} v(otaout)={vdd-0.95} v(pbias)={vdd-0.95} v(pcas)={vdd-1.15} v(xcore.tail)=1.1
-.nodeset v(xcore.xota.left)=0.45 v(xcore.xota.right)=0.45 v(xstart.kick)=0
+* Hold the gate line at its running level below VDDA through a large inductor, which is a short
+* for the operating point and open for the loop. The self-biased core has a zero-current
+* point and, at low gate voltages, a latched high-current one, and node sets did not pick
+* the running point at every corner. The hold level is found below, where the hold
+* carries no current, so the operating point is the free one.
+vhold VDDA hold 1.0
+lhold hold pgate 1e12
 
-.save v(otaout) v(pgate) i(vinj) i(vipnp)
+.save v(otaout) v(pgate) i(vinj) i(vipnp) i(vhold)
 
 .control
+* find the running level where the hold carries no current, between the latched and the dead points
+dc vhold 1.3 0.7 -5m
+meas dc hold_level when i(vhold)=0 cross=1
+alter vhold = $&hold_level
+
 * check the operating point
 op
 let ipnp_na = i(vipnp) * 1e9
-print ipnp_na
+let hold_na = i(vhold) * 1e9
+print ipnp_na hold_na
 
 * voltage injection
 alter vinj acmag = 1

@@ -11,7 +11,9 @@ HERE = Path(__file__).resolve().parent
 
 # unit devices, um
 NFET_UNIT = (sizing.UNIT_WIDTH, sizing.UNIT_LENGTH)
-PFET_UNIT = (8.0, 10.0)
+CORE_UNIT = (8.0, 20.0)
+CORE_FINGERS = 2
+CORE_CAP = (38.0, 39.5)
 NMIRROR_UNIT = (1.5, 10.0)
 TRIM_SEGMENT = (0.45, 19.0)
 TRIM_SEGMENTS = 8
@@ -59,16 +61,20 @@ class Sheet:
     def note(self, x, y, text):
         self.lines.append("T {%s} %g %g 0 0 0.2 0.2 {}" % (text, x, y))
 
-    def fet(self, kind, x, y, size, drain, gate, source, bulk, name=None, flavour=""):
+    def fet(self, kind, x, y, size, drain, gate, source, bulk, name=None, flavour="", fingers=1):
         self.count["M"] += 1
         name = name or "M%d" % self.count["M"]
         width, length = size
-        area = 0.29 * width
-        perimeter = 2 * (width + 0.29)
+
+        # fingers share their inner diffusions, so each side keeps about half of them
+        finger = width / fingers
+        strips = (fingers + 1) // 2 if fingers > 1 else 1
+        area = 0.29 * finger * strips
+        perimeter = 2 * (finger + 0.29) * strips
         self.lines.append(
-            "C {sky130_fd_pr/%s_01v8%s.sym} %g %g 0 0 {name=%s W=%g L=%g nf=1 mult=1 ad=%.4g as=%.4g pd=%.4g ps=%.4g "
+            "C {sky130_fd_pr/%s_01v8%s.sym} %g %g 0 0 {name=%s W=%g L=%g nf=%d mult=1 ad=%.4g as=%.4g pd=%.4g ps=%.4g "
             "nrd=%.4g nrs=%.4g sa=0 sb=0 sd=0 model=%s_01v8%s spiceprefix=X}"
-            % (kind, flavour, x, y, name, width, length, area, area, perimeter, perimeter,
+            % (kind, flavour, x, y, name, width, length, fingers, area, area, perimeter, perimeter,
                0.29 / width, 0.29 / width, kind, flavour))
 
         # place one label on each pin; the drain pin is at y - 30 on an nfet and y + 30 on a pfet
@@ -146,12 +152,21 @@ def pmirror():
         sheet.pin(-600, 60 * k, net, direction)
 
     # core line, one unit per branch and one for the tap
-    sheet.note(0, -250, "core line: pfet units W 8 L 10, 100 nA at i_f near 16, 0.7 pF each")
+    sheet.note(0, -250, "core line: pfet units W 8 L 20 in two 4 um fingers, out of the leaky wide bin, 160 um2 "
+               "each so that a unit's mismatch tilts the period's temperature slope little; about 1.4 pF each")
     for k, drain in enumerate(["wi_gate", "mi_gate", "tail"]):
-        sheet.fet("pfet", 200 * k, 0, PFET_UNIT, drain, "pgate", "VDDA", "VDDA")
+        sheet.fet("pfet", 200 * k, 0, CORE_UNIT, drain, "pgate", "VDDA", "VDDA", fingers=CORE_FINGERS)
     sheet.note(600, -150, "core tap: one unit, 100 nA into the n mirror, so that it drifts with VDDA exactly as "
                "the MI branch that the loop holds")
-    sheet.fet("pfet", 600, 0, PFET_UNIT, "nbias", "pgate", "VDDA", "VDDA")
+    sheet.fet("pfet", 600, 0, CORE_UNIT, "nbias", "pgate", "VDDA", "VDDA", fingers=CORE_FINGERS)
+
+    # loop compensation on the core gate line
+    sheet.note(800, -150, "loop compensation: MIM %g x %g um, 3 pF from the core gate line to VDDA, sets the OTA "
+               "loop's crossover near 20 kHz, below the OTA mirror poles" % CORE_CAP)
+    sheet.lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C1 model=cap_mim_m3_1 W=%g L=%g "
+                       "MF=1 spiceprefix=X}" % CORE_CAP)
+    sheet.label(800, -30, "pgate")
+    sheet.label(800, 30, "VDDA")
 
     # nfet mirror from the core tap
     sheet.note(0, 250, "n mirror: units W 1.5 L 10 at 25 nA, diode of %d, sinks of %d and %d" % (
@@ -223,7 +238,7 @@ def pmirror():
 def startup():
     sheet = Sheet()
     ports = [("VDDA", "inout"), ("VSSA", "inout"), ("en", "in"), ("pgate", "inout"), ("pbias", "inout"),
-             ("pcas", "inout"), ("nbias", "in"), ("mi_gate", "inout")]
+             ("pcas", "inout"), ("nbias", "in"), ("mi_gate", "inout"), ("wi_gate", "inout")]
     for k, (net, direction) in enumerate(ports):
         sheet.pin(-400, 40 * k, net, direction)
 
@@ -253,9 +268,10 @@ def startup():
     sheet.fet("nfet", 1200, 700, INVERTER_N, "kick", "enb", "VSSA", "VSSA")
     sheet.note(1200, 290, "dead-core sense: conducts once pgate sits a threshold above mi_gate, which a running core never reaches")
     sheet.fet("nfet", 1200, 400, DEAD_SENSE, "st", "pgate", "mi_gate", "VSSA")
-    sheet.note(1500, 590, "core kick: ties the core line to the MI SCM gate, so the core runs as a diode "
-               "into the SCM and both SCMs carry current")
-    sheet.fet("nfet", 1500, 700, (1.0, 0.5), "pgate", "kick", "mi_gate", "VSSA")
+    sheet.note(1500, 590, "core kick: ties the core line to the WI SCM gate, so the core runs as a diode into "
+               "that SCM and charges its 67-unit gate line; the WI SCM's gate sits 0.2 V below the MI one, so the "
+               "tied core still carries tens of nA at ss, 0 degC, 1.62 V")
+    sheet.fet("nfet", 1500, 700, (1.0, 0.5), "pgate", "kick", "wi_gate", "VSSA")
 
     sheet.note(1800, 350, "start-up cap: MIM %g x %g um, long enough that the OTA inputs, which a fast supply return "
                "couples up, discharge before release, and short enough that the kick ends within 40 us at ss, 0 degC, "

@@ -5,9 +5,9 @@
 .subckt girth_analog VDDA VSSA en osc_en trim0 trim1 trim2 trim3 trim4 osc
 
 * reference and its start-up
-xcore VDDA VSSA pgate pgate pbias pcas nbias mi_gate trim0 trim1 trim2 trim3 trim4 ramp veb icomp ishot
+xcore VDDA VSSA pgate pgate pbias pcas nbias mi_gate wi_gate trim0 trim1 trim2 trim3 trim4 ramp veb icomp ishot
 + girth_core
-xstart VDDA VSSA en pgate pbias pcas nbias mi_gate startup
+xstart VDDA VSSA en pgate pbias pcas nbias mi_gate wi_gate startup
 
 * oscillator
 xpnp veb VSSA pnp_ref

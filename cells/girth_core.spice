@@ -1,6 +1,6 @@
 * GIRTH reference core
 
-.subckt girth_core VDDA VSSA otaout pgate pbias pcas nbias mi_gate trim0 trim1 trim2 trim3 trim4 iramp ipnp icomp ishot
+.subckt girth_core VDDA VSSA otaout pgate pbias pcas nbias mi_gate wi_gate trim0 trim1 trim2 trim3 trim4 iramp ipnp icomp ishot
 
 * self-cascode pair, weak inversion on the positive loop
 xwi wi_gate vref VSSA scm_wi

@@ -12,6 +12,7 @@ C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=pbias}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=pcas}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=nbias}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=mi_gate}
+C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=wi_gate}
 T {enable inverter, minimum devices} 0 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=enb}
@@ -84,11 +85,11 @@ C {devices/lab_pin.sym} 1220 370 0 0 {name=l49 lab=st}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l50 lab=pgate}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l51 lab=mi_gate}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l52 lab=VSSA}
-T {core kick: ties the core line to the MI SCM gate, so the core runs as a diode into the SCM and both SCMs carry current} 1500 590 0 0 0.2 0.2 {}
+T {core kick: ties the core line to the WI SCM gate, so the core runs as a diode into that SCM and charges its 67-unit gate line; the WI SCM's gate sits 0.2 V below the MI one, so the tied core still carries tens of nA at ss, 0 degC, 1.62 V} 1500 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 700 0 0 {name=M14 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 670 0 0 {name=l53 lab=pgate}
 C {devices/lab_pin.sym} 1480 700 0 0 {name=l54 lab=kick}
-C {devices/lab_pin.sym} 1520 730 0 0 {name=l55 lab=mi_gate}
+C {devices/lab_pin.sym} 1520 730 0 0 {name=l55 lab=wi_gate}
 C {devices/lab_pin.sym} 1520 700 0 0 {name=l56 lab=VSSA}
 T {start-up cap: MIM 10 x 10 um, long enough that the OTA inputs, which a fast supply return couples up, discharge before release, and short enough that the kick ends within 40 us at ss, 0 degC, 1.62 V, where the tied core carries only 15 nA} 1800 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}

@@ -13,10 +13,11 @@ UNIT_NFET = {"vt0": 0.583, "isq": 171.1e-9, "n": 1.441}
 UNIT_WIDTH = 3.5
 UNIT_LENGTH = 7.0
 
-# weak-inversion SCM: M1 is two by two units, M2 is 15 units in parallel
+# weak-inversion SCM: M1 is two by two units, M2 is 63 units in parallel
 WI_M1_SERIES = 2
 WI_M1_PARALLEL = 2
-WI_M2_PARALLEL = 15
+WI_M2_PARALLEL = 63
+MI_ALPHA3 = 8
 
 # Source-referred slope of each SCM against the ACM, U_REF phi_t / V measured at 100 nA by
 # benches/devparams.py at tt. The kit's nfet gives about 0.8 of the ACM's source slope,
@@ -86,7 +87,7 @@ class Design:
     s4: float
 
 
-def design(isq=UNIT_NFET["isq"], width=UNIT_WIDTH, length=UNIT_LENGTH, alpha3=5, m4_series=3, m4_parallel=1,
+def design(isq=UNIT_NFET["isq"], width=UNIT_WIDTH, length=UNIT_LENGTH, alpha3=MI_ALPHA3, m4_series=3, m4_parallel=1,
            source_factor=SOURCE_FACTOR, temp_c=27.0, m2_parallel=WI_M2_PARALLEL):
     """Size both SCMs from the unit device and the chosen MI ratio.
 
@@ -152,7 +153,7 @@ def scm_mismatch_mv(result, n=UNIT_NFET["n"], width=UNIT_WIDTH, length=UNIT_LENG
 def main(argv=None):
     parser = argparse.ArgumentParser(description="size the reference's SCMs")
     parser.add_argument("--isq", type=float, default=UNIT_NFET["isq"], help="I_SQ of the unit nfet, A")
-    parser.add_argument("--alpha3", type=int, default=5)
+    parser.add_argument("--alpha3", type=int, default=MI_ALPHA3)
     parser.add_argument("--m4-series", type=int, default=3)
     parser.add_argument("--m4-parallel", type=int, default=1)
     parser.add_argument("--kmi", type=float, default=2.0, help="K_MI for the reference point")

@@ -33,31 +33,33 @@ def test_if4_closes_the_loop():
 
 def test_design_current_follows_isq():
     base = sizing.design()
-    assert base.alpha1 == 16
-    assert base.alpha3 == 5
-    assert base.current == pytest.approx(97.8e-9, rel=0.02)
-    assert base.if4 == pytest.approx(3.43, rel=0.01)
+    assert base.alpha1 == 64
+    assert base.alpha3 == 8
+    assert base.current == pytest.approx(107.3e-9, rel=0.02)
+    assert base.if4 == pytest.approx(3.76, rel=0.01)
     doubled = sizing.design(isq=2 * sizing.UNIT_NFET["isq"])
     assert doubled.current == pytest.approx(2 * base.current, rel=1e-6)
 
 
 def test_plain_acm_gives_the_first_prediction():
     # alpha1 = 20 without source factors is the first cut's 99 nA and 84 mV
-    plain = sizing.design(m2_parallel=19, source_factor={"wi": 1.0, "mi": 1.0})
+    plain = sizing.design(alpha3=5, m2_parallel=19, source_factor={"wi": 1.0, "mi": 1.0})
     assert plain.current == pytest.approx(99.0e-9, rel=0.01)
     assert plain.vref == pytest.approx(83.9e-3, rel=0.01)
 
 
 def test_source_factors_predict_the_first_cut():
     # the same arrays with the kit's source factors give the 130 nA that the first cut ran at
-    first = sizing.design(m2_parallel=19)
+    first = sizing.design(alpha3=5, m2_parallel=19)
     assert first.current == pytest.approx(130e-9, rel=0.03)
     assert first.vref == pytest.approx(101e-3, rel=0.02)
 
 
 def test_error_sensitivity_sign_and_size():
     result = sizing.design()
-    assert sizing.error_sensitivity(result) == pytest.approx(0.0327, rel=0.02)
+    assert sizing.error_sensitivity(result) == pytest.approx(0.0208, rel=0.02)
+    first = sizing.design(alpha3=5, m2_parallel=15)
+    assert sizing.error_sensitivity(first) == pytest.approx(0.0327, rel=0.02)
 
 
 # bad input
