@@ -60,7 +60,7 @@ $(COSIM_VVP): rtl/girth_ctrl.sv
 # main job and tests
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim test pytest signoff characteristic
+.PHONY: deps sim test pytest signoff characteristic breakdown crossings
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -81,3 +81,22 @@ test: pytest signoff
 # refit the code-to-temperature characteristic at typical from the transistor oscillator
 characteristic: all
 	signoff sim benches/characteristic.toml characteristic --corner tt_027C_1v80
+
+# share of each device group in the mismatch of the 70 degC reading, at typical
+breakdown: all
+	signoff sim benches/breakdown.toml breakdown --corner tt_027C_1v80 --out build/breakdown
+
+# each block's shortest bench once at the crossings, outside CI
+CROSSINGS := ss_000C_1v62 ss_000C_1v98 ss_070C_1v62 ff_070C_1v62 ss_000C_1v62_lowrc ff_070C_1v98_highrc
+CROSSING_BENCHES := wake loop comparator supply_dip
+
+crossings: all
+	@rm -f build/crossings.txt; mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench at $$corner"; \
+	  if signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner-$$bench \
+	       > build/crossings/$$corner-$$bench.log 2>&1; \
+	  then echo "$$corner $$bench ran" >> build/crossings.txt; \
+	  else echo "$$corner $$bench FAILED" >> build/crossings.txt; fi; \
+	  grep '^row ' build/crossings/$$corner-$$bench.log | sed "s/^/    /" >> build/crossings.txt; done; done
+	@cat build/crossings.txt

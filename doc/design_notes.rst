@@ -81,6 +81,78 @@ A command bench sees only its listed cells
    The device-parameter bench with one cell in its list got a netlist without scm_wi. A command bench
    now lists every cell whose netlist it reads.
 
+Mismatch of the reference
+   The first cut read 70 °C with a σ of 3.6 °C after an ideal 27 °C trim, over 40 mismatch samples of
+   the project's seeds 1 to 40 at tt (a DC proxy of the period, V_EB/I_ramp at 27 and 70 °C, which
+   agreed with oscillator runs within 0.5 °C on two samples). The one-sided rise of the reference
+   current seen in another set of eight samples was not reproduced on these seeds (mean 95.6 nA, σ
+   9.7 nA, against 97.8 nA without mismatch). The error tracked the OTA's input offset (correlation
+   0.97, 1.54 °C/mV, offset σ 2.3 mV). An offset enters the loop as an error on V_REF, which is
+   constant, while V_X and with it the reference follow temperature, so the relative error of the
+   current and the period's slope both change. Each mirror of the reference line adds the same kind
+   of error, a threshold offset ΔV_T that moves the current by ΔV_T·g_m/I_D, whose temperature
+   coefficient tilts the period.
+
+   The shares below are each group's σ of the 70 °C reading: the slope of the reading against a
+   1 mV threshold shift of every unit of the group, times the kit's unit σ over the square root of
+   the group's units. The first cut's column comes from an uncommitted linear script on commit
+   814d0a4, the second from ``make breakdown`` on commit 78cbcb8 (2026-12-24), at tt.
+
+   =========================  ==============  ==============
+   Group                      First cut (°C)  Redesign (°C)
+   =========================  ==============  ==============
+   OTA pfet mirror M7, M8     1.76 each       0.59, 0.58
+   OTA nfet mirrors M3 to M6  about 1.28 each 0.43 to 0.45
+   OTA input pair M1, M2      0.43 each       0.17 each
+   core line, mi_gate branch  0.36            0.19
+   weak-inversion SCM M1      0.32            0.19
+   core line, nbias branch    0.26            0.15
+   n mirror diode             0.26            0.24
+   moderate-inversion SCM M4  0.26            0.16
+   all groups (root sum)      3.69            1.32
+   =========================  ==============  ==============
+
+   The first cut's OTA pair ran at a g_m/I_D of only 18 V⁻¹ (W = 50 µm, L = 5 µm, body at VDDA), while
+   its mirrors, small and at a g_m/I_D of 15 to 19 V⁻¹, set most of the offset. The redesign raised
+   α1 of the weak-inversion SCM from 16 to 64, so V_REF rose to about 137 mV and the sensitivity of the
+   current to an offset fell from 3.27 to 2.08 %/mV, widened the pair and moved the mirrors to long,
+   narrow devices at a low g_m/I_D. The same DC proxy over 24 samples, with the redesigned OTA and the
+   core line still at W = 8 µm, L = 10 µm, gave a σ of 1.23 °C (worst 2.9 °C) and an offset σ of
+   1.05 mV. The OTA mirrors still lead the table. temp_error_mismatch itself comes from the
+   temperature bench.
+
+OTA mirrors that ate the phase margin
+   A first resize against the OTA offset used a W = 500 µm, L = 2 µm input pair with nfet mirrors of
+   three W = 1 µm, L = 20 µm devices in series and pfet mirrors of two W = 2 µm, L = 20 µm. The loop
+   bench gave phase margins from −64° to +2°, because the mirror poles fell below the loop's unity
+   gain. The pair is now W = 250 µm, L = 2 µm in 50 fingers, each nfet mirror device is two
+   W = 0.75 µm, L = 16 µm in series, and each pfet mirror device is W = 1 µm, L = 20 µm. The low
+   g_m/I_D of the mirrors keeps their offset small at a small gate area.
+
+Loop gain raised by the 64:1 SCM
+   Raising α1 of the weak-inversion SCM to 64 raised the loop gain, and the margin fell to 28° with no
+   compensation. A 3 pF MIM from the core gate line to VDDA and core-line units of W = 8 µm,
+   L = 20 µm brought it to 62.8°, 65.8° and 58.1° at tt, ss and ff (``signoff sim`` of the loop bench
+   on commit 78cbcb8).
+
+A series α1 that did not help
+   α1 = 49 from four M1 units in series and 12 in parallel left the σ of the 70 °C error at 3.2 °C,
+   because the series chain adds the mismatch of its own units. α1 = 64 from 63 parallel M2 units
+   brought it to 2.1 °C with the first-cut OTA.
+
+Wake through a 67-unit gate line
+   With 67 units on the weak-inversion gate line, wake at ss, 0 °C, 1.62 V took 86 to 99 µs. The kick
+   that tied the core gate line to mi_gate left only about 1 nA in the tied core there. The core kick
+   now ties the core gate line to wi_gate instead, and wake_time at ss is 70.3 µs (CI run of
+   2026-12-24 on commit 78cbcb8).
+
+A second operating point of the redesigned core
+   The 64:1 core has a latched high-current DC point with the core gate line below about 0.4 V at tt,
+   where the first cut had none, and an operating point found by ``op`` or by node sets fell into it
+   or into the zero-current point. The loop and breakdown benches hold the gate line through a
+   1e12 H inductor from a swept source and take the level where the hold current crosses zero from
+   the top of the sweep, which is the running point.
+
 Oscillator
 ----------
 

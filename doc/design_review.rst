@@ -109,3 +109,98 @@ or run that covers it. A cover that is not built yet names the pending item that
      - clk is free-running and gated inside girth_ctrl. A host that stops it restarts it before start
        rises and keeps it running until done.
      - Logic test of a host that stops and restarts clk before start.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole circuit (all rows met on the schematics except the pending ones) was read
+again with runs of its own, and the plan was read once more against it. CR marks a fault found in the
+circuit or its benches, PR a fault in the plan of the work that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - Under mismatch the period's temperature slope tilts, and a one-point trim can't remove a tilt.
+       Eight samples gave a 70 °C to 27 °C period ratio of 0.8138 to 0.8353 against 0.8154, so that
+       70 °C read 2.6 °C low on average after an ideal trim, and the reference current rose in every
+       sample.
+     - Blocks temp_error_mismatch.
+     - The share of each device group was found first (see "Mismatch of the reference" in the design
+       notes). The OTA offset dominated, and the ratio of the weak-inversion SCM was raised so that
+       an offset moves the current less. The reference mirrors and the OTA were resized at their
+       cause.
+     - The breakdown bench (``make breakdown``); temp_error_mismatch over its 20 samples.
+   * - CR-2
+     - The start-up kick fired once per enable, so a 5 µs dip of the supply and en to 0.6 V left the
+       reference at 0.45 nA at tt and 0.38 nA at ff, 0 °C, 1.98 V.
+     - A reference dead until the next enable.
+     - The start-up senses the core current all the time and kicks whenever it is near zero with en
+       high, with a hysteresis that never kicks a running core.
+     - supply_dip_recovery at every corner (dips to 0.6, 0 and 1.2 V and a slow return).
+   * - CR-3
+     - comparator_delay_supply_change was signed under a maximum, so a delay that fell with the supply
+       passed at any size (−6.1 ns/V at slow process, 70 °C).
+     - A row that can't fail in one direction.
+     - The bench prints the magnitude, and the comparator rows run at 0 and 70 °C at each corner.
+     - The comparator rows; the slow and hot crossing.
+   * - CR-4
+     - The power-down bench held en low from time zero, which is not the state a conversion leaves.
+     - The row may not measure the product's state.
+     - The bench enables the analog, lets it oscillate, disables it and takes the current afterwards.
+       nbias is now cleared in power-down, because the bias-line sinks kept drawing after a
+       conversion.
+     - powerdown_current.
+   * - CR-5
+     - CI's CPU time (125 to 190 CPU-minutes on 8 cores) would outgrow a 2-core machine that stops at
+       120 minutes once the temperature bench, the extracted core and the model were added.
+     - A submission that doesn't land.
+     - A share for each bench, oscillator decks that step freely through the wake, and conversions
+       whose time points were counted and cut without weakening the clock or the co-simulation.
+     - The README's CPU table from a clean-clone run.
+   * - CR-6
+     - girth_ctrl gates its clock with a behavioural latch and an AND, which synthesis maps to plain
+       logic on the clock path.
+     - Risks the flow rows.
+     - The kit's integrated clock-gate cell in synthesis, with a behavioural model for simulation.
+     - The flow rows (pending, ``flow``).
+   * - PR-1
+     - Once girth_core is drawn, the whole circuit simulates its extraction, so a planted patch to its
+       schematic moves only the LVS reference and the row that caught it stays met.
+     - A fault check that fails.
+     - Faults on the drawn core are aimed at LVS or carried by the layout script, and a fault that
+       must move a simulated figure sits in a cell that stays schematic.
+     - The faults check of both configurations.
+   * - PR-2
+     - The plan's CPU budget did not add up, even with conversions as cheap as oscillator runs.
+     - A submission that doesn't land.
+     - A share for each part of CI, four reads per corner with the 10 °C sweep outside CI, and short
+       counting windows where the corners show that they move the code by less than one count.
+     - temperature_window; the README's CPU table.
+   * - PR-3
+     - The core's own row could not run as first described: a bench in an analog configuration fails
+       on an undrawn listed cell, flat extraction renumbers devices, and loop.sp held the four leaf
+       cells.
+     - Blocks core_loop_phase_margin and ota_loop_phase_margin.
+     - core_loop includes the next stages as its own subcircuits and lists only girth_core, currents
+       are read through 0 V sources on core ports, and loop.sp opens the loop between girth_core's
+       split pins otaout and pgate.
+     - core_loop_phase_margin; ota_loop_phase_margin.
+   * - PR-4
+     - The crossings were planned before the core was drawn, on a circuit that changes afterwards.
+     - Crossings recorded for a circuit that no longer exists.
+     - The crossings run last, on the extracted core with the repaired start-up, and slow and hot
+       joins them.
+     - ``make crossings`` and its README table (pending, ``crossings``).
+   * - PR-5
+     - The delay-change repair had no run that could show it, because −6.1 ns/V was at ss, 70 °C.
+     - A repair with no evidence.
+     - The comparator rows run at 0 and 70 °C at each corner.
+     - The comparator rows (8.39 ns/V at ss, 70 °C in the CI run of 2026-12-24 on commit 78cbcb8,
+       a missed stretch row).
