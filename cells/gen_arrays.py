@@ -272,6 +272,13 @@ def startup():
                "that SCM and charges its 67-unit gate line; the WI SCM's gate sits 0.2 V below the MI one, so the "
                "tied core still carries tens of nA at ss, 0 degC, 1.62 V")
     sheet.fet("nfet", 1500, 700, (1.0, 0.5), "pgate", "kick", "wi_gate", "VSSA")
+    sheet.note(1500, 890, "MI gate lift: a W 1 L 0.5 follower from VDDA raises mi_gate while the kick is on, so the MI "
+               "SCM and the OTA's non-inverting input start with the core instead of waiting for the OTA to slew "
+               "them up, and the dead-core sense turns off; wake at ss, 0 degC, 1.62 V falls from 70 to about 53 us")
+    sheet.fet("nfet", 1500, 1000, (1.0, 0.5), "VDDA", "kick", "mi_gate", "VSSA")
+    sheet.note(1800, 890, "bias line tie: W 1 L 0.5 joins nbias to wi_gate while the kick is on, so the bias-line sinks "
+               "start with the core; without it and the lift, a 10 us ramp leaves the core at 0 nA at ss")
+    sheet.fet("nfet", 1800, 1000, (1.0, 0.5), "nbias", "kick", "wi_gate", "VSSA")
 
     sheet.note(1800, 350, "start-up cap: MIM %g x %g um, long enough that the OTA inputs, which a fast supply return "
                "couples up, discharge before release, and short enough that the kick ends within 40 us at ss, 0 degC, "
