@@ -26,7 +26,7 @@ rosc_en osc_en_source osc_en 1k
 xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
-.save v(osc) v(vdda) i(vsupply)
+.save v(osc) v(vdda) i(vsupply) v(xdut.xstart.kick)
 .tran 20n 350u
 
 .control
@@ -36,6 +36,11 @@ run
 meas tran supply_level avg v(vdda) from=1u to=2u
 let half = supply_level / 2
 meas tran osc_edges_before_off when v(osc)=$&half cross=4
+
+* check that the start-up stays off while the oscillator runs
+meas tran kick_running max v(xdut.xstart.kick) from=110u to=149u
+let kick_running_mv = kick_running * 1e3
+echo "kick_running_mv = $&kick_running_mv"
 
 * Average from 100 to 200 us after the disable. By then the pulled-up lines and the cleared
 * nodes have settled, and the current is within 15 % of its value 500 us after the disable and

@@ -23,19 +23,23 @@ rtrim4b supply_b trim4_b 10k
 xdutb supply_b 0 en_b osc_en_b 0 0 0 0 trim4_b osc_b girth_analog
 xloadb osc_b 0 0 supply_b supply_b osc_load_b sky130_fd_sc_hd__buf_1
 
-.save @m.xduta.xcore.xmi.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdutb.xcore.xmi.xm1.msky130_fd_pr__nfet_01v8[id]
+* Read the reference as the emitter current of pnp_ref, the untrimmed bias-line copy that the
+* core's ipnp port feeds. pnp_ref stays a schematic cell when girth_core is extracted.
+.save @q.xduta.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] @q.xdutb.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
 .tran 1u {stop} 0 1u
 
 .control
 run
-let ia = @m.xduta.xcore.xmi.xm1.msky130_fd_pr__nfet_01v8[id]
-let ib = @m.xdutb.xcore.xmi.xm1.msky130_fd_pr__nfet_01v8[id]
+let ia = @q.xduta.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let ib = @q.xdutb.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
 let tstop = time[length(time) - 1]
 let tfrom = tstop - 10u
 meas tran iref_final avg ia from=tfrom to=tstop
 meas tran iref_ramp_end avg ib from=tfrom to=tstop
-let err = abs(ib / iref_final - 1)
-meas tran t_settle when err=0.01 cross=last
+
+* take the last sample outside 1 % of final; a copy that never settles gives the window's end
+let late = time * (abs(ib / iref_final - 1) gt 0.01)
+meas tran t_settle max late
 let supply_at_final = 5u + 1m
 let settle_us = (t_settle - supply_at_final) * 1e6
 

@@ -46,31 +46,35 @@ let tfrom = tstop - 10u
 let ia = @q.xa.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
 meas tran ipnp_final avg ia from=tfrom to=tstop
 
-* take each copy from the supply back at its final value to the current staying within 1 % of final
+* take each copy from the supply back at its final value to its last sample outside 1 % of final
 let return_fast = 150u + 7u
 let return_slow = 150u + 56u
 
 let ib = @q.xb.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
 let err_b = abs(ib / ipnp_final - 1)
-meas tran t_b when err_b=0.01 cross=last
+let late_b = time * (err_b gt 0.01)
+meas tran t_b max late_b
 meas tran end_err_b max err_b from=tfrom to=tstop
 let dip_0v6_us = (t_b - return_fast) * 1e6
 
 let ic = @q.xc.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
 let err_c = abs(ic / ipnp_final - 1)
-meas tran t_c when err_c=0.01 cross=last
+let late_c = time * (err_c gt 0.01)
+meas tran t_c max late_c
 meas tran end_err_c max err_c from=tfrom to=tstop
 let dip_0v0_us = (t_c - return_fast) * 1e6
 
 let id = @q.xd.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
 let err_d = abs(id / ipnp_final - 1)
-meas tran t_d when err_d=0.01 cross=last
+let late_d = time * (err_d gt 0.01)
+meas tran t_d max late_d
 meas tran end_err_d max err_d from=tfrom to=tstop
 let dip_1v2_us = (t_d - return_fast) * 1e6
 
 let ie = @q.xe.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
 let err_e = abs(ie / ipnp_final - 1)
-meas tran t_e when err_e=0.01 cross=last
+let late_e = time * (err_e gt 0.01)
+meas tran t_e max late_e
 meas tran end_err_e max err_e from=tfrom to=tstop
 let dip_slow_us = (t_e - return_slow) * 1e6
 

@@ -22,40 +22,45 @@ ren en_source en 10k
 xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
-* Take the ramp and pnp currents at the mirror's output devices, the fixed block's
-* cascode and the five bit switches for the ramp. The reset switch's own current lags
-* them by up to 1 % for about 100 us at ss, 0 degC, while the ramp node holds still.
-.save @m.xdut.xcore.xmi.xm1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xmirror.xmfixed_out.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xmirror.xmbit0_out.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xmirror.xmbit1_out.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xmirror.xmbit2_out.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xmirror.xmbit3_out.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xmirror.xmbit4_out.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xmirror.xmipnp_out.msky130_fd_pr__pfet_01v8[id]
+* Read every current in the next stages, which stay schematic when girth_core is extracted.
+* The reference is read at its two untrimmed bias-line copies, the pnp_ref emitter (ipnp) and
+* the comparator's bias diode (icomp), and counts as settled once both are. The ramp current
+* is read at the reset switch, its only path to VSSA while osc_en is low.
+.save @q.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+.save @m.xdut.xcomp.xmbias.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xramp.xmsw.msky130_fd_pr__nfet_01v8[id]
+.save v(xdut.xstart.kick)
 .tran 0.1u 310u 0 0.5u
 
 .control
 run
-let iref = @m.xdut.xcore.xmi.xm1.msky130_fd_pr__nfet_01v8[id]
-let iramp = @m.xdut.xcore.xmirror.xmfixed_out.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xmbit0_out.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xmbit1_out.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xmbit2_out.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xmbit3_out.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror.xmbit4_out.msky130_fd_pr__pfet_01v8[id]
-let ipnp = @m.xdut.xcore.xmirror.xmipnp_out.msky130_fd_pr__pfet_01v8[id]
-meas tran iref_final avg iref from=290u to=310u
-meas tran iramp_final avg iramp from=290u to=310u
+let ipnp = @q.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let icomp = @m.xdut.xcomp.xmbias.msky130_fd_pr__nfet_01v8[id]
+let iramp = @m.xdut.xramp.xmsw.msky130_fd_pr__nfet_01v8[id]
 meas tran ipnp_final avg ipnp from=290u to=310u
-let eref = abs(iref/iref_final - 1)
-let eramp = abs(iramp/iramp_final - 1)
-let epnp = abs(ipnp/ipnp_final - 1)
-meas tran t_ref when eref=0.01 cross=last
-meas tran t_ramp when eramp=0.01 cross=last
-meas tran t_pnp when epnp=0.01 cross=last
+meas tran icomp_final avg icomp from=290u to=310u
+meas tran iramp_final avg iramp from=290u to=310u
+meas tran kick_end max v(xdut.xstart.kick) from=290u to=310u
+
+* take the last sample outside 1 % of final; a current that never settles gives the window's end
+let late_pnp = time * (abs(ipnp/ipnp_final - 1) gt 0.01)
+let late_comp = time * (abs(icomp/icomp_final - 1) gt 0.01)
+let late_ramp = time * (abs(iramp/iramp_final - 1) gt 0.01)
+meas tran t_pnp max late_pnp
+meas tran t_comp max late_comp
+meas tran t_ramp max late_ramp
+let t_ref = t_pnp
+if t_comp > t_ref
+  let t_ref = t_comp
+end
 let wake_us = (t_ref - 10u) * 1e6
 let wake_ramp_us = (t_ramp - 10u) * 1e6
 let wake_pnp_us = (t_pnp - 10u) * 1e6
-let iref_na = iref_final * 1e9
-let iramp_na = iramp_final * 1e9
 let ipnp_na = ipnp_final * 1e9
-print iref_na iramp_na ipnp_na
+let icomp_na = icomp_final * 1e9
+let iramp_na = iramp_final * 1e9
+let kick_end_mv = kick_end * 1e3
+print ipnp_na icomp_na iramp_na kick_end_mv
 print wake_us wake_ramp_us wake_pnp_us
 .endc
 .end
