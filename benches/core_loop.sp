@@ -11,6 +11,7 @@ GIRTH extracted core OTA loop phase margin
 .include $ROOT/build/netlist/sub/toggle.spice
 .options num_threads=1
 
+
 * supplies and static inputs, trim word 16
 vdd vdd_src 0 {vdd}
 rdd vdd_src VDDA 1
@@ -49,25 +50,40 @@ cosc osc VSSA 10f
 cen en VSSA 30f
 cosc_en osc_en VSSA 20f
 
-* Pick the running operating point over the zero-current one. Most nodes set here
-* sit a gate voltage above VSSA; the gate lines sit a gate voltage below the
-* supply. A cleared kick lets the start-up hold its sense node at VDDA.
-.nodeset v(mi_gate)=0.7 v(nbias)=0.55 v(xcore.wi_gate)=0.55 v(xcore.vx)=0.09 v(xcore.vref)=0.09
-.nodeset v(pgate)={vdd-0.95} v(otaout)={vdd-0.95} v(pbias)={vdd-0.95} v(pcas)={vdd-1.15} v(xcore.tail)=1.1
-.nodeset v(xcore.xota.left)=0.45 v(xcore.xota.right)=0.45 v(xstart.kick)=0
+* Hold the gate line at its running level below VDDA through a large inductor, which is a short
+* for the operating point and open for the loop. The self-biased core has a zero-current
+* point and, at low gate voltages, a latched high-current one, and node sets did not pick
+* the running point at every corner. The hold level is found below, where the hold
+* carries no current, so the operating point is the free one.
+vhold VDDA hold 1.0
+lhold hold pgate 1e12
 
-.save v(otaout) v(pgate) i(vinj) i(vipnp)
+.save v(otaout) v(pgate) i(vinj) i(vipnp) i(vhold)
 
 .control
+* bracket the running level, where the hold carries no current, from the latched side
+dc vhold 1.3 0.8 -50m
+meas dc coarse_level when i(vhold)=0 cross=1
+
+* refine it across the bracket
+let upper = coarse_level + 0.015
+let lower = coarse_level - 0.015
+dc vhold $&upper $&lower -3m
+meas dc hold_level when i(vhold)=0 cross=1
+alter vhold = $&hold_level
+
 * check the operating point
 op
 let ipnp_na = i(vipnp) * 1e9
-print ipnp_na
+let hold_na = i(vhold) * 1e9
+print ipnp_na hold_na
+set ipnp_value = $&ipnp_na
 
 * voltage injection
 alter vinj acmag = 1
 ac dec 40 10 100meg
 let tv = -v(otaout) / v(pgate)
+set voltage_run = $curplot
 
 * current injection
 alter vinj acmag = 0
@@ -76,7 +92,7 @@ ac dec 40 10 100meg
 let ti = -i(vinj) / (i(vinj) + 1)
 
 * combine both runs into the return ratio
-let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let tloop = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
 let tdb = db(tloop)
 let tphase = 180 / pi * cph(tloop)
 meas ac unity_hz when tdb=0 fall=1
@@ -86,7 +102,7 @@ let phase_margin_deg = 180 + phase_deg
 print unity_hz dc_gain_db
 
 * report a margin only when the point found is the running one
-if op1.ipnp_na > 20
+if $ipnp_value > 20
   print phase_margin_deg
 else
   echo "core_loop: operating point carries no reference current"

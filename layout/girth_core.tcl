@@ -10,16 +10,19 @@ set size {
     scm_unit      {nfet 3.5  7   1}
     sink_cascode  {nfet 16   4   4}
     nmirror_unit  {nfet 1.5  10  1}
-    core_pfet     {pfet 8    10  2}
-    ota_input     {pfet 50   5   8}
-    ota_nmirror   {nfet 1.5  16  2}
-    ota_pmirror   {pfet 2    10  2}
+    core_pfet     {pfet 8    20  2}
+    ota_input     {pfet 250  2   50}
+    ota_nmirror   {nfet 0.75 16  1}
+    ota_pmirror   {pfet 1    20  1}
 }
+
+# compensation capacitor, cap_mim_m3_1 W and L in um
+set mim_size {38 39.5}
 
 # unit counts and stack depths
 set count {
-    wi_m1_chains 2  wi_m1_series 2  wi_m2 15
-    mi_m4_chains 1  mi_m4_series 3  mi_m3_series 12
+    wi_m1_chains 2  wi_m1_series 2  wi_m2 63
+    mi_m4_chains 1  mi_m4_series 3  mi_m3_series 21  scm_rows 5
     unit_segments 8  fixed_segments 4  fixed_stacks 23  trim_bits 5
     diode_segments 23  tap_segments 8  cascode_bias_series 3
     nmirror_diode 4  bias_sink 12  cascode_sink 1
@@ -98,9 +101,10 @@ proc tap_column {type x y1 y2} {
 
 # One strip of diffusion, current along x, with gates in series. nets holds the
 # diffusion nodes from left to right, "" where two gates share uncontacted
-# diffusion. All gates join on a poly bar below the strip, contacted under the
-# first gate. Returns the right edge and the terminals {net x y}, whose m1 runs
-# down from y.
+# diffusion. With one gate net, all gates join on a poly bar below the strip,
+# contacted under the first gate; with one gate net per finger, each finger is
+# contacted below itself. Returns the right edge and the terminals {net x y},
+# whose m1 runs down from y.
 proc strip {model width length nets gate x y} {
     set diff [expr {$model eq "nfet" ? "ndiff" : "pdiff"}]
     set cont [expr {$model eq "nfet" ? "ndc" : "pdc"}]
@@ -129,9 +133,18 @@ proc strip {model width length nets gate x y} {
     rect $diff $x $y $right [expr {$y + $width}]
 
     # gates, and a bar below that joins them; a lone gate gets a neck to its contact
+    set half [expr {min($length - 0.16, 1.0) / 2.0}]
+    set pc_y [expr {$y - 0.575}]
+    if {[llength $gate] > 1} {
+        if {[llength $gate] != [llength $gates]} { error "strip: [llength $gate] gate nets for [llength $gates] fingers" }
+        foreach left $gates net $gate {
+            rect poly $left [expr {$y - 0.8}] [expr {$left + $length}] [expr {$y + $width + 0.15}]
+            lappend terminals [gate_contact [expr {$left + $length / 2.0}] $pc_y $half $net]
+        }
+        return [list $right $terminals]
+    }
     set first [lindex $gates 0]
     set middle [expr {$first + $length / 2.0}]
-    set half [expr {min($length - 0.16, 1.0) / 2.0}]
     if {[llength $gates] > 1} {
         foreach left $gates {
             rect poly $left [expr {$y - 0.35}] [expr {$left + $length}] [expr {$y + $width + 0.15}]
@@ -141,13 +154,17 @@ proc strip {model width length nets gate x y} {
         rect poly $first [expr {$y - 0.15}] [expr {$first + $length}] [expr {$y + $width + 0.15}]
         rect poly [expr {$middle - $half - 0.08}] [expr {$y - 0.8}] [expr {$middle + $half + 0.08}] [expr {$y - 0.15}]
     }
-    set pc_y [expr {$y - 0.575}]
+    lappend terminals [gate_contact $middle $pc_y $half $gate]
+    return [list $right $terminals]
+}
+
+# poly contact of a gate, with its m1 stub start
+proc gate_contact {middle pc_y half net} {
     rect pc [expr {$middle - $half}] [expr {$pc_y - 0.085}] [expr {$middle + $half}] [expr {$pc_y + 0.085}]
     rect li [expr {$middle - $half - 0.08}] [expr {$pc_y - 0.085}] [expr {$middle + $half + 0.08}] [expr {$pc_y + 0.085}]
     mcon_at $middle $pc_y
     rect m1 [expr {$middle - 0.13}] [expr {$pc_y - 0.145}] [expr {$middle + 0.13}] [expr {$pc_y + 0.115}]
-    lappend terminals [list $gate $middle [expr {$pc_y - 0.145}]]
-    return [list $right $terminals]
+    return [list $net $middle [expr {$pc_y - 0.145}]]
 }
 
 # ---------------------------------------------------------------- rows
@@ -581,9 +598,26 @@ proc trim_array {x0 y0} {
     return [list $right $line_top $terminals]
 }
 
+# The compensation capacitor with its capm top edge at top, over the trim
+# array. The bottom plate reaches up onto the array's upper well tie at tie_y,
+# where via stacks join it to VDDA.
+proc mim {left top tie_y} {
+    lassign $::mim_size width length
+    set right [expr {$left + $width}]
+    set bottom [expr {$top - $length}]
+    rect m3 [expr {$left - 0.14}] [expr {$bottom - 0.14}] [expr {$right + 0.14}] [expr {$tie_y + 0.25}]
+    rect mimcap $left $bottom $right $top
+    rect mimcc [expr {$left + 0.2}] [expr {$bottom + 0.2}] [expr {$right - 0.2}] [expr {$top - 0.2}]
+    rect m4 $left $bottom $right $top
+    for {set x [expr {$left + 1.0}]} {$x < $right - 0.5} {set x [expr {$x + 4.0}]} {
+        via1_at $x $tie_y h
+        via2_at $x $tie_y
+    }
+}
+
 # ---------------------------------------------------------------- SCM array
 
-# Place the units of both SCMs on one grid of three rows so that every device
+# Place the units of both SCMs on one grid of scm_rows rows so that every device
 # has its centroid on the centre cell: an odd device takes the centre or a
 # triangle of cells about it, the rest go in pairs mirrored through the centre.
 proc scm_grid {} {
@@ -593,7 +627,8 @@ proc scm_grid {} {
         mi_m4 [expr {[num mi_m4_chains] * [num mi_m4_series]}] \
         mi_m3 [num mi_m3_series]]
     set total [tcl::mathop::+ {*}[dict values $groups]]
-    set columns [expr {($total + 2) / 3}]
+    set reach [expr {[num scm_rows] / 2}]
+    set columns [expr {($total + [num scm_rows] - 1) / [num scm_rows]}]
     if {$columns % 2 == 0} { incr columns }
     set half [expr {$columns / 2}]
     set grid {}
@@ -628,7 +663,7 @@ proc scm_grid {} {
     # mirrored pairs, nearest the centre first
     set pairs {}
     for {set x 0} {$x <= $half} {incr x} {
-        foreach y {-1 0 1} {
+        for {set y [expr {-$reach}]} {$y <= $reach} {incr y} {
             if {$x == 0 && $y <= 0} { continue }
             lappend pairs [list $x $y [expr {$x * $x + $y * $y}]]
         }
@@ -691,7 +726,8 @@ proc scm_rows {} {
     }
     set dummy [list $model $width $length {VSSA VSSA} VSSA]
     set rows [list [lrepeat [expr {2 * $half + 3}] $dummy]]
-    foreach y {-1 0 1} {
+    set reach [expr {[num scm_rows] / 2}]
+    for {set y [expr {-$reach}]} {$y <= $reach} {incr y} {
         set row [list $dummy]
         for {set x [expr {-$half}]} {$x <= $half} {incr x} {
             lappend row [expr {[dict exists $spec "$x $y"] ? [dict get $spec "$x $y"] : $dummy}]
@@ -701,6 +737,40 @@ proc scm_rows {} {
     }
     lappend rows [lrepeat [expr {2 * $half + 3}] $dummy]
     return $rows
+}
+
+# ---------------------------------------------------------------- input pair
+
+# Finger orders of the pair's two rows, A for M1 and B for M2. Each row runs
+# A, then pairs BB AA ..., then B, so that two fingers of one side share a drain
+# and every other contact is the tail. The second row is the first turned
+# through the centre, which puts both sides' centroids on it.
+proc pair_orders {} {
+    set fingers [lindex [dims ota_input] 3]
+    if {$fingers % 4 != 2} { error "the pair wants 4k + 2 fingers a side, not $fingers" }
+    set order A
+    for {set k 0} {$k < $fingers - 2} {incr k} { lappend order [expr {($k / 2) % 2 ? "A" : "B"}] }
+    lappend order B
+    return [list $order [lreverse $order]]
+}
+
+# one row of the pair as a single strip with a dummy at each end
+proc pair_row {order} {
+    lassign [dims ota_input] model width length parts
+    set finger [expr {double($width) / $parts}]
+    set drain {A left B right}
+    set gate {A vx B vref}
+    set nets [list [dict get $drain [lindex $order 0]]]
+    set gates {}
+    set previous ""
+    foreach side $order {
+        if {$previous ne ""} { lappend nets [expr {$side eq $previous ? [dict get $drain $side] : "tail"}] }
+        lappend gates [dict get $gate $side]
+        set previous $side
+    }
+    lappend nets [dict get $drain [lindex $order end]]
+    set dummy [list $model $finger $length {VDDA VDDA} VDDA]
+    return [list $dummy [list $model $finger $length $nets $gates] $dummy]
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -715,8 +785,8 @@ proc units {number name nets gate} {
     return [list $number [list $model $width $length $nets $gate]]
 }
 
-# Rows from the bottom. The n-well holds the trim array and the p rows above it;
-# the OTA's n mirrors and the SCMs sit on top, next to the OTA input pair.
+# Rows from the bottom. The n-well holds the trim array and the p rows above it,
+# with the OTA's pfet load last; the OTA's n mirrors and the SCMs sit on top.
 proc rows {} {
     set rows {}
     set sinks [concat [fingers sink_cascode {pbias sink_b} mi_gate] [fingers sink_cascode {pcas sink_c} mi_gate]]
@@ -743,20 +813,32 @@ proc rows {} {
     }
     lappend rows [list switches pfet $switches]
 
-    lassign [dims cascode_bias] model width length
-    set stack [concat VDDA [lrepeat [expr {[num cascode_bias_series] - 1}] ""] pcas]
     set core [interleave [list \
         [group core_pfet {wi_gate VDDA} pgate] [group core_pfet {mi_gate VDDA} pgate] \
         [group core_pfet {tail VDDA} pgate] [group core_pfet {nbias VDDA} pgate]]]
-    lappend rows [list core pfet [concat $core {{space 2}} [list [list $model $width $length $stack pcas]]]]
+    lappend rows [list core pfet $core]
 
-    set pair [interleave [list [group ota_input {left tail} vx] [group ota_input {right tail} vref]]]
-    set load [interleave [list [group ota_pmirror {otaout VDDA} fold] [group ota_pmirror {fold VDDA} fold]]]
-    lappend rows [list ota_p pfet [concat $pair {{space 2}} $load]]
+    foreach name {pair_a pair_b} order [pair_orders] {
+        lappend rows [list $name pfet [pair_row $order]]
+    }
 
-    lappend rows [list ota_n nfet [interleave [list \
-        [group ota_nmirror {left VSSA} left] [group ota_nmirror {right VSSA} right] \
-        [group ota_nmirror {otaout VSSA} left] [group ota_nmirror {fold VSSA} right]]]]
+    lassign [dims cascode_bias] model width length
+    set stack [concat VDDA [lrepeat [expr {[num cascode_bias_series] - 1}] ""] pcas]
+    # the p mirror is two single fingers side by side, which no order can centre
+    set load [concat [fingers ota_pmirror {otaout VDDA} fold] [fingers ota_pmirror {fold VDDA} fold]]
+    set load [concat [list [dummy_of [lindex $load 0]]] $load [list [dummy_of [lindex $load 0]]]]
+    lappend rows [list load pfet [concat $load {{space 2}} [list [list $model $width $length $stack pcas]]]]
+
+    # each n mirror is two units in series, mirrored about the centre
+    lassign [dims ota_nmirror] model width length
+    set upper {}
+    set lower {}
+    foreach {drain gate middle} {left left m3_mid right right m4_mid otaout left m5_mid fold right m6_mid} {
+        lappend upper [list $model $width $length [list $drain $middle] $gate]
+        lappend lower [list $model $width $length [list $middle VSSA] $gate]
+    }
+    set dummy [dummy_of [lindex $upper 0]]
+    lappend rows [list ota_n nfet [concat [list $dummy] [lreverse $upper] $lower [list $dummy]]]
 
     set index 0
     foreach row [scm_rows] { lappend rows [list scm$index nfet $row]; incr index }
@@ -775,7 +857,8 @@ puts "girth_core: trim rows from the bottom, b = bit, F = fixed, H = half fixed,
 puts "girth_core:   [join $names { }]"
 lassign [scm_grid] half grid
 puts "girth_core: SCM grid, A = WI M1, B = WI M2, C = MI M4, D = MI M3, . = dummy"
-foreach y {1 0 -1} {
+set reach [expr {[num scm_rows] / 2}]
+for {set y $reach} {$y >= -$reach} {incr y -1} {
     set line ""
     for {set x [expr {-$half}]} {$x <= $half} {incr x} {
         append line [string map {wi_m1 A wi_m2 B mi_m4 C mi_m3 D} [expr {[dict exists $grid "$x $y"] ? [dict get $grid "$x $y"] : "."}]]
@@ -816,6 +899,14 @@ dict for {name terminals} $row_terminals {
     }
 }
 set trim_index [lsearch $order trim]
+
+# The capacitor sits over the middle of the trim array, and no trunk that
+# crosses the array may come within the capm.11 spacing of it. The gate line
+# reaches it on metal4 from a trunk of its own above it.
+lassign $mim_size mim_width mim_length
+lassign [trim_slots $row_left] slots
+set mim_left [snapped [expr {([lindex $slots 0] + [lindex $slots end] - $mim_width) / 2.0}]]
+set mim_right [expr {$mim_left + $mim_width}]
 set trim_lines [lmap terminal $trim_terminals { lindex $terminal 1 }]
 set trunk {}
 set placed {}
@@ -827,9 +918,11 @@ set nets [lsort -integer -decreasing -command {apply {{a b} {
 foreach net $nets {
     set low [tcl::mathfunc::min {*}[dict get $span $net]]
     set high [tcl::mathfunc::max {*}[dict get $span $net]]
-    if {$low == $high} { continue }
+    if {$low == $high && $net ne "pgate"} { continue }
     set sorted [lsort -real [dict get $xs $net]]
     set wanted [expr {$trunk_pitch * round([lindex $sorted [expr {[llength $sorted] / 2}]] / $trunk_pitch)}]
+    if {$net eq "pgate"} { set wanted [expr {$trunk_pitch * round(($mim_left + $mim_right) / 2.0 / $trunk_pitch)}] }
+    set crossing [expr {$low < $trim_index && $high > $trim_index}]
     set avoid [expr {$low <= $trim_index + 1 && $high >= $trim_index ? $trim_lines : {}}]
     for {set step 0} {1} {incr step} {
         set x [expr {$wanted + ($step % 2 ? -1 : 1) * $trunk_pitch * (($step + 1) / 2)}]
@@ -839,6 +932,7 @@ foreach net $nets {
             if {abs($ox - $x) < $trunk_pitch - 1e-6 && $olow <= $high && $ohigh >= $low} { set free 0 }
         }
         foreach line $avoid { if {abs($line - $x) < 0.9} { set free 0 } }
+        if {$crossing && $x > $mim_left - 1.6 && $x < $mim_right + 1.6} { set free 0 }
         if {$free} { break }
     }
     dict set trunk $net $x
@@ -877,6 +971,8 @@ foreach row $plan {
     }
     if {$name eq "trim"} {
         lassign [trim_array $row_left [expr {$y + 0.9}]] right top trim_terminals
+        set mim_top [expr {$top - 1.1}]
+        mim $mim_left $mim_top [expr {$top - 0.5}]
         set y [expr {$top + 0.3}]
         continue
     }
@@ -904,6 +1000,13 @@ dict for {net levels} $trunk_levels {
     rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$levels] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$levels] + 0.2}]
 }
 
+# gate line down to the capacitor on metal4
+set x [dict get $trunk pgate]
+set level [lindex [dict get $trunk_levels pgate] 0]
+rect m3 [expr {$x - 0.2}] [expr {$level - 0.35}] [expr {$x + 0.2}] [expr {$level + 0.35}]
+rect via3 [expr {$x - 0.16}] [expr {$level - 0.16}] [expr {$x + 0.16}] [expr {$level + 0.16}]
+rect m4 [expr {$x - 0.5}] [expr {$mim_top - 1.0}] [expr {$x + 0.5}] [expr {$level + 0.2}]
+
 # n-well with its tie ring, and the substrate ring around everything
 rect nwell [expr {$nring_left - 0.6}] $nwell_bottom [expr {$nring_right + 0.6}] $nwell_top
 tap_strip nsc [expr {$nring_left - 0.205}] [expr {$nring_right + 0.205}] $nring_bottom
@@ -917,7 +1020,7 @@ tap_column psc [expr {$outer_left + 0.205}] -0.205 [expr {$outer_top + 0.205}]
 tap_column psc [expr {$outer_right - 0.205}] -0.205 [expr {$outer_top + 0.205}]
 
 # port labels on the trunks, or on the track of a net that has none
-set ports {VDDA VSSA otaout pgate pbias pcas nbias mi_gate trim0 trim1 trim2 trim3 trim4 iramp ipnp icomp ishot}
+set ports {VDDA VSSA otaout pgate pbias pcas nbias mi_gate wi_gate trim0 trim1 trim2 trim3 trim4 iramp ipnp icomp ishot}
 foreach net $ports {
     if {[dict exists $trunk $net]} {
         set levels [dict get $trunk_levels $net]
