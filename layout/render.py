@@ -14,7 +14,8 @@ if not os.path.isfile(gds):
 colours = [
     ((64, 20), 0xd8e8d0, "nwell"), ((65, 20), 0x2e8b57, "diff"), ((65, 44), 0x6a3d9a, "tap"),
     ((66, 20), 0xd62728, "poly"), ((67, 20), 0x8c6d31, "li1"), ((68, 20), 0x1f77b4, "met1"),
-    ((69, 20), 0xff7f0e, "met2"), ((70, 20), 0x9467bd, "met3"),
+    ((69, 20), 0xff7f0e, "met2"), ((70, 20), 0x9467bd, "met3"), ((71, 20), 0x17becf, "met4"),
+    ((89, 44), 0xe377c2, "capm"),
 ]
 view = pya.LayoutView()
 index = view.load_layout(gds, False)
