@@ -33,7 +33,7 @@ xpnp veb VSSA pnp_ref
 xramp VDDA VSSA en osc_en iramp ishot trip shot_gate ramp
 xcomp VDDA VSSA en iramp veb icomp trip comparator
 xtoggle VDDA VSSA en trip shot_gate osc toggle
-xwires VSSA pgate pbias pcas nbias iramp veb icomp ishot trip shot_gate osc en osc_en girth_wires
+xwires VSSA iramp veb icomp ishot trip shot_gate osc en osc_en girth_wires
 
 * Hold the gate line at its running level below VDDA through a large inductor, which is a short
 * for the operating point and open for the loop. The self-biased core has a zero-current

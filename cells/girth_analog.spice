@@ -16,17 +16,14 @@ xcomp VDDA VSSA en ramp veb icomp trip comparator
 xtoggle VDDA VSSA en trip shot_gate osc toggle
 
 * estimated wire loads
-xwires VSSA pgate pbias pcas nbias ramp veb icomp ishot trip shot_gate osc en osc_en girth_wires
+xwires VSSA ramp veb icomp ishot trip shot_gate osc en osc_en girth_wires
 
 .ends girth_analog
 
 * Wire capacitance is estimated at about 0.1 fF/um of metal over the expected route lengths
-* between blocks. A drawn block drops its own nets from this list.
-.subckt girth_wires VSSA pgate pbias pcas nbias ramp veb icomp ishot trip shot_gate osc en osc_en
-cpgate pgate VSSA 20f
-cpbias pbias VSSA 30f
-cpcas pcas VSSA 20f
-cnbias nbias VSSA 10f
+* between blocks. A drawn block drops its own nets from this list, so the core's gate and
+* bias lines (pgate, pbias, pcas, nbias) carry only the capacitance extracted from its layout.
+.subckt girth_wires VSSA ramp veb icomp ishot trip shot_gate osc en osc_en
 cramp ramp VSSA 10f
 cveb veb VSSA 10f
 cicomp icomp VSSA 15f
