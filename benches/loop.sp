@@ -46,8 +46,13 @@ lhold hold pgate 1e12
 .save v(otaout) v(pgate) i(vinj) i(vipnp) i(vhold)
 
 .control
-* find the running level where the hold carries no current, between the latched and the dead points
-dc vhold 1.3 0.7 -5m
+* Bracket the running level, where the hold carries no current, from the latched side on a
+* coarse sweep and refine it on a fine one, because almost every held point needs gmin stepping.
+dc vhold 1.3 0.8 -50m
+meas dc coarse_level when i(vhold)=0 cross=1
+let upper = coarse_level + 0.015
+let lower = coarse_level - 0.015
+dc vhold $&upper $&lower -3m
 meas dc hold_level when i(vhold)=0 cross=1
 alter vhold = $&hold_level
 
@@ -56,11 +61,13 @@ op
 let ipnp_na = i(vipnp) * 1e9
 let hold_na = i(vhold) * 1e9
 print ipnp_na hold_na
+set ipnp_value = $&ipnp_na
 
 * voltage injection
 alter vinj acmag = 1
 ac dec 40 10 100meg
 let tv = -v(otaout) / v(pgate)
+set voltage_run = $curplot
 
 * current injection
 alter vinj acmag = 0
@@ -69,7 +76,7 @@ ac dec 40 10 100meg
 let ti = -i(vinj) / (i(vinj) + 1)
 
 * combine both runs into the return ratio
-let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let tloop = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
 let tdb = db(tloop)
 let tphase = 180 / pi * cph(tloop)
 meas ac unity_hz when tdb=0 fall=1
@@ -79,7 +86,7 @@ let phase_margin_deg = 180 + phase_deg
 print unity_hz dc_gain_db
 
 * report a margin only when the point found is the running one
-if op1.ipnp_na > 20
+if $ipnp_value > 20
   print phase_margin_deg
 else
   echo "loop: operating point carries no reference current"
