@@ -2,6 +2,9 @@ GIRTH start-up on a 1 ms supply ramp
 
 .include $ROOT/cells/girth_analog.spice
 .options num_threads=1
+* KLU, because the default solver needed about 25 iterations a point while the supply sat below
+* 0.8 V at ff (108 892 iterations for the first 400 us)
+.options klu
 .param rise=1m
 .param start=5u
 .param stop=1.2m
