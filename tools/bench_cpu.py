@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+# CPU time of each bench from process samples
+
+import re
+import subprocess
+import sys
+import time
+from collections import defaultdict
+
+SAMPLE_PERIOD_S = 2
+RUN_PATH = re.compile(r"build/signoff/([^/\s]+)/(spec|faults)/([^/\s]+)")
+
+
+class SampleError(Exception):
+    pass
+
+
+def bench_of(command):
+    match = RUN_PATH.search(command)
+    if match:
+        config, group, name = match.groups()
+        return f"{config} {name}" if group == "spec" else f"{config} faults"
+    words = command.split()
+    if not words:
+        raise SampleError("empty command in a sample")
+    return "other " + words[0].rsplit("/", 1)[-1]
+
+
+def read_samples(lines):
+    # each line: pid, cpu seconds, command
+    latest = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        parts = line.split(None, 2)
+        if len(parts) < 3 or not parts[0].isdigit():
+            raise SampleError(f"line {number} is not 'pid seconds command': {line.strip()!r}")
+        try:
+            seconds = float(parts[1])
+        except ValueError:
+            raise SampleError(f"line {number} has no CPU seconds: {line.strip()!r}") from None
+        key = (parts[0], parts[2].strip())
+        latest[key] = max(latest.get(key, 0.0), seconds)
+    if not latest:
+        raise SampleError("no samples")
+    return latest
+
+
+def totals(latest):
+    sums = defaultdict(float)
+    for (_, command), seconds in latest.items():
+        sums[bench_of(command)] += seconds
+    return dict(sorted(sums.items(), key=lambda item: -item[1]))
+
+
+def watch(path, pid):
+    # sample every simulator and layout tool while the watched process lives
+    with open(path, "a") as output:
+        while subprocess.run(["kill", "-0", str(pid)], capture_output=True).returncode == 0:
+            listing = subprocess.run(["ps", "-eo", "pid=,times=,args="], capture_output=True, text=True).stdout
+            for line in listing.splitlines():
+                if re.search(r"\b(ngspice|magic|netgen|klayout|iverilog|vvp)\b", line):
+                    output.write(line.strip() + "\n")
+            output.flush()
+            time.sleep(SAMPLE_PERIOD_S)
+
+
+def main(argv):
+    if len(argv) == 3 and argv[0] == "watch":
+        watch(argv[1], int(argv[2]))
+        return 0
+    if len(argv) == 2 and argv[0] == "sum":
+        with open(argv[1]) as samples:
+            sums = totals(read_samples(samples))
+        for bench, seconds in sums.items():
+            print(f"{bench:40s} {seconds / 60:7.1f} CPU-min")
+        print(f"{'total':40s} {sum(sums.values()) / 60:7.1f} CPU-min")
+        return 0
+    print("usage: bench_cpu.py watch FILE PID | sum FILE", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (SampleError, OSError) as problem:
+        print(f"bench_cpu: {problem}", file=sys.stderr)
+        sys.exit(1)
