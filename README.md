@@ -77,6 +77,22 @@ The conversion bench of the same run trimmed and converted at each corner as fol
 These readings are three points of one trimmed part at each corner, not the temperature rows, which
 need the temperature bench.
 
+## Layout
+
+girth_core (both SCMs, the OTA and the reference mirrors with the trim array) is drawn by
+layout/girth_core.tcl in Magic as one common-centroid array: the SCM units interleaved about one
+centre, the OTA pair in two rows of 50 fingers with the second row turned through the centre, each
+trim bit spread symmetrically about the fixed block, dummies at the array edges and guard rings. The
+3 pF MIM sits on the core gate line. `make layout` writes build/layout/girth_core.gds, and the
+sign-off runs DRC, LVS and a capacitance-only extraction on it through signoff/girth_core.toml. The
+whole circuit then simulates girth_core from its extraction, and every other block from its
+schematic with estimated wire loads.
+
+![girth_core layout](doc/girth_core_layout.png)
+
+The picture is drawn by `make layout-png` (layout/render.py). The core measures 226.2 µm by
+235.6 µm (53 471 µm²).
+
 ## Ports
 
 | Pin | Direction | Description |
@@ -125,8 +141,17 @@ in signoff/pending.
 | `make sim` | Builds the netlists and the co-simulated logic, trims an oscillator-only run at tt, 27 °C, and runs one whole-circuit conversion at the trimmed word. It prints the trim word, the code and the temperature that the code reads. |
 | `make test` | Installs the Python packages, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI runs this through .ci/run. |
 
-Other targets: `make netlist` (xschem netlists of the leaf cells), `make cosim` (the Icarus image that
-d_cosim loads), `make characteristic` (refits girth/characteristic.json at tt).
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make netlist` | xschem netlists of the leaf cells |
+| `make cosim` | the Icarus image that d_cosim loads |
+| `make layout`, `make layout-png` | girth_core's GDS and its picture |
+| `make characteristic` | refits girth/characteristic.json at tt |
+| `make temperature-sweep` | trims each corner and reads 0 to 70 °C in 10 °C steps |
+| `make breakdown` | each device group's share of the 70 °C reading's mismatch, at tt |
+| `make crossings` | each block's shortest bench at the corner crossings |
 
 ## Repository
 
@@ -138,7 +163,9 @@ d_cosim loads), `make characteristic` (refits girth/characteristic.json at tt).
 | girth/ | Python: trim procedure, device-parameter extraction, SCM sizing, bench support |
 | tests/ | pytest and Icarus tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review and design notes |
+| layout/ | The Magic script that draws girth_core and the script that renders its picture |
+| tools/ | The sampler that sums each bench's CPU time |
+| doc/ | Design review, design notes and the layout picture |
 
 ## Bench CPU time
 
