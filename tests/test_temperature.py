@@ -1,0 +1,101 @@
+# Temperature bench tests
+
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from girth.figures import FigureError
+from girth.oscillator import SEQUENCE, oscillator_body
+from girth.window import (CLOCK_DELAY, CLOCK_EDGE, CLOCK_HIGH, CLOCK_PERIOD, START_EDGE,
+                          START_TIME, TRIPS)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load("temperature")
+conversion = load("conversion")
+
+
+def reading(measured, exact, short_exact):
+    return bench.Read(27, 18, measured, round(exact), False, exact, short_exact)
+
+
+# worst picks
+def test_largest_error_in_both_orders():
+    readings = {0: 1.5, 27: 26.0, 70: 72.25}
+    assert bench.largest_error(readings) == (70, pytest.approx(2.25))
+    assert bench.largest_error(dict(reversed(list(readings.items())))) == (70, pytest.approx(2.25))
+
+
+def test_largest_error_keeps_the_sign_of_a_low_reading():
+    readings = {0: -3.0, 27: 27.5, 70: 71.0}
+    assert bench.largest_error(readings) == (0, pytest.approx(-3.0))
+    assert bench.largest_error({70: 71.0, 27: 27.5, 0: -3.0}) == (0, pytest.approx(-3.0))
+
+
+def test_largest_error_needs_a_reading():
+    with pytest.raises(FigureError):
+        bench.largest_error({})
+
+
+def test_window_change_takes_the_largest_of_the_whole_windows():
+    reads = [reading(TRIPS, 2061.4, 2061.2), reading(TRIPS, 2300.0, 2300.7),
+             reading(8, 1700.0, 1705.0)]
+    assert bench.window_change(reads) == pytest.approx(0.7)
+    assert bench.window_change(list(reversed(reads))) == pytest.approx(0.7)
+
+
+def test_window_change_needs_a_whole_window():
+    with pytest.raises(FigureError):
+        bench.window_change([reading(8, 2061.0, 2061.0)])
+
+
+def test_windows_by_read():
+    assert bench.periods_for(27, sample=False, tester=True) == TRIPS
+    assert bench.periods_for(0, sample=False) == TRIPS
+    assert bench.periods_for(27, sample=False) == bench.SHORT_PERIODS
+    assert bench.periods_for(70, sample=False) == bench.SHORT_PERIODS
+    assert bench.periods_for(27, sample=True, tester=True) == bench.SHORT_PERIODS
+    assert bench.periods_for(0, sample=True) == bench.SHORT_PERIODS
+
+
+# decks agree with the counting model
+def test_conversion_deck_drives_the_modelled_clock_and_start():
+    body = conversion.CONVERSION.format(trim="", clock=conversion.clock_pulse(), stop=700)
+    clock = re.search(r"^vclk clk_source 0 pulse\(0 \{vdd\} (\S+)n (\S+)n (\S+)n (\S+)n (\S+)n\)",
+                      body, re.MULTILINE)
+    assert clock, body
+    delay, rise, fall, high, period = (float(x) * 1e-9 for x in clock.groups())
+    assert (delay, rise, fall, high, period) == pytest.approx(
+        (CLOCK_DELAY, CLOCK_EDGE, CLOCK_EDGE, CLOCK_HIGH, CLOCK_PERIOD))
+    start = re.search(r"^vstart start_source 0 pwl\(0 0 (\S+)u 0 (\S+)u", body, re.MULTILINE)
+    assert float(start.group(1)) * 1e-6 == pytest.approx(START_TIME)
+    assert float(start.group(2)) * 1e-6 == pytest.approx(START_TIME + START_EDGE)
+
+
+def test_oscillator_deck_raises_the_enables_on_the_logic_edges():
+    body = oscillator_body("* trim", vdd=1.8, periods=6, edges=9, edge_file="read.dat")
+    enable = re.search(r"^ven en_source 0 pwl\(0 0 (\S+)n 0 (\S+)n", body, re.MULTILINE)
+    release = re.search(r"^vosc_en osc_en_source 0 pwl\(0 0 (\S+)n 0 (\S+)n", body, re.MULTILINE)
+    middle = (float(enable.group(1)) + float(enable.group(2))) / 2 * 1e-9
+    assert middle == pytest.approx(SEQUENCE.enable_time + 1.9e-9, abs=1e-12)
+    middle = (float(release.group(1)) + float(release.group(2))) / 2 * 1e-9
+    assert middle == pytest.approx(SEQUENCE.release_time + 1.9e-9, abs=1e-12)
+    assert "wrdata read.dat v(osc_logic)" in body
+    assert "let window_end = first_edge + 8.5 *" in body
+    assert "meas tran edge_last when v(osc)=0.9 cross=9" in body
+
+
+def test_oscillator_deck_runs_long_enough_for_its_period_measure():
+    body = oscillator_body("* trim", vdd=1.8, periods=16, edges=9)
+    assert "let window_end = first_edge + 18.5 *" in body
+    assert "wrdata" not in body
