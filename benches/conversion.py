@@ -14,6 +14,7 @@ from girth.figures import FigureError, period_code, read_figures, summarise_conv
 from girth.oscillator import oscillator_body  # noqa: E402
 from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
+from girth.window import clock_pulse  # noqa: E402
 
 CHARACTERISTIC = ROOT / "girth" / "characteristic.json"
 START_WORD = 16
@@ -24,7 +25,7 @@ CONVERSION_STOP_US = 700
 CONVERSION = """
 * supply and host inputs with real edges
 vsupply vdda 0 {{vdd}}
-vclk clk_source 0 pulse(0 {{vdd}} 200n 2n 2n 60.5n 125n)
+vclk clk_source 0 {clock}
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 500n 0 502n {{vdd}})
 rrst rst_source rst_n 50
@@ -35,7 +36,9 @@ xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xctrl vdda 0 clk rst_n start osc en osc_en busy done error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 girth_ctrl_cosim
 
-.options num_threads=1 method=gear
+* KLU cuts the cost of each time point by about a third and breaks only .noise, which this
+* deck does not run.
+.options num_threads=1 method=gear klu
 .save v(start) v(done) v(error) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
@@ -58,13 +61,13 @@ echo "error = $&error"
 
 
 def oscillator_period(workdir, word):
-    body = oscillator_body(trim_sources(word), vdd=float(environment("SIGNOFF_VDD")))
+    body = oscillator_body(trim_sources(word), vdd=float(environment("SIGNOFF_VDD")), delay=False)
     deck = write_deck(workdir, f"oscillator_w{word}", TESTER_C, body)
     return read_figures(simulate(deck, "conversion"), ["period_us"])["period_us"] * 1e-6
 
 
 def convert(workdir, word, temperature):
-    body = CONVERSION.format(trim=trim_sources(word), stop=CONVERSION_STOP_US)
+    body = CONVERSION.format(trim=trim_sources(word), clock=clock_pulse(), stop=CONVERSION_STOP_US)
     deck = write_deck(workdir, f"conversion_{temperature}c", temperature, body)
     figures = read_figures(simulate(deck, "conversion"), ["code", "time_us", "error"])
     print(f"conversion: {temperature} degC code {figures['code']:.0f}, {figures['time_us']:.1f} us, "
