@@ -35,7 +35,7 @@ $(COSIM_VVP): rtl/girth_ctrl.sv
 # main job and tests
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim test pytest signoff characteristic
+.PHONY: deps sim test pytest signoff characteristic temperature-sweep
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -56,3 +56,14 @@ test: pytest signoff
 # refit the code-to-temperature characteristic at typical from the transistor oscillator
 characteristic: all
 	signoff sim benches/characteristic.toml characteristic --corner tt_027C_1v80
+
+# read 0 to 70 degC in 10 degC steps after the 27 degC trim at each corner; outside CI
+SWEEP_CORNERS := tt_027C_1v80 ss_000C_1v62 ff_070C_1v98
+
+temperature-sweep: all
+	@for corner in $(SWEEP_CORNERS); do \
+	    signoff sim benches/temperature_sweep.toml temperature_sweep --corner $$corner \
+	        --out build/temperature-sweep/$$corner || exit 1; \
+	    grep -h '^temperature: ' build/temperature-sweep/$$corner/spec/temperature_sweep/$$corner/command.log \
+	        | sed -n '/sweep at/,$$p' | sed 's/^temperature: //'; \
+	done

@@ -40,8 +40,8 @@ class Read:
     short_exact: float
 
 
-def read(workdir, temperature, word, measured, vdd):
-    name = f"osc_{temperature}c_w{word}_{measured}p"
+def read(workdir, temperature, word, measured, vdd, label="read"):
+    name = f"{label}_{temperature}c_w{word}_{measured}p"
     body = oscillator_body(trim_sources(word), vdd=vdd, periods=max(measured - 2, 1),
                            edges=measured + 1, edge_file=f"{name}.dat", delay=False)
     deck = write_deck(workdir, name, temperature, body)
@@ -96,7 +96,8 @@ def main():
     print(f"temperature: {where}, supply {vdd} V", flush=True)
 
     # read at the tester temperature with the middle word and trim
-    tester = read(workdir, TESTER_C, START_WORD, periods_for(TESTER_C, sample, tester=True), vdd)
+    tester = read(workdir, TESTER_C, START_WORD, periods_for(TESTER_C, sample, tester=True), vdd,
+                  label="trim")
     trim = find_trim(tester.code, START_WORD, TESTER_C, characteristic, error=tester.error)
     untrimmed = characteristic.temperature(tester.code)
     print(f"temperature: word {START_WORD} reads {tester.code} ({untrimmed:.2f} degC untrimmed), "
@@ -122,8 +123,9 @@ def main():
         print("temperature:   degC   code   reading   error")
         for t in temperatures:
             print(f"temperature: {t:6d} {reads[t].code:6d} {readings[t]:9.2f} {readings[t] - t:+7.2f}")
+        print(f"temperature: largest error {worst_error:+.2f} degC at {worst} degC")
 
-    # figures
+    # print the figures
     print(f"word = {trim.word}")
     print(f"code_27c_word16 = {tester.code}")
     print(f"untrimmed_reading_c = {untrimmed:.3f}")
