@@ -31,24 +31,90 @@ xload osc 0 0 vdda vdda osc_logic sky130_fd_sc_hd__buf_1
 
 .control
 set numdgt=12
-* Leave the step free through the wake, while the ramp is held, and cap it at 20 ns from just
-* before osc_en. With nostepsizelimit the cap is a fiftieth of the run, and resume reads the
-* variable again. The periods match a run capped at 20 ns throughout within 0.01 %.
+* The step is capped at 20 ns only from shortly before each trip until the reset has ended. Through
+* the wake and along each ramp nostepsizelimit frees it, and a stop every half microsecond bounds it,
+* because a single step across a whole ramp moved the next trip by half a microsecond. Resume
+* reads the variable again, and each stop time is a breakpoint, so no free step crosses a trip.
+* The periods match a run capped at 20 ns throughout within 0.01 %.
 set nostepsizelimit
-stop when time > {wake_end_ns:.3f}n
+let free_time = {free_step_us}e-6
+stop when time > $&free_time
 tran 20n {stop_us:.3f}u
+delete all
+let free_time = free_time + {free_step_us}e-6
+while free_time lt {wake_end_ns:.3f}e-9
+  stop when time > $&free_time
+  resume
+  delete all
+  let free_time = free_time + {free_step_us}e-6
+end
+stop when time > {wake_end_ns:.3f}n
+resume
 delete all
 unset nostepsizelimit
 
-* time the first period, then end half a period after the last edge needed
+* time the first edge from osc_en
 stop when v(osc_logic) > {half}
 resume
 delete all
-meas tran first_edge when v(osc_logic)={half} cross=1
-let window_end = first_edge + {edges_after_first}.5 * (first_edge - {release_ns:.3f}e-9)
-stop when time > $&window_end
-resume
-delete all
+if v(osc_logic)[length(time) - 1] lt {half}
+  echo "error: no osc edge after osc_en"
+  quit 1
+end
+let edge_time = time[length(time) - 1]
+let period = edge_time - {release_ns:.3f}e-9
+let guard = {first_guard}
+let edge_count = 1
+
+* for each later edge, cap the step through the reset and again from just before the trip
+while edge_count < {edges}
+  let level = v(osc_logic)[length(time) - 1] gt {half}
+  let settled = edge_time + {settle_ns}e-9
+  stop when time > $&settled
+  resume
+  delete all
+  let free_end = edge_time + period * (1 - guard)
+  let free_time = settled + {free_step_us}e-6
+  set nostepsizelimit
+  while free_time lt free_end
+    stop when time > $&free_time
+    resume
+    delete all
+    let free_time = free_time + {free_step_us}e-6
+  end
+  if free_end gt settled
+    stop when time > $&free_end
+    resume
+    delete all
+  end
+  unset nostepsizelimit
+  let moved = (v(osc_logic)[length(time) - 1] gt {half}) ne level
+  if moved
+    echo "error: an osc edge came more than $&guard of a period early, inside a free step"
+    quit 1
+  end
+  if level
+    stop when v(osc_logic) < {half}
+  else
+    stop when v(osc_logic) > {half}
+  end
+  resume
+  delete all
+  let crossed = (v(osc_logic)[length(time) - 1] gt {half}) ne level
+  let next_period = time[length(time) - 1] - edge_time
+  if crossed eq 0
+    echo "error: osc stopped after $&edge_count edges"
+    quit 1
+  end
+  if abs(next_period - period) gt 0.5 * period
+    echo "error: the osc period moved by more than half, so an edge was missed"
+    quit 1
+  end
+  let period = next_period
+  let edge_time = time[length(time) - 1]
+  let guard = {guard}
+  let edge_count = edge_count + 1
+end
 
 * period over the asked periods
 meas tran edge_first when v(osc)={half} cross=3
@@ -71,6 +137,14 @@ echo "td_ns = $&td_ns"
 
 PERIODS = 16
 
+# The first period is predicted from osc_en to the first edge, and later ones from the period
+# before. A trip earlier than the guard fails the run.
+FIRST_GUARD = 0.2
+GUARD = 0.05
+# time after an edge for the reset one-shot and the comparator to recover
+SETTLE_NS = 500
+FREE_STEP_US = 0.5
+
 
 def oscillator_body(trim, vdd=1.8, periods=PERIODS, edges=None, edge_file=None, delay=True):
     """Deck body of a cold enable. It runs until edges osc edges have passed, at least the
@@ -85,7 +159,8 @@ def oscillator_body(trim, vdd=1.8, periods=PERIODS, edges=None, edge_file=None, 
         trim=trim, half=vdd / 2, periods=periods, last_cross=last_cross,
         enable_ns=enable_ns, enable_top_ns=enable_ns + ENABLE_EDGE_NS,
         release_ns=release_ns, release_top_ns=release_ns + ENABLE_EDGE_NS,
-        wake_end_ns=release_ns - 1000, stop_us=stop_us, edges_after_first=edges - 1,
+        wake_end_ns=release_ns - 1000, stop_us=stop_us, edges=edges, settle_ns=SETTLE_NS, free_step_us=FREE_STEP_US,
+        first_guard=FIRST_GUARD, guard=GUARD,
         measure_delay=DELAY.format(half=vdd / 2) if delay else "",
         write_edges=f"wrdata {edge_file} v(osc_logic)\n" if edge_file else "")
 

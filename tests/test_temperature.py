@@ -91,11 +91,28 @@ def test_oscillator_deck_raises_the_enables_on_the_logic_edges():
     middle = (float(release.group(1)) + float(release.group(2))) / 2 * 1e-9
     assert middle == pytest.approx(SEQUENCE.release_time + 1.9e-9, abs=1e-12)
     assert "wrdata read.dat v(osc_logic)" in body
-    assert "let window_end = first_edge + 8.5 *" in body
+    assert "while edge_count < 9\n" in body
     assert "meas tran edge_last when v(osc)=0.9 cross=9" in body
 
 
 def test_oscillator_deck_runs_long_enough_for_its_period_measure():
     body = oscillator_body("* trim", vdd=1.8, periods=16, edges=9)
-    assert "let window_end = first_edge + 18.5 *" in body
+    assert "while edge_count < 19\n" in body
     assert "wrdata" not in body
+
+
+def test_oscillator_deck_caps_the_step_around_each_trip():
+    body = oscillator_body("* trim", vdd=1.8, periods=6, edges=9)
+    control = body[body.index(".control"):]
+
+    # free steps end a guard before the predicted trip, and a stop bounds each one
+    assert "let free_end = edge_time + period * (1 - guard)" in control
+    assert "let free_time = free_time + 0.5e-6" in control
+    lines = [line.strip() for line in control.splitlines()]
+    assert lines.count("set nostepsizelimit") == lines.count("unset nostepsizelimit") == 2
+
+    # an edge inside a free step, a stalled osc or a missed edge fails the run
+    assert 'echo "error: an osc edge came' in control
+    assert 'echo "error: no osc edge after osc_en"' in control
+    assert 'echo "error: osc stopped after' in control
+    assert 'echo "error: the osc period moved by more than half' in control
