@@ -21,6 +21,7 @@ START_WORD = 16
 TESTER_C = 27.0
 TEMPERATURES = (0, 27, 70)
 CONVERSION_STOP_US = 700
+PARALLEL_RUNS = 2
 
 CONVERSION = """
 * supply and host inputs with real edges
@@ -36,8 +37,9 @@ xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xctrl vdda 0 clk rst_n start osc en osc_en busy done error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 girth_ctrl_cosim
 
-* KLU cuts the cost of each time point by about a third and breaks only .noise, which this
-* deck does not run.
+* Each clock edge costs about 13 time points, because the step restarts at a tenth after each
+* corner of the pulse, so the clock makes most of the points. KLU cuts the cost of each point by
+* about a third and breaks only .noise, which this deck does not run.
 .options num_threads=1 method=gear klu
 .save v(start) v(done) v(error) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
@@ -89,8 +91,8 @@ def main():
     print(f"conversion: word {START_WORD} reads {read}, trim word {trim.word}, "
           f"residual {trim.residual:.1f}", flush=True)
 
-    # convert at each temperature in parallel
-    with ThreadPoolExecutor(len(temperatures)) as pool:
+    # convert at each temperature, two runs at a time
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         runs = {t: pool.submit(convert, workdir, trim.word, t) for t in temperatures}
         results = {t: run.result() for t, run in runs.items()}
     print(f"word = {trim.word}")
