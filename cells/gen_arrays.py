@@ -11,7 +11,9 @@ HERE = Path(__file__).resolve().parent
 
 # unit devices, um
 NFET_UNIT = (sizing.UNIT_WIDTH, sizing.UNIT_LENGTH)
-PFET_UNIT = (8.0, 10.0)
+CORE_UNIT = (8.0, 20.0)
+CORE_FINGERS = 2
+CORE_CAP = (38.0, 39.5)
 NMIRROR_UNIT = (1.5, 10.0)
 TRIM_SEGMENT = (0.45, 19.0)
 TRIM_SEGMENTS = 8
@@ -23,7 +25,11 @@ SWITCH_P = (1.0, 0.5)
 INVERTER_N = (0.5, 0.5)
 STARTUP_SENSE = (1.0, 10.0)
 KICK_LIMIT = (20.0, 1.0)
-START_CAP = 5
+DEAD_SENSE = (1.0, 1.0)
+NOR_PULLUP = (0.42, 1.0)
+NBIAS_CLEAR = (0.42, 4.0)
+NOR_PULLDOWN = (0.42, 16.0)
+START_CAP = 10
 
 # counts on the bias line
 K0 = 46
@@ -55,17 +61,21 @@ class Sheet:
     def note(self, x, y, text):
         self.lines.append("T {%s} %g %g 0 0 0.2 0.2 {}" % (text, x, y))
 
-    def fet(self, kind, x, y, size, drain, gate, source, bulk, name=None):
+    def fet(self, kind, x, y, size, drain, gate, source, bulk, name=None, flavour="", fingers=1):
         self.count["M"] += 1
         name = name or "M%d" % self.count["M"]
         width, length = size
-        area = 0.29 * width
-        perimeter = 2 * (width + 0.29)
+
+        # fingers share their inner diffusions, so each side keeps about half of them
+        finger = width / fingers
+        strips = (fingers + 1) // 2 if fingers > 1 else 1
+        area = 0.29 * finger * strips
+        perimeter = 2 * (finger + 0.29) * strips
         self.lines.append(
-            "C {sky130_fd_pr/%s_01v8.sym} %g %g 0 0 {name=%s W=%g L=%g nf=1 mult=1 ad=%.4g as=%.4g pd=%.4g ps=%.4g "
-            "nrd=%.4g nrs=%.4g sa=0 sb=0 sd=0 model=%s_01v8 spiceprefix=X}"
-            % (kind, x, y, name, width, length, area, area, perimeter, perimeter,
-               0.29 / width, 0.29 / width, kind, ))
+            "C {sky130_fd_pr/%s_01v8%s.sym} %g %g 0 0 {name=%s W=%g L=%g nf=%d mult=1 ad=%.4g as=%.4g pd=%.4g ps=%.4g "
+            "nrd=%.4g nrs=%.4g sa=0 sb=0 sd=0 model=%s_01v8%s spiceprefix=X}"
+            % (kind, flavour, x, y, name, width, length, fingers, area, area, perimeter, perimeter,
+               0.29 / width, 0.29 / width, kind, flavour))
 
         # place one label on each pin; the drain pin is at y - 30 on an nfet and y + 30 on a pfet
         drain_y, source_y = (-30, 30) if kind == "nfet" else (30, -30)
@@ -142,12 +152,21 @@ def pmirror():
         sheet.pin(-600, 60 * k, net, direction)
 
     # core line, one unit per branch and one for the tap
-    sheet.note(0, -250, "core line: pfet units W 8 L 10, 100 nA at i_f near 16, 0.7 pF each")
+    sheet.note(0, -250, "core line: pfet units W 8 L 20 in two 4 um fingers, out of the leaky wide bin, 160 um2 "
+               "each so that a unit's mismatch tilts the period's temperature slope little; about 1.4 pF each")
     for k, drain in enumerate(["wi_gate", "mi_gate", "tail"]):
-        sheet.fet("pfet", 200 * k, 0, PFET_UNIT, drain, "pgate", "VDDA", "VDDA")
+        sheet.fet("pfet", 200 * k, 0, CORE_UNIT, drain, "pgate", "VDDA", "VDDA", fingers=CORE_FINGERS)
     sheet.note(600, -150, "core tap: one unit, 100 nA into the n mirror, so that it drifts with VDDA exactly as "
                "the MI branch that the loop holds")
-    sheet.fet("pfet", 600, 0, PFET_UNIT, "nbias", "pgate", "VDDA", "VDDA")
+    sheet.fet("pfet", 600, 0, CORE_UNIT, "nbias", "pgate", "VDDA", "VDDA", fingers=CORE_FINGERS)
+
+    # loop compensation on the core gate line
+    sheet.note(800, -150, "loop compensation: MIM %g x %g um, 3 pF from the core gate line to VDDA, sets the OTA "
+               "loop's crossover near 20 kHz, below the OTA mirror poles" % CORE_CAP)
+    sheet.lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C1 model=cap_mim_m3_1 W=%g L=%g "
+                       "MF=1 spiceprefix=X}" % CORE_CAP)
+    sheet.label(800, -30, "pgate")
+    sheet.label(800, 30, "VDDA")
 
     # nfet mirror from the core tap
     sheet.note(0, 250, "n mirror: units W 1.5 L 10 at 25 nA, diode of %d, sinks of %d and %d" % (
@@ -219,7 +238,7 @@ def pmirror():
 def startup():
     sheet = Sheet()
     ports = [("VDDA", "inout"), ("VSSA", "inout"), ("en", "in"), ("pgate", "inout"), ("pbias", "inout"),
-             ("pcas", "inout"), ("nbias", "in"), ("mi_gate", "inout")]
+             ("pcas", "inout"), ("nbias", "in"), ("mi_gate", "inout"), ("wi_gate", "inout")]
     for k, (net, direction) in enumerate(ports):
         sheet.pin(-400, 40 * k, net, direction)
 
@@ -230,25 +249,33 @@ def startup():
     sheet.note(300, -110, "power-down pull-ups: W 1 L 0.5, off and leaking below 1 pA in operation")
     for k, line in enumerate(["pgate", "pbias", "pcas"]):
         sheet.fet("pfet", 300 * (k + 1), 0, SWITCH_P, line, "en", "VDDA", "VDDA")
+    sheet.note(1200, -110, "power-down pull-down: W 0.42 L 4 clears nbias, which a conversion leaves charged and whose "
+               "slow decay would keep the bias-line sinks drawing from the pulled-up pbias; it leaks below 5 pA "
+               "into the 100 nA diode in operation")
+    sheet.fet("nfet", 1200, 200, NBIAS_CLEAR, "nbias", "enb", "VSSA", "VSSA")
 
     # core kick, released by a copy of the core current charging a MIM node
     sheet.note(0, 390, "start-up sense: W 1 L 10 copies the core line into the MIM node, no current once charged")
     sheet.fet("pfet", 0, 500, STARTUP_SENSE, "st", "pgate", "VDDA", "VDDA")
     sheet.note(300, 590, "clears the start-up cap in power-down")
     sheet.fet("nfet", 300, 700, (1.0, 0.5), "st", "enb", "VSSA", "VSSA")
-    sheet.note(600, 390, "kick gate: NOR of the sensed core and the power-down level")
-    sheet.fet("pfet", 600, 500, SWITCH_P, "nor1", "st", "VDDA", "VDDA")
+    sheet.note(600, 390, "kick gate: NOR of st and the power-down level, skewed by a W 0.42 L 1 lvt pull-up and a "
+               "W 0.42 L 16 pull-down to trip at 0.9 V at ss, 0 degC, 1.62 V, above the 0.8 V that a dip to 0.6 V "
+               "leaves on st; the lvt pfet leaks 1 nA at ff, 70 degC, a W 1 L 0.5 one 26 nA")
+    sheet.fet("pfet", 600, 500, NOR_PULLUP, "nor1", "st", "VDDA", "VDDA", flavour="_lvt")
     sheet.fet("pfet", 600, 700, SWITCH_P, "kick", "enb", "nor1", "VDDA")
-    sheet.fet("nfet", 900, 700, INVERTER_N, "kick", "st", "VSSA", "VSSA")
+    sheet.fet("nfet", 900, 700, NOR_PULLDOWN, "kick", "st", "VSSA", "VSSA")
     sheet.fet("nfet", 1200, 700, INVERTER_N, "kick", "enb", "VSSA", "VSSA")
-    sheet.note(1200, 290, "holds the sense node high after release so that no kick repeats")
-    sheet.fet("pfet", 1200, 400, SWITCH_P, "hold", "enb", "VDDA", "VDDA")
-    sheet.fet("pfet", 1500, 400, SWITCH_P, "st", "kick", "hold", "VDDA")
-    sheet.note(1500, 590, "core kick: ties the core line to the MI SCM gate, so the core runs as a diode "
-               "into the SCM and both SCMs carry current")
-    sheet.fet("nfet", 1500, 700, (1.0, 0.5), "pgate", "kick", "mi_gate", "VSSA")
+    sheet.note(1200, 290, "dead-core sense: conducts once pgate sits a threshold above mi_gate, which a running core never reaches")
+    sheet.fet("nfet", 1200, 400, DEAD_SENSE, "st", "pgate", "mi_gate", "VSSA")
+    sheet.note(1500, 590, "core kick: ties the core line to the WI SCM gate, so the core runs as a diode into "
+               "that SCM and charges its 67-unit gate line; the WI SCM's gate sits 0.2 V below the MI one, so the "
+               "tied core still carries tens of nA at ss, 0 degC, 1.62 V")
+    sheet.fet("nfet", 1500, 700, (1.0, 0.5), "pgate", "kick", "wi_gate", "VSSA")
 
-    sheet.note(1800, 350, "start-up cap: MIM %g x %g um, small so that the kick ends before the core overshoots" % (START_CAP, START_CAP))
+    sheet.note(1800, 350, "start-up cap: MIM %g x %g um, long enough that the OTA inputs, which a fast supply return "
+               "couples up, discharge before release, and short enough that the kick ends within 40 us at ss, 0 degC, "
+               "1.62 V, where the tied core carries only 15 nA" % (START_CAP, START_CAP))
     sheet.lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=C1 model=cap_mim_m3_1 W=%g L=%g "
                        "MF=1 spiceprefix=X}" % (START_CAP, START_CAP))
     sheet.label(1800, 470, "st")
@@ -264,8 +291,9 @@ def startup():
         x = 600 + 200 * chain
         sheet.fet("nfet", x, 1300, NMIRROR_UNIT, "sense_s", "nbias", "sense_%d" % chain, "VSSA")
         sheet.fet("nfet", x, 1500, NMIRROR_UNIT, "sense_%d" % chain, "nbias", "VSSA", "VSSA")
-    sheet.note(300, 1690, "holds the sense node low in power-down")
+    sheet.note(300, 1690, "holds the sense node low in power-down and while the core kick is on")
     sheet.fet("nfet", 300, 1800, INVERTER_N, "sense", "enb", "VSSA", "VSSA")
+    sheet.fet("nfet", 300, 2000, INVERTER_N, "sense", "kick", "VSSA", "VSSA")
     sheet.note(600, 1690, "kick driver")
     sheet.fet("pfet", 600, 1800, SWITCH_P, "boost", "sense", "VDDA", "VDDA")
     sheet.fet("nfet", 600, 2000, INVERTER_N, "boost", "sense", "VSSA", "VSSA")

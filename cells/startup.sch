@@ -12,6 +12,7 @@ C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=pbias}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=pcas}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=nbias}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=mi_gate}
+C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=wi_gate}
 T {enable inverter, minimum devices} 0 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=enb}
@@ -39,58 +40,59 @@ C {devices/lab_pin.sym} 920 30 0 0 {name=l17 lab=pcas}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l18 lab=en}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l19 lab=VDDA}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l20 lab=VDDA}
+T {power-down pull-down: W 0.42 L 4 clears nbias, which a conversion leaves charged and whose slow decay would keep the bias-line sinks drawing from the pulled-up pbias; it leaks below 5 pA into the 100 nA diode in operation} 1200 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M6 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l21 lab=nbias}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l22 lab=enb}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l23 lab=VSSA}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l24 lab=VSSA}
 T {start-up sense: W 1 L 10 copies the core line into the MIM node, no current once charged} 0 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M6 W=1 L=10 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l21 lab=st}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l22 lab=pgate}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l23 lab=VDDA}
-C {devices/lab_pin.sym} 20 500 0 0 {name=l24 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M7 W=1 L=10 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l25 lab=st}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l26 lab=pgate}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l27 lab=VDDA}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l28 lab=VDDA}
 T {clears the start-up cap in power-down} 300 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=M7 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 670 0 0 {name=l25 lab=st}
-C {devices/lab_pin.sym} 280 700 0 0 {name=l26 lab=enb}
-C {devices/lab_pin.sym} 320 730 0 0 {name=l27 lab=VSSA}
-C {devices/lab_pin.sym} 320 700 0 0 {name=l28 lab=VSSA}
-T {kick gate: NOR of the sensed core and the power-down level} 600 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=M8 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 530 0 0 {name=l29 lab=nor1}
-C {devices/lab_pin.sym} 580 500 0 0 {name=l30 lab=st}
-C {devices/lab_pin.sym} 620 470 0 0 {name=l31 lab=VDDA}
-C {devices/lab_pin.sym} 620 500 0 0 {name=l32 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=M9 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 730 0 0 {name=l33 lab=kick}
-C {devices/lab_pin.sym} 580 700 0 0 {name=l34 lab=enb}
-C {devices/lab_pin.sym} 620 670 0 0 {name=l35 lab=nor1}
-C {devices/lab_pin.sym} 620 700 0 0 {name=l36 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M10 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 670 0 0 {name=l37 lab=kick}
-C {devices/lab_pin.sym} 880 700 0 0 {name=l38 lab=st}
-C {devices/lab_pin.sym} 920 730 0 0 {name=l39 lab=VSSA}
-C {devices/lab_pin.sym} 920 700 0 0 {name=l40 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M11 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 670 0 0 {name=l41 lab=kick}
-C {devices/lab_pin.sym} 1180 700 0 0 {name=l42 lab=enb}
-C {devices/lab_pin.sym} 1220 730 0 0 {name=l43 lab=VSSA}
-C {devices/lab_pin.sym} 1220 700 0 0 {name=l44 lab=VSSA}
-T {holds the sense node high after release so that no kick repeats} 1200 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M12 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l45 lab=hold}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=enb}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l47 lab=VDDA}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l48 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=M13 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 430 0 0 {name=l49 lab=st}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=l50 lab=kick}
-C {devices/lab_pin.sym} 1520 370 0 0 {name=l51 lab=hold}
-C {devices/lab_pin.sym} 1520 400 0 0 {name=l52 lab=VDDA}
-T {core kick: ties the core line to the MI SCM gate, so the core runs as a diode into the SCM and both SCMs carry current} 1500 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=M8 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 670 0 0 {name=l29 lab=st}
+C {devices/lab_pin.sym} 280 700 0 0 {name=l30 lab=enb}
+C {devices/lab_pin.sym} 320 730 0 0 {name=l31 lab=VSSA}
+C {devices/lab_pin.sym} 320 700 0 0 {name=l32 lab=VSSA}
+T {kick gate: NOR of st and the power-down level, skewed by a W 0.42 L 1 lvt pull-up and a W 0.42 L 16 pull-down to trip at 0.9 V at ss, 0 degC, 1.62 V, above the 0.8 V that a dip to 0.6 V leaves on st; the lvt pfet leaks 1 nA at ff, 70 degC, a W 1 L 0.5 one 26 nA} 600 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=M9 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 530 0 0 {name=l33 lab=nor1}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l34 lab=st}
+C {devices/lab_pin.sym} 620 470 0 0 {name=l35 lab=VDDA}
+C {devices/lab_pin.sym} 620 500 0 0 {name=l36 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=M10 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 730 0 0 {name=l37 lab=kick}
+C {devices/lab_pin.sym} 580 700 0 0 {name=l38 lab=enb}
+C {devices/lab_pin.sym} 620 670 0 0 {name=l39 lab=nor1}
+C {devices/lab_pin.sym} 620 700 0 0 {name=l40 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M11 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 670 0 0 {name=l41 lab=kick}
+C {devices/lab_pin.sym} 880 700 0 0 {name=l42 lab=st}
+C {devices/lab_pin.sym} 920 730 0 0 {name=l43 lab=VSSA}
+C {devices/lab_pin.sym} 920 700 0 0 {name=l44 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M12 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 670 0 0 {name=l45 lab=kick}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l46 lab=enb}
+C {devices/lab_pin.sym} 1220 730 0 0 {name=l47 lab=VSSA}
+C {devices/lab_pin.sym} 1220 700 0 0 {name=l48 lab=VSSA}
+T {dead-core sense: conducts once pgate sits a threshold above mi_gate, which a running core never reaches} 1200 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M13 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l49 lab=st}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l50 lab=pgate}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l51 lab=mi_gate}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l52 lab=VSSA}
+T {core kick: ties the core line to the WI SCM gate, so the core runs as a diode into that SCM and charges its 67-unit gate line; the WI SCM's gate sits 0.2 V below the MI one, so the tied core still carries tens of nA at ss, 0 degC, 1.62 V} 1500 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 700 0 0 {name=M14 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 670 0 0 {name=l53 lab=pgate}
 C {devices/lab_pin.sym} 1480 700 0 0 {name=l54 lab=kick}
-C {devices/lab_pin.sym} 1520 730 0 0 {name=l55 lab=mi_gate}
+C {devices/lab_pin.sym} 1520 730 0 0 {name=l55 lab=wi_gate}
 C {devices/lab_pin.sym} 1520 700 0 0 {name=l56 lab=VSSA}
-T {start-up cap: MIM 5 x 5 um, small so that the kick ends before the core overshoots} 1800 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {start-up cap: MIM 10 x 10 um, long enough that the OTA inputs, which a fast supply return couples up, discharge before release, and short enough that the kick ends within 40 us at ss, 0 degC, 1.62 V, where the tied core carries only 15 nA} 1800 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 470 0 0 {name=l57 lab=st}
 C {devices/lab_pin.sym} 1800 530 0 0 {name=l58 lab=VSSA}
 T {bias line sense: one tap of 8 segments against 12 sinks of half an n mirror unit, releases at 150 % of final} 0 1290 0 0 0.2 0.2 {}
@@ -259,32 +261,37 @@ C {devices/lab_pin.sym} 2820 1470 0 0 {name=l187 lab=sense_11}
 C {devices/lab_pin.sym} 2780 1500 0 0 {name=l188 lab=nbias}
 C {devices/lab_pin.sym} 2820 1530 0 0 {name=l189 lab=VSSA}
 C {devices/lab_pin.sym} 2820 1500 0 0 {name=l190 lab=VSSA}
-T {holds the sense node low in power-down} 300 1690 0 0 0.2 0.2 {}
+T {holds the sense node low in power-down and while the core kick is on} 300 1690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=M48 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 0 {name=l191 lab=sense}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l192 lab=enb}
 C {devices/lab_pin.sym} 320 1830 0 0 {name=l193 lab=VSSA}
 C {devices/lab_pin.sym} 320 1800 0 0 {name=l194 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=M49 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1970 0 0 {name=l195 lab=sense}
+C {devices/lab_pin.sym} 280 2000 0 0 {name=l196 lab=kick}
+C {devices/lab_pin.sym} 320 2030 0 0 {name=l197 lab=VSSA}
+C {devices/lab_pin.sym} 320 2000 0 0 {name=l198 lab=VSSA}
 T {kick driver} 600 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=M49 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1830 0 0 {name=l195 lab=boost}
-C {devices/lab_pin.sym} 580 1800 0 0 {name=l196 lab=sense}
-C {devices/lab_pin.sym} 620 1770 0 0 {name=l197 lab=VDDA}
-C {devices/lab_pin.sym} 620 1800 0 0 {name=l198 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=M50 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1970 0 0 {name=l199 lab=boost}
-C {devices/lab_pin.sym} 580 2000 0 0 {name=l200 lab=sense}
-C {devices/lab_pin.sym} 620 2030 0 0 {name=l201 lab=VSSA}
-C {devices/lab_pin.sym} 620 2000 0 0 {name=l202 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=M50 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1830 0 0 {name=l199 lab=boost}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l200 lab=sense}
+C {devices/lab_pin.sym} 620 1770 0 0 {name=l201 lab=VDDA}
+C {devices/lab_pin.sym} 620 1800 0 0 {name=l202 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=M51 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1970 0 0 {name=l203 lab=boost}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=l204 lab=sense}
+C {devices/lab_pin.sym} 620 2030 0 0 {name=l205 lab=VSSA}
+C {devices/lab_pin.sym} 620 2000 0 0 {name=l206 lab=VSSA}
 T {bias line kick: switch and a W 20 L 1 limiter on the n mirror, a few uA} 900 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=M51 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1770 0 0 {name=l203 lab=pbias}
-C {devices/lab_pin.sym} 880 1800 0 0 {name=l204 lab=boost}
-C {devices/lab_pin.sym} 920 1830 0 0 {name=l205 lab=limit}
-C {devices/lab_pin.sym} 920 1800 0 0 {name=l206 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=M52 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1970 0 0 {name=l207 lab=limit}
-C {devices/lab_pin.sym} 880 2000 0 0 {name=l208 lab=nbias}
-C {devices/lab_pin.sym} 920 2030 0 0 {name=l209 lab=VSSA}
-C {devices/lab_pin.sym} 920 2000 0 0 {name=l210 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=M52 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1770 0 0 {name=l207 lab=pbias}
+C {devices/lab_pin.sym} 880 1800 0 0 {name=l208 lab=boost}
+C {devices/lab_pin.sym} 920 1830 0 0 {name=l209 lab=limit}
+C {devices/lab_pin.sym} 920 1800 0 0 {name=l210 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=M53 W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1970 0 0 {name=l211 lab=limit}
+C {devices/lab_pin.sym} 880 2000 0 0 {name=l212 lab=nbias}
+C {devices/lab_pin.sym} 920 2030 0 0 {name=l213 lab=VSSA}
+C {devices/lab_pin.sym} 920 2000 0 0 {name=l214 lab=VSSA}
 T {typed out by cells/gen_arrays.py, edit that script and not this file} -400 -400 0 0 0.2 0.2 {}
