@@ -36,7 +36,7 @@ def main():
     workdir = Path(environment("SIGNOFF_DIR"))
 
     # run the oscillator over temperature at the middle word
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(2) as pool:
         runs = {t: pool.submit(measure, workdir, t) for t in TEMPERATURES}
         results = {t: run.result() for t, run in runs.items()}
 

@@ -28,30 +28,20 @@ xload osc 0 0 vdda vdda osc_logic sky130_fd_sc_hd__buf_1
 
 .options num_threads=1 method=gear
 .save v(osc) v(osc_logic) v(xdut.ramp) v(xdut.veb)
+"""
 
+STEPPED = """
 .control
 set numdgt=12
-* The step is capped at 20 ns only from shortly before each trip until the reset has ended. Through
-* the wake and along each ramp nostepsizelimit frees it, and a stop every half microsecond bounds it,
+* The step is capped at 20 ns through the wake and from shortly before each trip until the reset
+* has ended. Along each ramp nostepsizelimit frees it, and a stop every half microsecond bounds it,
 * because a single step across a whole ramp moved the next trip by half a microsecond. Resume
 * reads the variable again, and each stop time is a breakpoint, so no free step crosses a trip.
-* The periods match a run capped at 20 ns throughout within 0.01 %.
-set nostepsizelimit
-let free_time = {free_step_us}e-6
-stop when time > $&free_time
+* Free steps through the wake changed the state at osc_en, by 0.02 % of the period at ff and by
+* a late first edge at tt, so the wake keeps the cap.
+stop when time > {wake_end_ns:.3f}n
 tran 20n {stop_us:.3f}u
 delete all
-let free_time = free_time + {free_step_us}e-6
-while free_time lt {wake_end_ns:.3f}e-9
-  stop when time > $&free_time
-  resume
-  delete all
-  let free_time = free_time + {free_step_us}e-6
-end
-stop when time > {wake_end_ns:.3f}n
-resume
-delete all
-unset nostepsizelimit
 
 * time the first edge from osc_en
 stop when v(osc_logic) > {half}
@@ -127,6 +117,17 @@ echo "period_us = $&period_us"
 
 # A comparator offset can trip the ramp before it reaches V_EB, so mismatch runs leave this
 # measure out.
+PLAIN = """
+.control
+tran 20n {stop_us:.3f}u
+meas tran edge_first when v(osc)={half} cross=3
+meas tran edge_last when v(osc)={half} cross={last_cross}
+let period_us = (edge_last - edge_first) / {periods} * 1e6
+echo "period_us = $&period_us"
+.endc
+.end
+"""
+
 DELAY = """
 * delay from the trip to osc
 meas tran trip when v(xdut.ramp)=v(xdut.veb) rise=3
@@ -146,23 +147,39 @@ SETTLE_NS = 500
 FREE_STEP_US = 0.5
 
 
+def _timing(edges):
+    release_ns = SEQUENCE.release_time * 1e9 + ENABLE_DELAY_NS - ENABLE_EDGE_NS / 2
+    enable_ns = SEQUENCE.enable_time * 1e9 + ENABLE_DELAY_NS - ENABLE_EDGE_NS / 2
+    return dict(enable_ns=enable_ns, enable_top_ns=enable_ns + ENABLE_EDGE_NS,
+                release_ns=release_ns, release_top_ns=release_ns + ENABLE_EDGE_NS,
+                stop_us=release_ns * 1e-3 + (edges + 2) * LONGEST_PERIOD_US)
+
+
 def oscillator_body(trim, vdd=1.8, periods=PERIODS, edges=None, edge_file=None, delay=True):
     """Deck body of a cold enable. It runs until edges osc edges have passed, at least the
     3 + periods that the period measure uses, and writes osc to edge_file if one is named.
     With delay it also prints td_ns, the delay from the trip to osc."""
     last_cross = 3 + periods
     edges = max(edges or 0, last_cross)
-    release_ns = SEQUENCE.release_time * 1e9 + ENABLE_DELAY_NS - ENABLE_EDGE_NS / 2
-    enable_ns = SEQUENCE.enable_time * 1e9 + ENABLE_DELAY_NS - ENABLE_EDGE_NS / 2
-    stop_us = release_ns * 1e-3 + (edges + 2) * LONGEST_PERIOD_US
-    return OSCILLATOR.format(
-        trim=trim, half=vdd / 2, periods=periods, last_cross=last_cross,
-        enable_ns=enable_ns, enable_top_ns=enable_ns + ENABLE_EDGE_NS,
-        release_ns=release_ns, release_top_ns=release_ns + ENABLE_EDGE_NS,
-        wake_end_ns=release_ns - 1000, stop_us=stop_us, edges=edges, settle_ns=SETTLE_NS, free_step_us=FREE_STEP_US,
-        first_guard=FIRST_GUARD, guard=GUARD,
+    timing = _timing(edges)
+    control = STEPPED.format(
+        half=vdd / 2, periods=periods, last_cross=last_cross, edges=edges,
+        wake_end_ns=timing["release_ns"] - 1000, settle_ns=SETTLE_NS,
+        free_step_us=FREE_STEP_US, first_guard=FIRST_GUARD, guard=GUARD,
         measure_delay=DELAY.format(half=vdd / 2) if delay else "",
-        write_edges=f"wrdata {edge_file} v(osc_logic)\n" if edge_file else "")
+        write_edges=f"wrdata {edge_file} v(osc_logic)\n" if edge_file else "", **timing)
+    return OSCILLATOR.format(trim=trim, **timing) + control
+
+
+def plain_body(trim, vdd=1.8, periods=PERIODS):
+    """The same cold enable with a plain tran 20n to a fixed stop, the step capped at 20 ns
+    throughout. It stops 11 us a period past the last measured edge, as the deck did before
+    the step control."""
+    last_cross = 3 + periods
+    timing = _timing(last_cross)
+    timing["stop_us"] = timing["release_ns"] * 1e-3 + (periods + 4) * 11
+    return OSCILLATOR.format(trim=trim, **timing) + PLAIN.format(
+        half=vdd / 2, periods=periods, last_cross=last_cross, **timing)
 
 
 def read_edges(path, vdd):

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from girth.figures import FigureError
-from girth.oscillator import SEQUENCE, oscillator_body
+from girth.oscillator import SEQUENCE, oscillator_body, plain_body
 from girth.window import (CLOCK_DELAY, CLOCK_EDGE, CLOCK_HIGH, CLOCK_PERIOD, START_EDGE,
                           START_TIME, TRIPS)
 
@@ -109,10 +109,49 @@ def test_oscillator_deck_caps_the_step_around_each_trip():
     assert "let free_end = edge_time + period * (1 - guard)" in control
     assert "let free_time = free_time + 0.5e-6" in control
     lines = [line.strip() for line in control.splitlines()]
-    assert lines.count("set nostepsizelimit") == lines.count("unset nostepsizelimit") == 2
+    assert lines.count("set nostepsizelimit") == lines.count("unset nostepsizelimit") == 1
+
+    # the wake runs capped, up to a stop a microsecond before osc_en
+    first_tran = lines.index(next(line for line in lines if line.startswith("tran ")))
+    assert lines.index("set nostepsizelimit") > first_tran
+    assert lines[first_tran - 1].startswith("stop when time > ")
+    wake_end = float(lines[first_tran - 1].split()[-1].rstrip("n")) * 1e-9
+    assert wake_end == pytest.approx(SEQUENCE.release_time + 0.9e-9 - 1e-6, abs=1e-9)
 
     # an edge inside a free step, a stalled osc or a missed edge fails the run
     assert 'echo "error: an osc edge came' in control
     assert 'echo "error: no osc edge after osc_en"' in control
     assert 'echo "error: osc stopped after' in control
     assert 'echo "error: the osc period moved by more than half' in control
+
+
+def test_plain_deck_caps_the_step_throughout():
+    plain = plain_body("* trim", vdd=1.8, periods=16)
+    stepped = oscillator_body("* trim", vdd=1.8, periods=16)
+    control = plain[plain.index(".control"):]
+    assert "nostepsizelimit" not in control
+    tran = next(line for line in control.splitlines() if line.startswith("tran "))
+    assert len(tran.split()) == 3 and tran.split()[1] == "20n"
+    assert "cross=3" in control and "cross=19" in control
+
+    # both decks drive the same circuit and enables
+    assert plain[:plain.index(".control")] == stepped[:stepped.index(".control")]
+
+
+step = load("oscillator_step")
+
+
+def test_step_check_reports_the_change_in_percent_and_codes():
+    change, codes = step.compare(8.0, 8.0008)
+    assert change == pytest.approx(0.01)
+    assert codes == pytest.approx(0.2048)
+    change, codes = step.compare(8.0008, 8.0)
+    assert change == pytest.approx(-0.01, rel=1e-3)
+    assert codes == pytest.approx(-0.2048)
+
+
+def test_step_check_refuses_a_garbled_period():
+    with pytest.raises(FigureError):
+        step.compare(8.0, -8.0)
+    with pytest.raises(FigureError):
+        step.compare(float("nan"), 8.0)
