@@ -103,12 +103,13 @@ def main():
     print(f"temperature: word {START_WORD} reads {tester.code} ({untrimmed:.2f} degC untrimmed), "
           f"trim word {trim.word}, residual {trim.residual:.2f}", flush=True)
 
-    # read each temperature at the new word, two runs at a time
+    # read each temperature at the new word, two runs at a time at a corner and one at a time in
+    # a sample, because signoff runs two samples side by side
     if sweep:
         temperatures = SWEEP_TEMPERATURES
     else:
         temperatures = SAMPLE_TEMPERATURES if sample else CORNER_TEMPERATURES
-    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+    with ThreadPoolExecutor(1 if sample else PARALLEL_RUNS) as pool:
         runs = {t: pool.submit(read, workdir, t, trim.word, periods_for(t, sample), vdd)
                 for t in temperatures}
         reads = {t: run.result() for t, run in runs.items()}
