@@ -60,7 +60,7 @@ $(COSIM_VVP): rtl/girth_ctrl.sv
 # main job and tests
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps sim test pytest signoff characteristic breakdown crossings
+.PHONY: deps sim test pytest signoff characteristic breakdown crossings temperature-sweep
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -100,3 +100,14 @@ crossings: all
 	  else echo "$$corner $$bench FAILED" >> build/crossings.txt; fi; \
 	  grep '^row ' build/crossings/$$corner-$$bench.log | sed "s/^/    /" >> build/crossings.txt; done; done
 	@cat build/crossings.txt
+
+# read 0 to 70 degC in 10 degC steps after the 27 degC trim at each corner; outside CI
+SWEEP_CORNERS := tt_027C_1v80 ss_000C_1v62 ff_070C_1v98
+
+temperature-sweep: all
+	@for corner in $(SWEEP_CORNERS); do \
+	    signoff sim benches/temperature_sweep.toml temperature_sweep --corner $$corner \
+	        --out build/temperature-sweep/$$corner || exit 1; \
+	    grep -h '^temperature: ' build/temperature-sweep/$$corner/spec/temperature_sweep/$$corner/command.log \
+	        | sed -n '/sweep at/,$$p' | sed 's/^temperature: //'; \
+	done

@@ -14,17 +14,19 @@ from girth.figures import FigureError, period_code, read_figures, summarise_conv
 from girth.oscillator import oscillator_body  # noqa: E402
 from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
+from girth.window import clock_pulse  # noqa: E402
 
 CHARACTERISTIC = ROOT / "girth" / "characteristic.json"
 START_WORD = 16
 TESTER_C = 27.0
 TEMPERATURES = (0, 27, 70)
 CONVERSION_STOP_US = 700
+PARALLEL_RUNS = 2
 
 CONVERSION = """
 * supply and host inputs with real edges
 vsupply vdda 0 {{vdd}}
-vclk clk_source 0 pulse(0 {{vdd}} 200n 2n 2n 60.5n 125n)
+vclk clk_source 0 {clock}
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 500n 0 502n {{vdd}})
 rrst rst_source rst_n 50
@@ -35,7 +37,10 @@ xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xctrl vdda 0 clk rst_n start osc en osc_en busy done error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 girth_ctrl_cosim
 
-.options num_threads=1 method=gear
+* Each clock edge costs about 13 time points, because the step restarts at a tenth after each
+* corner of the pulse, so the clock makes most of the points. KLU cuts the cost of each point by
+* about a third and breaks only .noise, which this deck does not run.
+.options num_threads=1 method=gear klu
 .save v(start) v(done) v(error) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
@@ -58,13 +63,13 @@ echo "error = $&error"
 
 
 def oscillator_period(workdir, word):
-    body = oscillator_body(trim_sources(word), vdd=float(environment("SIGNOFF_VDD")))
+    body = oscillator_body(trim_sources(word), vdd=float(environment("SIGNOFF_VDD")), delay=False)
     deck = write_deck(workdir, f"oscillator_w{word}", TESTER_C, body)
     return read_figures(simulate(deck, "conversion"), ["period_us"])["period_us"] * 1e-6
 
 
 def convert(workdir, word, temperature):
-    body = CONVERSION.format(trim=trim_sources(word), stop=CONVERSION_STOP_US)
+    body = CONVERSION.format(trim=trim_sources(word), clock=clock_pulse(), stop=CONVERSION_STOP_US)
     deck = write_deck(workdir, f"conversion_{temperature}c", temperature, body)
     figures = read_figures(simulate(deck, "conversion"), ["code", "time_us", "error"])
     print(f"conversion: {temperature} degC code {figures['code']:.0f}, {figures['time_us']:.1f} us, "
@@ -86,8 +91,8 @@ def main():
     print(f"conversion: word {START_WORD} reads {read}, trim word {trim.word}, "
           f"residual {trim.residual:.1f}", flush=True)
 
-    # convert at each temperature in parallel
-    with ThreadPoolExecutor(len(temperatures)) as pool:
+    # convert at each temperature, two runs at a time
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         runs = {t: pool.submit(convert, workdir, trim.word, t) for t in temperatures}
         results = {t: run.result() for t, run in runs.items()}
     print(f"word = {trim.word}")

@@ -1,39 +1,193 @@
-# Oscillator-only deck body
+# Oscillator-only deck
+
+import numpy as np
+
+from girth.window import WindowError, conversion_sequence, crossings
+
+# The enables rise on the clock edges at which girth_ctrl raises them in the conversion deck,
+# so the osc edges keep their phase to that deck's clock.
+SEQUENCE = conversion_sequence()
+# delay from the clock edge to en and osc_en in the conversion deck (bridges and kit buffer)
+ENABLE_DELAY_NS = 1.9
+ENABLE_EDGE_NS = 2.0
+
+# A period longer than this is past what the trim can bring back, and it sets where a run ends
+# when the oscillator never starts.
+LONGEST_PERIOD_US = 12.5
 
 OSCILLATOR = """
-* supply and host levels
+* supply, and the enables at the times that girth_ctrl raises them
 vsupply vdda 0 {{vdd}}
-ven en_source 0 pwl(0 0 1u 0 1.002u {{vdd}})
+ven en_source 0 pwl(0 0 {enable_ns:.3f}n 0 {enable_top_ns:.3f}n {{vdd}})
 ren en_source en 1k
-vosc_en osc_en_source 0 pwl(0 0 {release}u 0 {release_edge}u {{vdd}})
+vosc_en osc_en_source 0 pwl(0 0 {release_ns:.3f}n 0 {release_top_ns:.3f}n {{vdd}})
 rosc_en osc_en_source osc_en 1k
 {trim}
 xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
-xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
+xload osc 0 0 vdda vdda osc_logic sky130_fd_sc_hd__buf_1
 
 .options num_threads=1 method=gear
-.save v(osc) v(xdut.ramp) v(xdut.veb)
+.save v(osc) v(osc_logic) v(xdut.ramp) v(xdut.veb)
+"""
 
+STEPPED = """
 .control
-tran 20n {stop}u
+set numdgt=12
+* The step is capped at 20 ns through the wake and from shortly before each trip until the reset
+* has ended. Along each ramp nostepsizelimit frees it, and a stop every half microsecond bounds it,
+* because a single step across a whole ramp moved the next trip by half a microsecond. Resume
+* reads the variable again, and each stop time is a breakpoint, so no free step crosses a trip.
+* Free steps through the wake changed the state at osc_en, by 0.02 % of the period at ff and by
+* a late first edge at tt, so the wake keeps the cap.
+stop when time > {wake_end_ns:.3f}n
+tran 20n {stop_us:.3f}u
+delete all
+
+* time the first edge from osc_en
+stop when v(osc_logic) > {half}
+resume
+delete all
+if v(osc_logic)[length(time) - 1] lt {half}
+  echo "error: no osc edge after osc_en"
+  quit 1
+end
+let edge_time = time[length(time) - 1]
+let period = edge_time - {release_ns:.3f}e-9
+let guard = {first_guard}
+let edge_count = 1
+
+* for each later edge, cap the step through the reset and again from just before the trip
+while edge_count < {edges}
+  let level = v(osc_logic)[length(time) - 1] gt {half}
+  let settled = edge_time + {settle_ns}e-9
+  stop when time > $&settled
+  resume
+  delete all
+  let free_end = edge_time + period * (1 - guard)
+  let free_time = settled + {free_step_us}e-6
+  set nostepsizelimit
+  while free_time lt free_end
+    stop when time > $&free_time
+    resume
+    delete all
+    let free_time = free_time + {free_step_us}e-6
+  end
+  if free_end gt settled
+    stop when time > $&free_end
+    resume
+    delete all
+  end
+  unset nostepsizelimit
+  let moved = (v(osc_logic)[length(time) - 1] gt {half}) ne level
+  if moved
+    echo "error: an osc edge came more than $&guard of a period early, inside a free step"
+    quit 1
+  end
+  if level
+    stop when v(osc_logic) < {half}
+  else
+    stop when v(osc_logic) > {half}
+  end
+  resume
+  delete all
+  let crossed = (v(osc_logic)[length(time) - 1] gt {half}) ne level
+  let next_period = time[length(time) - 1] - edge_time
+  if crossed eq 0
+    echo "error: osc stopped after $&edge_count edges"
+    quit 1
+  end
+  if abs(next_period - period) gt 0.5 * period
+    echo "error: the osc period moved by more than half, so an edge was missed"
+    quit 1
+  end
+  let period = next_period
+  let edge_time = time[length(time) - 1]
+  let guard = {guard}
+  let edge_count = edge_count + 1
+end
+
+* period over the asked periods
 meas tran edge_first when v(osc)={half} cross=3
 meas tran edge_last when v(osc)={half} cross={last_cross}
-meas tran trip when v(xdut.ramp)=v(xdut.veb) rise=3
-meas tran trip_edge when v(osc)={half} cross=1 td=$&trip
 let period_us = (edge_last - edge_first) / {periods} * 1e6
-let td_ns = (trip_edge - trip) * 1e9
 echo "period_us = $&period_us"
-echo "td_ns = $&td_ns"
+{measure_delay}{write_edges}.endc
+.end
+"""
+
+# A comparator offset can trip the ramp before it reaches V_EB, so mismatch runs leave this
+# measure out.
+PLAIN = """
+.control
+tran 20n {stop_us:.3f}u
+meas tran edge_first when v(osc)={half} cross=3
+meas tran edge_last when v(osc)={half} cross={last_cross}
+let period_us = (edge_last - edge_first) / {periods} * 1e6
+echo "period_us = $&period_us"
 .endc
 .end
 """
 
-RELEASE_US = 100
+DELAY = """
+* delay from the trip to osc
+meas tran trip when v(xdut.ramp)=v(xdut.veb) rise=3
+meas tran trip_edge when v(osc)={half} cross=1 td=$&trip
+let td_ns = (trip_edge - trip) * 1e9
+echo "td_ns = $&td_ns"
+"""
+
 PERIODS = 16
 
+# The first period is predicted from osc_en to the first edge, and later ones from the period
+# before. A trip earlier than the guard fails the run.
+FIRST_GUARD = 0.2
+GUARD = 0.05
+# time after an edge for the reset one-shot and the comparator to recover
+SETTLE_NS = 500
+FREE_STEP_US = 0.5
 
-def oscillator_body(trim, vdd=1.8, periods=PERIODS, release_us=RELEASE_US):
-    stop = release_us + (periods + 4) * 11
-    return OSCILLATOR.format(trim=trim, stop=stop, release=release_us,
-                             release_edge=release_us + 0.002, half=vdd / 2,
-                             last_cross=3 + periods, periods=periods)
+
+def _timing(edges):
+    release_ns = SEQUENCE.release_time * 1e9 + ENABLE_DELAY_NS - ENABLE_EDGE_NS / 2
+    enable_ns = SEQUENCE.enable_time * 1e9 + ENABLE_DELAY_NS - ENABLE_EDGE_NS / 2
+    return dict(enable_ns=enable_ns, enable_top_ns=enable_ns + ENABLE_EDGE_NS,
+                release_ns=release_ns, release_top_ns=release_ns + ENABLE_EDGE_NS,
+                stop_us=release_ns * 1e-3 + (edges + 2) * LONGEST_PERIOD_US)
+
+
+def oscillator_body(trim, vdd=1.8, periods=PERIODS, edges=None, edge_file=None, delay=True):
+    """Deck body of a cold enable. It runs until edges osc edges have passed, at least the
+    3 + periods that the period measure uses, and writes osc to edge_file if one is named.
+    With delay it also prints td_ns, the delay from the trip to osc."""
+    last_cross = 3 + periods
+    edges = max(edges or 0, last_cross)
+    timing = _timing(edges)
+    control = STEPPED.format(
+        half=vdd / 2, periods=periods, last_cross=last_cross, edges=edges,
+        wake_end_ns=timing["release_ns"] - 1000, settle_ns=SETTLE_NS,
+        free_step_us=FREE_STEP_US, first_guard=FIRST_GUARD, guard=GUARD,
+        measure_delay=DELAY.format(half=vdd / 2) if delay else "",
+        write_edges=f"wrdata {edge_file} v(osc_logic)\n" if edge_file else "", **timing)
+    return OSCILLATOR.format(trim=trim, **timing) + control
+
+
+def plain_body(trim, vdd=1.8, periods=PERIODS):
+    """The same cold enable with a plain tran 20n to a fixed stop, the step capped at 20 ns
+    throughout. It stops 11 us a period past the last measured edge, as the deck did before
+    the step control."""
+    last_cross = 3 + periods
+    timing = _timing(last_cross)
+    timing["stop_us"] = timing["release_ns"] * 1e-3 + (periods + 4) * 11
+    return OSCILLATOR.format(trim=trim, **timing) + PLAIN.format(
+        half=vdd / 2, periods=periods, last_cross=last_cross, **timing)
+
+
+def read_edges(path, vdd):
+    """osc edges as girth_ctrl senses them, from the deck's wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WindowError(f"cannot read osc waveform {path}: {error}") from error
+    if data.shape[1] != 2:
+        raise WindowError(f"osc waveform {path} has {data.shape[1]} columns, not 2")
+    return crossings(data[:, 0], data[:, 1], vdd / 2)
