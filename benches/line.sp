@@ -3,9 +3,8 @@ GIRTH oscillator line sensitivity
 .include $ROOT/cells/girth_analog.spice
 .options num_threads=1
 
-* supply and host levels, trim word 16
-* The first run is at the corner's own supply, whose period normalises the change.
-.param vline={vdd}
+* supply and host levels, trim word 16; the first run is at the bottom of the supply range
+.param vline=1.62
 vsupply vdda 0 {vline}
 ven en_source 0 pwl(0 0 1u 0 1.002u {vline})
 ren en_source en 1k
@@ -25,26 +24,15 @@ xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
 .save v(vdda) v(osc) v(xdut.ramp) v(xdut.xramp.rst)
 * Keep the step short enough to resolve the 30 ns reset, whose end gives the ramp's start voltage.
-.tran 20n 220u 0 10n
+.tran 20n 160u 0 10n
 
 .control
 run
-meas tran supply_level avg v(vdda) from=1u to=2u
-let half = supply_level / 2
-meas tran edge_first when v(osc)=$&half cross=3
-meas tran edge_last when v(osc)=$&half cross=13
-let period_nominal = (edge_last - edge_first) / 10
-set period_nominal_text = "$&period_nominal"
-
-* run at the bottom of the supply range
-alterparam vline=1.62
-reset
-run
 meas tran edge_first_low when v(osc)=0.81 cross=3
-meas tran edge_last_low when v(osc)=0.81 cross=13
+meas tran edge_last_low when v(osc)=0.81 cross=9
 meas tran release_low when v(xdut.xramp.rst)=0.81 fall=4
 meas tran ramp_low find v(xdut.ramp) at=$&release_low
-let period_low = (edge_last_low - edge_first_low) / 10
+let period_low = (edge_last_low - edge_first_low) / 6
 let ramp_start_162_mv = ramp_low * 1e3
 
 * keep the results as variables, since the next run opens a new plot
@@ -56,19 +44,20 @@ alterparam vline=1.98
 reset
 run
 meas tran edge_first_high when v(osc)=0.99 cross=3
-meas tran edge_last_high when v(osc)=0.99 cross=13
+meas tran edge_last_high when v(osc)=0.99 cross=9
 meas tran release_high when v(xdut.xramp.rst)=0.99 fall=4
 meas tran ramp_high find v(xdut.ramp) at=$&release_high
-let period_high = (edge_last_high - edge_first_high) / 10
+let period_high = (edge_last_high - edge_first_high) / 6
 let ramp_start_198_mv = ramp_high * 1e3
 
-let period_nominal = $period_nominal_text
+* normalise the change by the mean of both periods
 let period_low = $period_low_text
 let ramp_start_162_mv = $ramp_low_text
-let period_us = period_nominal * 1e6
+let period_mean = (period_low + period_high) / 2
+let period_us = period_mean * 1e6
 let period_162_us = period_low * 1e6
 let period_198_us = period_high * 1e6
-let sensitivity_pct_per_v = abs(period_high - period_low) / period_nominal / 0.36 * 100
+let sensitivity_pct_per_v = abs(period_high - period_low) / period_mean / 0.36 * 100
 echo "period_us = $&period_us"
 echo "period_162_us = $&period_162_us"
 echo "period_198_us = $&period_198_us"

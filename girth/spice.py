@@ -57,9 +57,16 @@ def write_deck(workdir, name, temperature, body):
     workdir = Path(workdir)
     link_logic(workdir)
     deck = workdir / f"{name}.sp"
+    # Leave out the analog level's own include of the core schematic, because the netlist from
+    # signoff already holds girth_core, extracted where it is drawn.
+    analog = ANALOG.read_text()
+    analog, count = re.subn(r"^\.include\s+girth_core\.spice\s*$", "", analog, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"{ANALOG} does not include girth_core.spice once")
+    (workdir / "girth_analog.spice").write_text(analog)
     deck.write_text(f"* GIRTH {name}\n{header_at(temperature)}\n"
                     f".include {environment('SIGNOFF_NETLIST')}\n"
-                    f".include {ANALOG}\n"
+                    f".include {workdir / 'girth_analog.spice'}\n"
                     f".include {workdir / 'ctrl_cosim.sp'}\n{body}")
     return deck
 
