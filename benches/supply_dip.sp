@@ -1,7 +1,8 @@
 GIRTH recovery from supply dips with the enable high
 
 .include $ROOT/cells/girth_analog.spice
-.options num_threads=1
+.options num_threads=1 klu
+* KLU, because the default solver needs many iterations a point while the supply is near zero
 .param ramp_start=5u
 .param ramp_end=15u
 .param dip=150u

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from girth.figures import FigureError, read_figures  # noqa: E402
-from girth.oscillator import SEQUENCE, oscillator_body, read_edges  # noqa: E402
+from girth.oscillator import SEQUENCE, oscillator_body, plain_body, read_edges  # noqa: E402
 from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
 from girth.window import TRIPS, WindowError, count_window  # noqa: E402
@@ -45,7 +45,21 @@ def read(workdir, temperature, word, measured, vdd, label="read"):
     body = oscillator_body(trim_sources(word), vdd=vdd, periods=max(measured - 2, 1),
                            edges=measured + 1, edge_file=f"{name}.dat", delay=False)
     deck = write_deck(workdir, name, temperature, body)
-    read_figures(simulate(deck, "temperature"), ["period_us"])
+
+    # Rerun a read whose trip came inside a free step on the plain deck, which caps the step at
+    # 20 ns throughout, because the stepped deck can't tell such an edge from a numerical one.
+    try:
+        read_figures(simulate(deck, "temperature"), ["period_us"])
+    except BenchError:
+        log = deck.with_suffix(".log")
+        if not (log.exists() and "of a period early, inside a free step" in log.read_text()):
+            raise
+        print(f"temperature: {name} tripped early inside a free step, rerunning on the plain deck",
+              flush=True)
+        name = f"{name}_plain"
+        body = plain_body(trim_sources(word), vdd=vdd, periods=max(measured - 2, 1), edge_file=f"{name}.dat")
+        deck = write_deck(workdir, name, temperature, body)
+        read_figures(simulate(deck, "temperature"), ["period_us"])
     edges = read_edges(Path(workdir) / f"{name}.dat", vdd)
 
     # count the window as girth_ctrl would, and the short window from the same run

@@ -124,7 +124,7 @@ meas tran edge_first when v(osc)={half} cross=3
 meas tran edge_last when v(osc)={half} cross={last_cross}
 let period_us = (edge_last - edge_first) / {periods} * 1e6
 echo "period_us = $&period_us"
-.endc
+{write_edges}.endc
 .end
 """
 
@@ -171,7 +171,7 @@ def oscillator_body(trim, vdd=1.8, periods=PERIODS, edges=None, edge_file=None, 
     return OSCILLATOR.format(trim=trim, **timing) + control
 
 
-def plain_body(trim, vdd=1.8, periods=PERIODS):
+def plain_body(trim, vdd=1.8, periods=PERIODS, edge_file=None):
     """The same cold enable with a plain tran 20n to a fixed stop, the step capped at 20 ns
     throughout. It stops 11 us a period past the last measured edge, as the deck did before
     the step control."""
@@ -179,7 +179,8 @@ def plain_body(trim, vdd=1.8, periods=PERIODS):
     timing = _timing(last_cross)
     timing["stop_us"] = timing["release_ns"] * 1e-3 + (periods + 4) * 11
     return OSCILLATOR.format(trim=trim, **timing) + PLAIN.format(
-        half=vdd / 2, periods=periods, last_cross=last_cross, **timing)
+        half=vdd / 2, periods=periods, last_cross=last_cross,
+        write_edges=f"wrdata {edge_file} v(osc_logic)\n" if edge_file else "", **timing)
 
 
 def read_edges(path, vdd):
