@@ -155,3 +155,37 @@ def test_step_check_refuses_a_garbled_period():
         step.compare(8.0, -8.0)
     with pytest.raises(FigureError):
         step.compare(float("nan"), 8.0)
+
+
+# rereads on the plain deck
+def fake_simulation(monkeypatch, tmp_path, first_log):
+    decks = []
+
+    def simulate(deck, label):
+        decks.append(deck.name)
+        if len(decks) == 1:
+            deck.with_suffix(".log").write_text(first_log)
+            raise bench.BenchError(f"ngspice failed on {deck.name}")
+        return "period_us = 8.0\n"
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench, "write_deck", lambda workdir, name, temperature, body: tmp_path / f"{name}.sp")
+    monkeypatch.setattr(bench, "read_edges", lambda path, vdd: [100e-6 + 8e-6 * k for k in range(12)])
+    monkeypatch.setattr(bench, "count_window", lambda edges, sequence, measured: type(
+        "Count", (), {"code": 2048, "error": False, "exact": 2048.0})())
+    return decks
+
+
+def test_early_trip_in_a_free_step_rereads_on_the_plain_deck(monkeypatch, tmp_path):
+    decks = fake_simulation(monkeypatch, tmp_path,
+                            "error: an osc edge came more than 0.05 of a period early, inside a free step\n")
+    result = bench.read(tmp_path, 27, 17, 8, 1.8)
+    assert decks == ["read_27c_w17_8p.sp", "read_27c_w17_8p_plain.sp"]
+    assert result.code == 2048
+
+
+def test_other_failures_are_not_reread(monkeypatch, tmp_path):
+    decks = fake_simulation(monkeypatch, tmp_path, "error: osc stopped after 3 edges\n")
+    with pytest.raises(bench.BenchError):
+        bench.read(tmp_path, 27, 17, 8, 1.8)
+    assert decks == ["read_27c_w17_8p.sp"]
