@@ -153,6 +153,26 @@ A second operating point of the redesigned core
    1e12 H inductor from a swept source and take the level where the hold current crosses zero from
    the top of the sweep, which is the running point.
 
+Start-up lost on the 64:1 core
+   On the redesigned core a 1 ms supply ramp left the reference at 3.2 nA at tt, a 10 µs ramp gave no
+   settled value at ss, and supply dips at ss left it about 80 times too high. While the kick was on,
+   the moderate-inversion gate line and the bias-line sinks waited for the OTA. Two W = 1 µm,
+   L = 0.5 µm nfets that conduct only while the kick is on now lift mi_gate from VDDA and tie nbias
+   to the weak-inversion gate line. Every ramp and dip case recovers within 64 µs, and wake at ss,
+   0 °C, 1.62 V fell from 70 to 53 µs (``signoff sim`` of the wake, start-up and supply-dip benches,
+   2026-12-24).
+
+Extracted core loop
+   The drawn core keeps 59.4°, 62.9° and 54.3° of phase margin at tt, ss and ff, against 62.8°,
+   65.8° and 58.1° on the schematic. The 3° to 4° lost is the extracted wiring capacitance on the
+   gate and mirror lines (``signoff run signoff/girth_core.toml``, 2026-12-24).
+
+Held operating point that needs gmin stepping
+   With the gate line held, almost every point of the DC sweep fell back to gmin stepping, on the
+   schematic too, and a 5 mV sweep cost 272 CPU-s at tt. The loop benches now bracket the running
+   level on a 50 mV sweep and refine it on a 3 mV one, about 70 CPU-s a corner. A larger itl2 made it
+   slower.
+
 Oscillator
 ----------
 
@@ -215,6 +235,27 @@ A model bin that stops ngspice
    A W = 0.42 µm, L = 20 µm nfet stopped ngspice at ss with a negative channel-length modulation
    parameter in that bin. The device is now 16 µm long.
 
+Oscillator deck steps
+   A plain ``tran 20n`` oscillator run spent about half its points in the 100 µs wake and about 300
+   points a period around each trip. The deck now keeps the 20 ns cap through the wake and from 5 %
+   of a period before each predicted trip until 500 ns after the edge, and steps freely along the
+   ramps with a stop every 0.5 µs. The period moved by −0.0094 %, +0.0028 % and −0.0054 % at tt, ss
+   and ff against the plain deck, for 94, 77 and 78 CPU-s against 138, 112 and 143
+   (``signoff sim benches/oscillator_step.toml oscillator_step``, word 16, 2026-12-24). Free steps
+   through the wake moved the ff period by 0.021 % and delayed the first edge at tt by 33 µs, so the
+   wake keeps its cap.
+
+Early trip inside a free step
+   One mismatch sample at tt stopped its 27 °C read on the stepped deck's guard, an osc edge more
+   than 5 % of a period early inside a free step. The same read on the plain 20 ns deck gave steady
+   periods of 7.937 µs with no early edge, so the trip was numerical. The temperature bench now
+   rereads such a read on the plain deck.
+
+Slow start-up decks at low supply
+   The slow-ramp start-up deck took 774 CPU-s at ff, 70 °C, because the default solver needed about
+   25 Newton iterations a point while the supply was below 0.8 V. With KLU it took 61 CPU-s and gave
+   the same settling. The supply-dip deck uses KLU for the same reason.
+
 Control logic
 -------------
 
@@ -238,6 +279,20 @@ Code window
    oscillator, exactly 1024, raised error. The window is inclusive as the port table gives it, so
    1024 is the lowest valid code, and the logic test now checks that 4 µs reads 1024 without error
    and 3.9 µs reads 998 with error.
+
+Layout
+------
+
+OTA pfet mirror that can't be cross-coupled
+   The script first drew M7 and M8 as two fingers of W = 0.5 µm, but the schematic has one
+   W = 1 µm, L = 20 µm device each. Halves of half the width would have changed their narrow-width
+   behaviour from the schematic's, so the two devices sit side by side between dummies and are not
+   cross-coupled.
+
+Pair fault that no longer applied
+   The planted fault that swaps the OTA pair's gates no longer applied once the pair was redrawn in
+   two rows of 50 fingers, so it now swaps the pair's gate map. The MIM top plate left off the gate
+   line (its via3 omitted) is a second layout fault, and LVS catches both.
 
 Benches
 -------
@@ -273,3 +328,22 @@ A line deck shorter than its measurement
 A parameter named after a cell
    A start-up deck with ``.param ramp`` stopped ngspice with "Undefined parameter", because the
    ramp subcircuit has the same name. The parameter is now called rise.
+
+Settle measures that voided a run
+   A current that never came back within 1 % made ``meas … cross=last`` fail, so the row had no
+   value. The start-up and supply-dip benches now take the last sample outside 1 %, so a dead
+   reference reports the window's end and fails with a figure.
+
+A settled dead core
+   The wake bench judges settling against its own final value, so a core stuck at zero or at its
+   latched high-current point would settle at once and pass. The project's row
+   wake_reference_current now bounds the settled untrimmed copy of the reference to 50 to 250 nA.
+
+Clock corners in the conversion deck
+   A whole-circuit conversion spends about 25 time points on each clock cycle, 8.8 of them within
+   0.5 ns after a corner of the clock pulse, because the step restarts at a tenth after each
+   breakpoint. KLU cut one conversion from about 806 to 649 CPU-s at tt with the same code (2062).
+   A clipped sine squared by a kit clock buffer doubled the cost, and a tanh-shaped behavioural clock
+   with no breakpoints let the step jump over clock edges (1608 points in 60 µs), so neither was
+   kept.
+
