@@ -27,55 +27,40 @@ ramp trim word, and one fixed characteristic maps codes to temperature.
 
 ## Results
 
-The figures come from the sign-off run of the clean-clone CI run of 2026-12-24 (`bash .ci/run`,
-verdict SIGNOFF OPEN). Every figure is from the schematic netlists with estimated wire loads: no block
-is drawn yet, and nothing here comes from the model or an extracted layout. Corners are
-tt_027C_1v80, ss_000C_1v62 (high res and cap) and ff_070C_1v98 (low res and cap). "Worst" is the
-worst corner of those the row runs at.
+CI_RESULTS_PLACEHOLDER
 
-| Row | Limit | Worst | Where | Bench | Status |
+### Temperature after trim
+
+The temperature bench trims each corner at 27 °C from a read with word 16 and then reads the
+transistor oscillator at the new word. Its periods come from a conversion's counting window after a
+cold enable, counted as girth_ctrl counts them. `make temperature-sweep` reads the same trimmed parts
+in 10 °C steps (run of 2026-12-24 on commit SWEEP_COMMIT, drawn core).
+
+SWEEP_TABLE
+
+Over the 20 mismatch samples of temp_error_mismatch at tt the bench gave MISMATCH_SUMMARY.
+
+### Crossings
+
+`make crossings` ran each block's shortest bench once on the drawn core with the repaired start-up
+(run of 2026-12-24 started on commit cc714c8, outside CI, with the circuit of the CI run below; the supply-dip deck took up KLU during the run). The comparator bench runs at 0 and 70 °C
+and at 1.62 and 1.98 V at every crossing, so its figures do not follow the crossing's own
+temperature and supply.
+
+| Crossing | wake_time (µs) | ota_loop_phase_margin | comparator delay at 1.62 V (ns) | comparator delay change (ns/V) | supply_dip_recovery (µs) |
 |---|---|---|---|---|---|
-| conversion_code_typical | 2007 to 2089 | 2062 | tt | conversion | met |
-| conversion_time | ≤ 500 µs | 399.5 µs | tt | conversion | met |
-| conversion_monotonic | 1 | 1 | all three | conversion | met |
-| wake_time | ≤ 100 µs | 41.4 µs | ss | wake | met |
-| wake_time_stretch | ≤ 30 µs | 41.4 µs | ss | wake | missed (stretch), 34.2 µs at tt, 23.4 µs at ff |
-| line_sensitivity | ≤ 0.5 %/V | 0.152 %/V | ss | line | met on the schematic, not yet with the extracted core |
-| active_power | ≤ 5 µW | 2.74 µW | tt | power | met |
-| powerdown_current | ≤ 50 nA | 0.51 nA | ff | powerdown | met |
-| ota_loop_phase_margin | ≥ 45° | 55.6° | ff | loop | met |
-| startup_fast_ramp | ≤ 100 µs | 78.7 µs | ss | startup_fast | met |
-| startup_slow_ramp | ≤ 100 µs | 0.57 µs | ss | startup_slow | met |
-| logic_reset | 0 | 0 | RTL | logic | met |
-| temp_error, temp_error_mismatch and their stretch rows | ≤ 3.0 °C (2.0 °C) | | | | pending, the temperature bench is not built |
-| model_period | ≤ 0.5 % | | | | pending, the real-number model is not built |
-| logic_bench | 0 | | | | pending, the bench around the model is not built |
-| flow rows | 0 violations, no negative slack | | | | pending, the OpenROAD flow is not built |
+| ss, 0 °C, 1.62 V | 53.2 | 62.9° | 171.6 | 6.97 | 74.9 |
+| ss, 0 °C, 1.98 V | 47.0 | 63.6° | 171.6 | 6.97 | 66.3 |
+| ss, 70 °C, 1.62 V | 45.3 | 55.6° | 171.6 | 6.97 | 78.3 |
+| ff, 70 °C, 1.62 V | 43.8 | 53.6° | 123.1 | 8.14 | 104.8 (missed) |
+| ss, 0 °C, 1.62 V, low res and cap | 46.2 | 59.8° | 164.9 | 4.31 | 62.1 |
+| ff, 70 °C, 1.98 V, high res and cap | 45.9 | 57.8° | 128.9 | 3.00 | 46.9 |
 
-The project's own rows in signoff/girth.toml hold the design's own targets.
-
-| Row | Limit | Worst | Where | Bench | Status |
-|---|---|---|---|---|---|
-| wake_ramp | ≤ 100 µs | 74.2 µs | ss | wake | met |
-| wake_pnp | ≤ 100 µs | 70.0 µs | ss | wake | met |
-| conversion_trim_word | 0 to 31 | 29 (9 at ff, 18 at tt) | ss | conversion | met |
-| logic_rtl_bench | 0 | 0 | RTL | logic | met |
-| comparator_delay_low_supply | ≤ 200 ns | 164.8 ns | ss | comparator | met (stretch) |
-| comparator_delay_high_supply | ≤ 200 ns | 165.7 ns | ss | comparator | met (stretch) |
-| comparator_delay_supply_change | ≤ 4 ns/V | 2.39 ns/V | ss | comparator | met (stretch) |
-| ramp_start_low_supply | ≤ 0.1 mV | 0.164 mV | ss | line | missed (stretch) |
-| ramp_start_high_supply | ≤ 0.1 mV | 0.154 mV | ff | line | missed (stretch) |
-
-The conversion bench of the same run trimmed and converted at each corner as follows.
-
-| Corner | Code at word 16, 27 °C | Trim word | Code at 0 / 27 / 70 °C | Reading at 0 / 27 / 70 °C | Slowest conversion |
-|---|---|---|---|---|---|
-| tt_027C_1v80 | 2128 | 18 | 2319 / 2062 / 1681 | −0.01 / 26.97 / 69.99 °C | 399.5 µs |
-| ss_000C_1v62 | 2467 | 29 | 2296 / 2042 / 1668 | −0.07 / 26.87 / 69.50 °C | 396.5 µs |
-| ff_070C_1v98 | 1818 | 9 | 2306 / 2051 / 1670 | −0.22 / 26.71 / 70.00 °C | 397.8 µs |
-
-These readings are three points of one trimmed part at each corner, not the temperature rows, which
-need the temperature bench.
+Every bench ran. supply_dip_recovery missed its 100 µs at fast and hot with a low supply, where the
+dip with a slow supply return recovered in 104.8 µs (the other dips took 36.9 to 51.8 µs). It
+stands in signoff/pending. The comparator's delay change is a stretch row, missed at the slow
+corner's 70 °C and at fast and hot with a low supply. wake_time's stretch row (30 µs) is missed
+everywhere.
 
 ## Layout
 
