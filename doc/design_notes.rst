@@ -118,8 +118,14 @@ Mismatch of the reference
    current to an offset fell from 3.27 to 2.08 %/mV, widened the pair and moved the mirrors to long,
    narrow devices at a low g_m/I_D. The same DC proxy over 24 samples, with the redesigned OTA and the
    core line still at W = 8 µm, L = 10 µm, gave a σ of 1.23 °C (worst 2.9 °C) and an offset σ of
-   1.05 mV. The OTA mirrors still lead the table. temp_error_mismatch itself comes from the
-   temperature bench.
+   1.05 mV. The OTA mirrors still lead the table.
+
+   On the drawn core the temperature bench read the 20 samples of temp_error_mismatch with a worst
+   error of 2.41 °C, a mean of 1.28 °C and a σ of 0.61 °C, and trim words of 17 to 24 (``signoff sim
+   signoff/girth.toml temperature --corner tt_027C_1v80 --samples 20`` on commit c0cdec5,
+   2026-12-24). The row is met, and its 2.0 °C stretch row is missed by three samples. An earlier run
+   on the schematic core with the characteristic of that day read 19 samples with a worst of 2.85 °C
+   and stopped on the 20th (see "Early trip inside a free step").
 
 OTA mirrors that ate the phase margin
    A first resize against the OTA offset used a W = 500 µm, L = 2 µm input pair with nfet mirrors of
