@@ -161,9 +161,11 @@ circuit or its benches, PR a fault in the plan of the work that followed.
      - CI's CPU time (125 to 190 CPU-minutes on 8 cores) would outgrow a 2-core machine that stops at
        120 minutes once the temperature bench, the extracted core and the model were added.
      - A submission that doesn't land.
-     - A share for each bench, oscillator decks that step freely through the wake, and conversions
-       whose time points were counted and cut without weakening the clock or the co-simulation.
-     - The README's CPU table from a clean-clone run.
+     - Oscillator decks that step freely along the ramps, KLU in the conversion and low-supply
+       decks, coarse and fine operating-point sweeps in the loop benches, and a line bench of two
+       runs. The conversion's clock still costs about 25 time points a cycle, and the whole CI
+       still exceeds its budget.
+     - The README's CPU table from a clean-clone run (pending, ``cpu_budget``).
    * - CR-6
      - girth_ctrl gates its clock with a behavioural latch and an AND, which synthesis maps to plain
        logic on the clock path.
