@@ -34,11 +34,27 @@ CI_RESULTS_PLACEHOLDER
 The temperature bench trims each corner at 27 °C from a read with word 16 and then reads the
 transistor oscillator at the new word. Its periods come from a conversion's counting window after a
 cold enable, counted as girth_ctrl counts them. `make temperature-sweep` reads the same trimmed parts
-in 10 °C steps (run of 2026-12-24 on commit SWEEP_COMMIT, drawn core).
+in 10 °C steps (run of 2026-12-24 on commit c0cdec5, drawn core).
 
-SWEEP_TABLE
+| Temperature | tt code | tt reading (°C) | ss code | ss reading (°C) | ff code | ff reading (°C) |
+|---|---|---|---|---|---|---|
+| 0 °C | 2319 | 0.23 | 2326 | −0.04 | 2307 | −0.13 |
+| 10 °C | 2220 | 10.02 | 2225 | 9.92 | 2206 | 9.91 |
+| 20 °C | 2121 | 20.05 | 2126 | 19.93 | 2109 | 19.80 |
+| 30 °C | 2025 | 30.03 | 2029 | 29.99 | 2013 | 29.84 |
+| 40 °C | 1931 | 40.06 | 1935 | 40.00 | 1919 | 39.94 |
+| 50 °C | 1839 | 50.15 | 1845 | 49.85 | 1828 | 49.98 |
+| 60 °C | 1750 | 60.19 | 1757 | 59.75 | 1739 | 60.09 |
+| 70 °C | 1665 | 70.05 | 1672 | 69.58 | 1654 | 70.02 |
 
-Over the 20 mismatch samples of temp_error_mismatch at tt the bench gave MISMATCH_SUMMARY.
+The trim words were 19 (tt), 29 (ss) and 10 (ff), from codes of 2153, 2488 and 1843 at 27 °C with
+word 16, which read 16.1, −16.6 and 49.1 °C untrimmed. The largest error between the CI points
+is 0.42 °C (ss, 70 °C).
+
+Over the 20 mismatch samples of temp_error_mismatch at tt the bench gave a worst error of 2.41 °C
+(sample 18), a mean of 1.28 °C and a σ of 0.61 °C, with trim words of 17 to 24 (`signoff sim
+signoff/girth.toml temperature --corner tt_027C_1v80 --samples 20` on commit c0cdec5, 2026-12-24).
+The row is met and its 2.0 °C stretch row is missed by three samples.
 
 ### Crossings
 
