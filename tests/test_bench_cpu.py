@@ -40,3 +40,11 @@ def test_garbled_samples_fail(lines):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         bench_cpu.main(["sum", str(tmp_path / "none.txt")])
+
+
+def test_defunct_process_counts_once_under_its_command():
+    lines = ["9 30 ngspice -b build/signoff/girth/spec/line/tt/run.sp",
+             "9 31 [ngspice] <defunct>"]
+    for order in (lines, lines[::-1]):
+        sums = bench_cpu.totals(bench_cpu.read_samples(order))
+        assert sums == {"girth line": 31.0}

@@ -27,8 +27,10 @@ def bench_of(command):
 
 
 def read_samples(lines):
-    # each line: pid, cpu seconds, command
-    latest = {}
+    # each line: pid, cpu seconds, command; an exited process that is not reaped yet shows as
+    # "[name] <defunct>" and keeps its pid, so it counts under the command sampled before
+    seconds_of = {}
+    command_of = {}
     for number, line in enumerate(lines, 1):
         if not line.strip():
             continue
@@ -39,11 +41,13 @@ def read_samples(lines):
             seconds = float(parts[1])
         except ValueError:
             raise SampleError(f"line {number} has no CPU seconds: {line.strip()!r}") from None
-        key = (parts[0], parts[2].strip())
-        latest[key] = max(latest.get(key, 0.0), seconds)
-    if not latest:
+        pid, command = parts[0], parts[2].strip()
+        seconds_of[pid] = max(seconds_of.get(pid, 0.0), seconds)
+        if not command.startswith("[") or pid not in command_of:
+            command_of[pid] = command
+    if not seconds_of:
         raise SampleError("no samples")
-    return latest
+    return {(pid, command_of[pid]): seconds for pid, seconds in seconds_of.items()}
 
 
 def totals(latest):
