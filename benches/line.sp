@@ -3,8 +3,9 @@ GIRTH oscillator line sensitivity
 .include $ROOT/cells/girth_analog.spice
 .options num_threads=1
 
-* supply and host levels, trim word 16; the first run is at the bottom of the supply range
-.param vline=1.62
+* supply and host levels, trim word 16
+* The first run is at the corner's own supply, whose period normalises the change.
+.param vline={vdd}
 vsupply vdda 0 {vline}
 ven en_source 0 pwl(0 0 1u 0 1.002u {vline})
 ren en_source en 1k
@@ -28,6 +29,17 @@ xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
 .control
 run
+meas tran supply_level avg v(vdda) from=1u to=2u
+let half = supply_level / 2
+meas tran edge_first when v(osc)=$&half cross=3
+meas tran edge_last when v(osc)=$&half cross=9
+let period_nominal = (edge_last - edge_first) / 6
+set period_nominal_text = "$&period_nominal"
+
+* run at the bottom of the supply range
+alterparam vline=1.62
+reset
+run
 meas tran edge_first_low when v(osc)=0.81 cross=3
 meas tran edge_last_low when v(osc)=0.81 cross=9
 meas tran release_low when v(xdut.xramp.rst)=0.81 fall=4
@@ -50,14 +62,13 @@ meas tran ramp_high find v(xdut.ramp) at=$&release_high
 let period_high = (edge_last_high - edge_first_high) / 6
 let ramp_start_198_mv = ramp_high * 1e3
 
-* normalise the change by the mean of both periods
+let period_nominal = $period_nominal_text
 let period_low = $period_low_text
 let ramp_start_162_mv = $ramp_low_text
-let period_mean = (period_low + period_high) / 2
-let period_us = period_mean * 1e6
+let period_us = period_nominal * 1e6
 let period_162_us = period_low * 1e6
 let period_198_us = period_high * 1e6
-let sensitivity_pct_per_v = abs(period_high - period_low) / period_mean / 0.36 * 100
+let sensitivity_pct_per_v = abs(period_high - period_low) / period_nominal / 0.36 * 100
 echo "period_us = $&period_us"
 echo "period_162_us = $&period_162_us"
 echo "period_198_us = $&period_198_us"

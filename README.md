@@ -27,7 +27,56 @@ ramp trim word, and one fixed characteristic maps codes to temperature.
 
 ## Results
 
-CI_RESULTS_PLACEHOLDER
+The figures come from the sign-off run inside the clean-clone CI run of commit 8dea0a4 on
+2026-12-24 (`bash .ci/run` with an empty HOME), except line_sensitivity. That run ended in SIGNOFF
+ERROR, because the line deck of that commit no longer used the corner's supply, so the line rows
+were not measured and the configuration of the drawn core did not run after it. The line figures
+come from `signoff sim signoff/girth.toml line` at each corner on the repaired deck (2026-12-24).
+girth_core is simulated from its extraction and every other block from its schematic with
+estimated wire loads. Corners are tt_027C_1v80, ss_000C_1v62 (high res and cap) and ff_070C_1v98
+(low res and cap).
+
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| temp_error | ≤ 3.0 °C | 0.42 °C | ss | temperature | met (0.13 to 0.42) |
+| temp_error_mismatch | ≤ 3.0 °C | 2.41 °C | tt, sample 18 | temperature | met over 20 samples |
+| temp_error_stretch | ≤ 2.0 °C | 0.42 °C | ss | temperature | met |
+| temp_error_mismatch_stretch | ≤ 2.0 °C | 2.41 °C | tt, sample 18 | temperature | missed, 3 of 20 samples above |
+| conversion_code_typical | 2007 to 2089 | 2054 | tt | conversion | met |
+| conversion_time | ≤ 500 µs | 400.6 µs | ss | conversion | met |
+| conversion_monotonic | 1 | 1 | all three | conversion | met |
+| wake_time | ≤ 100 µs | 53.2 µs | ss | wake | met |
+| wake_time_stretch | ≤ 30 µs | 53.2 µs | ss | wake | missed (38.2 µs is the least) |
+| line_sensitivity | ≤ 0.5 %/V | 0.0153 %/V | ff | line | met on the extracted core (0.0131 tt, 0.0032 ss) |
+| active_power | ≤ 5 µW | 3.12 µW | tt | power | met |
+| powerdown_current | ≤ 50 nA | 1.29 nA | ff | powerdown | met, after a conversion |
+| ota_loop_phase_margin | ≥ 45° | 54.3° | ff | loop | met (62.9° at ss) |
+| startup_fast_ramp | ≤ 100 µs | 67.9 µs | ss | startup_fast | met |
+| startup_slow_ramp | ≤ 100 µs | 25.5 µs | ss | startup_slow | met |
+| logic_reset | 0 | 0 | RTL | logic | met |
+| model_period, logic_bench, flow rows | | | | | pending, issue of the model and the flow |
+
+The drawn core's own configuration (signoff/girth_core.toml) passed DRC, LVS, extraction and its
+faults in `signoff run signoff/girth_core.toml` of 2026-12-24 on the redrawn core, with
+core_loop_phase_margin at 59.4°, 62.9° and 54.3° (tt, ss, ff), before the swapped-input fault moved
+into it. That fault was then shown caught by LVS on a patched copy.
+
+The project's own rows in signoff/girth.toml hold the design's own targets.
+
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| wake_ramp | ≤ 100 µs | 58.2 µs | ss | wake | met |
+| wake_pnp | ≤ 100 µs | 53.2 µs | ss | wake | met |
+| wake_reference_current | 50 to 250 nA | 105.6 nA | ss | wake | met (119.6 nA at ff) |
+| supply_dip_recovery | ≤ 100 µs | 74.9 µs | ss | supply_dip | met |
+| conversion_trim_word | 0 to 31 | 29 | ss | conversion | met (10 at ff) |
+| temperature_window | ≤ 1 code | 0.27 | tt | temperature | met |
+| logic_rtl_bench | 0 | 0 | RTL | logic | met |
+| comparator_delay_low_supply | ≤ 200 ns | 171.6 ns | ss, 70 °C | comparator | met (stretch) |
+| comparator_delay_high_supply | ≤ 200 ns | 169.1 ns | ss, 70 °C | comparator | met (stretch) |
+| comparator_delay_supply_change | ≤ 4 ns/V | 8.14 ns/V | ff, 0 °C | comparator | missed (stretch) |
+| ramp_start_low_supply | ≤ 0.1 mV | 0.130 mV | ff | line | missed (stretch), 0.128 mV at tt, 0.090 mV at ss |
+| ramp_start_high_supply | ≤ 0.1 mV | 0.126 mV | ff | line | missed (stretch), 0.060 to 0.072 mV elsewhere |
 
 ### Temperature after trim
 
@@ -170,23 +219,30 @@ Other targets:
 
 ## Bench CPU time
 
-The CPU time of one run of each bench at tt_027C_1v80, or at the corner that a line names, was measured with `/usr/bin/time` around
-`signoff sim` on the 8-core development machine on 2026-12-24. The conversion bench runs its three
-conversions in parallel, one ngspice thread each.
+The CPU time of each bench comes from the CI run below, on a clean clone of commit 8dea0a4 with an
+empty HOME on the 8-core development machine (2026-12-24). `python3 tools/bench_cpu.py watch FILE
+PID` sampled every simulator and layout process every 2 s while `bash .ci/run` ran, and `sum FILE`
+added each process's last CPU time under its bench, over all corners and samples.
 
-| Bench | CPU time of one corner |
+| Bench | CPU-minutes, all corners and samples |
 |---|---|
-| conversion | about 31 min (oscillator trim read 1.7 min, then conversions of 9.0, 9.5 and 10.7 min), 12.5 min of wall time |
-| line | 4.4 min at ss_000C_1v62 (three oscillator runs) |
-| comparator | 1.3 min at ss_000C_1v62 (three oscillator runs) |
-| power | 1.3 min |
-| startup_slow | 74 s |
-| startup_fast | 36 s |
-| wake | 19 s |
-| powerdown | 9 s |
-| loop | 8 s |
-| devparams | 2 s (not run by the sign-off, since no row uses it) |
-| logic | 2 s, once for all corners |
+| temperature (3 corners and 20 mismatch samples at tt) | 172.1 |
+| conversion (3 corners, a trim read and 3 whole-circuit conversions each) | 117.7 |
+| comparator (3 corners at 0 and 70 °C) | 14.9 |
+| supply_dip | 6.9 |
+| loop | 3.2 |
+| powerdown (ff) | 3.1 |
+| startup_fast | 2.7 |
+| startup_slow | 2.5 |
+| power (tt) | 2.0 |
+| faults of signoff/girth.toml | 1.9 |
+| wake | 0.6 |
+| logic | below 0.1 |
+| line (not run in that CI run, see Results) | 20.6, from the three repaired runs |
+| girth_core: DRC, LVS, extraction, core_loop and faults (not run in that CI run) | 3.6, from `signoff run signoff/girth_core.toml` of 2026-12-24 |
 
-The whole of `bash .ci/run` on a clean clone took 16 min 42 s of wall time and 125 CPU-minutes on 8
-cores, of which the sign-off run took 16.5 min (spec 987 s, faults 10 s).
+The whole of `bash .ci/run` took 53.6 minutes of wall time and 333 CPU-minutes (user and system, from
+`/usr/bin/time`). That is over the 135 CPU-minutes that CI may take, so a 2-core machine would
+not finish it inside 120 minutes, and the item stands in signoff/pending (`cpu_budget`). The
+temperature bench over its 20 mismatch samples on the extracted core and the whole-circuit
+conversions, whose clock costs about 25 time points a cycle, take most of it.
