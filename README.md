@@ -56,10 +56,11 @@ estimated wire loads. Corners are tt_027C_1v80, ss_000C_1v62 (high res and cap) 
 | logic_reset | 0 | 0 | RTL | logic | met |
 | model_period, logic_bench, flow rows | | | | | pending, issue of the model and the flow |
 
-The drawn core's own configuration (signoff/girth_core.toml) passed DRC, LVS, extraction and its
-faults in `signoff run signoff/girth_core.toml` of 2026-12-24 on the redrawn core, with
-core_loop_phase_margin at 59.4°, 62.9° and 54.3° (tt, ss, ff), before the swapped-input fault moved
-into it. That fault was then shown caught by LVS on a patched copy.
+The drawn core's own configuration (signoff/girth_core.toml) ended in SIGNOFF PASS in
+`signoff run signoff/girth_core.toml` on commit f9ca312 (2026-12-24): DRC clean, LVS match,
+capacitance-only extraction, core_loop_phase_margin met, and its three faults caught. The phase
+margins of the extracted core were 59.4°, 62.9° and 54.3° at tt, ss and ff in the runs of the same
+day on the redrawn core.
 
 The project's own rows in signoff/girth.toml hold the design's own targets.
 
@@ -239,7 +240,7 @@ added each process's last CPU time under its bench, over all corners and samples
 | wake | 0.6 |
 | logic | below 0.1 |
 | line (not run in that CI run, see Results) | 20.6, from the three repaired runs |
-| girth_core: DRC, LVS, extraction, core_loop and faults (not run in that CI run) | 3.6, from `signoff run signoff/girth_core.toml` of 2026-12-24 |
+| girth_core: DRC, LVS, extraction, core_loop and faults (not run in that CI run) | 4.6, from `signoff run signoff/girth_core.toml` on commit f9ca312 |
 
 The whole of `bash .ci/run` took 53.6 minutes of wall time and 333 CPU-minutes (user and system, from
 `/usr/bin/time`). That is over the 135 CPU-minutes that CI may take, so a 2-core machine would
