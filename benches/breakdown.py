@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from girth.breakdown import (BreakdownError, CELL_PATHS, group_of, read_coefficients, read_devices,  # noqa: E402
                              shares, total, unit_sigma)
-from girth.spice import ANALOG, BenchError, environment, header_at  # noqa: E402
+from girth.spice import ANALOG, BenchError, environment, header_at, simulate  # noqa: E402
 
 STEP = 1e-3
 TEMPERATURES = (27, 70)
@@ -97,20 +97,6 @@ def alters(units, value):
     return "\n".join(f"alter {instance} = {value:g}" for instance, _ in units)
 
 
-def simulate(deck):
-    # Keep ngspice's notes out of the printed figures, because a gmin note on stderr can land inside
-    # an echoed line when both go to one file.
-    print(f"breakdown: running {deck.name}", flush=True)
-    log = deck.with_suffix(".log")
-    with open(log, "w") as output, open(deck.with_suffix(".err"), "w") as notes:
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=output, stderr=notes)
-    text = log.read_text()
-    problems = deck.with_suffix(".err").read_text() + text
-    if run.returncode != 0 or re.search(r"^\s*error\s*:", problems, re.MULTILINE | re.IGNORECASE):
-        raise BenchError(f"ngspice failed on {deck.name}, see {log}")
-    return text
-
-
 def run_chunk(workdir, netlist, temperature, index, names, groups):
     runs = []
     if index == 0:
@@ -122,7 +108,7 @@ def run_chunk(workdir, netlist, temperature, index, names, groups):
     deck = Path(workdir) / f"breakdown_{temperature}c_{index}.sp"
     deck.write_text(DECK.format(label=f"{temperature} degC part {index}", header=header_at(temperature),
                                 netlist=netlist, analog=ANALOG, runs="\n".join(runs)))
-    text = simulate(deck)
+    text = simulate(deck, "breakdown")
     return {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", text, re.MULTILINE)}
 
 

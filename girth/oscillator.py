@@ -115,8 +115,6 @@ echo "period_us = $&period_us"
 .end
 """
 
-# A comparator offset can trip the ramp before it reaches V_EB, so mismatch runs leave this
-# measure out.
 PLAIN = """
 .control
 tran 20n {stop_us:.3f}u
@@ -128,6 +126,8 @@ echo "period_us = $&period_us"
 .end
 """
 
+# A comparator offset can trip the ramp before it reaches V_EB, so mismatch runs leave this
+# measure out.
 DELAY = """
 * delay from the trip to osc
 meas tran trip when v(xdut.ramp)=v(xdut.veb) rise=3

@@ -74,10 +74,14 @@ def write_deck(workdir, name, temperature, body):
 def simulate(deck, label):
     print(f"{label}: running {deck.name}", flush=True)
     log = deck.with_suffix(".log")
-    with open(log, "w") as output:
+
+    # Keep ngspice's notes out of the printed figures, because a gmin note on stderr can land
+    # inside an echoed line when both go to one file.
+    with open(log, "w") as output, open(deck.with_suffix(".err"), "w") as notes:
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=output,
-                             stderr=subprocess.STDOUT, timeout=3600)
+                             stderr=notes, timeout=3600)
     text = log.read_text()
-    if run.returncode != 0 or re.search(r"^\s*error\s*:", text, re.MULTILINE | re.IGNORECASE):
+    problems = deck.with_suffix(".err").read_text() + text
+    if run.returncode != 0 or re.search(r"^\s*error\s*:", problems, re.MULTILINE | re.IGNORECASE):
         raise BenchError(f"ngspice failed on {deck.name}, see {log}")
     return text
