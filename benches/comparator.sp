@@ -24,10 +24,31 @@ xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
 .save v(vdda) v(osc) v(xdut.ramp) v(xdut.veb)
+* Through the wake nostepsizelimit frees the step, and a stop every microsecond bounds it; the
+* 20 ns cap returns a microsecond before osc_en. KLU solves each point in about two thirds of the
+* time.
+.options klu
 .tran 20n 100u
 
 .control
+* The wake of each run steps freely up to this time. Vectors made in the constants plot stay
+* visible after each run opens a new plot.
+setplot const
+let wake_end = 59u
+
+set nostepsizelimit
+let wake_time = 1u
+stop when time > $&wake_time
 run
+delete all
+while wake_time lt wake_end
+  let wake_time = wake_time + 1u
+  stop when time > $&wake_time
+  resume
+  delete all
+end
+unset nostepsizelimit
+resume
 meas tran supply_level avg v(vdda) from=1u to=2u
 let half = supply_level / 2
 meas tran trip_nominal when v(xdut.ramp)=v(xdut.veb) rise=3
@@ -38,7 +59,20 @@ set td_nominal_text = "$&td_nominal"
 * run at the bottom of the supply range
 alterparam vline=1.62
 reset
+setplot const
+set nostepsizelimit
+let wake_time = 1u
+stop when time > $&wake_time
 run
+delete all
+while wake_time lt wake_end
+  let wake_time = wake_time + 1u
+  stop when time > $&wake_time
+  resume
+  delete all
+end
+unset nostepsizelimit
+resume
 meas tran trip_low when v(xdut.ramp)=v(xdut.veb) rise=3
 meas tran edge_low when v(osc)=0.81 cross=1 td=$&trip_low
 let td_low = (edge_low - trip_low) * 1e9
@@ -47,7 +81,20 @@ set td_low_text = "$&td_low"
 * repeat at the top of the supply range
 alterparam vline=1.98
 reset
+setplot const
+set nostepsizelimit
+let wake_time = 1u
+stop when time > $&wake_time
 run
+delete all
+while wake_time lt wake_end
+  let wake_time = wake_time + 1u
+  stop when time > $&wake_time
+  resume
+  delete all
+end
+unset nostepsizelimit
+resume
 meas tran trip_high when v(xdut.ramp)=v(xdut.veb) rise=3
 meas tran edge_high when v(osc)=0.99 cross=1 td=$&trip_high
 let td_198_ns = (edge_high - trip_high) * 1e9

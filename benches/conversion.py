@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from girth.figures import FigureError, period_code, read_figures, summarise_conversions  # noqa: E402
-from girth.oscillator import oscillator_body  # noqa: E402
+from girth.oscillator import UNTRIMMED_GUARD, oscillator_body  # noqa: E402
 from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
-from girth.window import clock_pulse  # noqa: E402
+from girth.window import clock_source, code_period  # noqa: E402
 
 CHARACTERISTIC = ROOT / "girth" / "characteristic.json"
 START_WORD = 16
@@ -22,11 +22,14 @@ TESTER_C = 27.0
 TEMPERATURES = (0, 27, 70)
 CONVERSION_STOP_US = 700
 PARALLEL_RUNS = 2
+# periods of the trim read; the temperature bench's window row shows that a window this short
+# moves the code by well under a count
+TRIM_PERIODS = 8
 
 CONVERSION = """
 * supply and host inputs with real edges
 vsupply vdda 0 {{vdd}}
-vclk clk_source 0 {clock}
+bclk clk_source 0 {clock}
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 500n 0 502n {{vdd}})
 rrst rst_source rst_n 50
@@ -37,9 +40,10 @@ xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xctrl vdda 0 clk rst_n start osc en osc_en busy done error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 girth_ctrl_cosim
 
-* Each clock edge costs about 13 time points, because the step restarts at a tenth after each
-* corner of the pulse, so the clock makes most of the points. KLU cuts the cost of each point by
-* about a third and breaks only .noise, which this deck does not run.
+* The clock is a smooth source with no breakpoints, so the step is capped at 20 ns and every half
+* cycle holds at least three points. girth_ctrl sees each clock edge at the first point after it
+* crosses half the supply, up to 20 ns late. KLU cuts the cost of each point by about a third and
+* breaks only .noise, which this deck does not run.
 .options num_threads=1 method=gear klu
 .save v(start) v(done) v(error) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
@@ -47,7 +51,7 @@ xctrl vdda 0 clk rst_n start osc en osc_en busy done error
 .control
 * stop once done is fully high, so that the code bits, which change on the same edge, are settled
 stop when v(done) gt 0.99
-tran 50n {stop}u
+tran 20n {stop}u
 meas tran t_start when v(start)=0.9 rise=1
 meas tran t_done when v(done)=0.5 rise=1
 let last = length(time) - 1
@@ -62,14 +66,17 @@ echo "error = $&error"
 """
 
 
-def oscillator_period(workdir, word):
-    body = oscillator_body(trim_sources(word), vdd=float(environment("SIGNOFF_VDD")), delay=False)
+def oscillator_period(workdir, word, characteristic):
+    first_period_us = code_period(characteristic.code(TESTER_C)) * 1e6
+    body = oscillator_body(trim_sources(word), vdd=float(environment("SIGNOFF_VDD")),
+                           periods=TRIM_PERIODS, delay=False, first_period_us=first_period_us,
+                           prediction_guard=UNTRIMMED_GUARD)
     deck = write_deck(workdir, f"oscillator_w{word}", TESTER_C, body)
     return read_figures(simulate(deck, "conversion"), ["period_us"])["period_us"] * 1e-6
 
 
 def convert(workdir, word, temperature):
-    body = CONVERSION.format(trim=trim_sources(word), clock=clock_pulse(), stop=CONVERSION_STOP_US)
+    body = CONVERSION.format(trim=trim_sources(word), clock=clock_source(), stop=CONVERSION_STOP_US)
     deck = write_deck(workdir, f"conversion_{temperature}c", temperature, body)
     figures = read_figures(simulate(deck, "conversion"), ["code", "time_us", "error"])
     print(f"conversion: {temperature} degC code {figures['code']:.0f}, {figures['time_us']:.1f} us, "
@@ -85,7 +92,7 @@ def main():
     characteristic = Characteristic.load(CHARACTERISTIC)
 
     # trim from an oscillator-only read at the tester temperature
-    period = oscillator_period(workdir, START_WORD)
+    period = oscillator_period(workdir, START_WORD, characteristic)
     read = round(period_code(period))
     trim = find_trim(read, START_WORD, TESTER_C, characteristic)
     print(f"conversion: word {START_WORD} reads {read}, trim word {trim.word}, "

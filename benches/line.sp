@@ -25,10 +25,30 @@ xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
 .save v(vdda) v(osc) v(xdut.ramp) v(xdut.xramp.rst)
 * Keep the step short enough to resolve the 30 ns reset, whose end gives the ramp's start voltage.
-.tran 20n 160u 0 10n
+* Through the wake nostepsizelimit frees the step, and a stop every microsecond bounds it; the
+* cap returns a microsecond before osc_en. KLU solves each point in about two thirds of the time.
+.options klu
+.tran 10n 160u
 
 .control
+* The wake of each run steps freely up to this time. Vectors made in the constants plot stay
+* visible after each run opens a new plot.
+setplot const
+let wake_end = 59u
+
+set nostepsizelimit
+let wake_time = 1u
+stop when time > $&wake_time
 run
+delete all
+while wake_time lt wake_end
+  let wake_time = wake_time + 1u
+  stop when time > $&wake_time
+  resume
+  delete all
+end
+unset nostepsizelimit
+resume
 meas tran supply_level avg v(vdda) from=1u to=2u
 let half = supply_level / 2
 meas tran edge_first when v(osc)=$&half cross=3
@@ -39,7 +59,20 @@ set period_nominal_text = "$&period_nominal"
 * run at the bottom of the supply range
 alterparam vline=1.62
 reset
+setplot const
+set nostepsizelimit
+let wake_time = 1u
+stop when time > $&wake_time
 run
+delete all
+while wake_time lt wake_end
+  let wake_time = wake_time + 1u
+  stop when time > $&wake_time
+  resume
+  delete all
+end
+unset nostepsizelimit
+resume
 meas tran edge_first_low when v(osc)=0.81 cross=3
 meas tran edge_last_low when v(osc)=0.81 cross=9
 meas tran release_low when v(xdut.xramp.rst)=0.81 fall=4
@@ -54,7 +87,20 @@ set ramp_low_text = "$&ramp_start_162_mv"
 * repeat at the top of the supply range
 alterparam vline=1.98
 reset
+setplot const
+set nostepsizelimit
+let wake_time = 1u
+stop when time > $&wake_time
 run
+delete all
+while wake_time lt wake_end
+  let wake_time = wake_time + 1u
+  stop when time > $&wake_time
+  resume
+  delete all
+end
+unset nostepsizelimit
+resume
 meas tran edge_first_high when v(osc)=0.99 cross=3
 meas tran edge_last_high when v(osc)=0.99 cross=9
 meas tran release_high when v(xdut.xramp.rst)=0.99 fall=4

@@ -22,10 +22,27 @@ xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
 .save v(osc) v(vdda) i(vsupply)
+* Through the wake nostepsizelimit frees the step, and a stop every microsecond bounds it; the
+* 20 ns cap returns a microsecond before osc_en. KLU solves each point in about two thirds of the
+* time.
+.options klu
 .tran 20n 200u
 
 .control
+let wake_end = 59u
+set nostepsizelimit
+let wake_time = 1u
+stop when time > $&wake_time
 run
+delete all
+while wake_time lt wake_end
+  let wake_time = wake_time + 1u
+  stop when time > $&wake_time
+  resume
+  delete all
+end
+unset nostepsizelimit
+resume
 meas tran supply_level avg v(vdda) from=1u to=2u
 let half = supply_level / 2
 meas tran edge_first when v(osc)=$&half cross=3

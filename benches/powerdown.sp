@@ -27,10 +27,40 @@ xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
 .save v(osc) v(vdda) i(vsupply) v(xdut.xstart.kick)
+* Through the wake, and from 50 us after the enables fall to the end, nostepsizelimit frees the
+* step and a stop every microsecond bounds it; the 20 ns cap holds from a microsecond before
+* osc_en until then. KLU solves each point in about two thirds of the time.
+.options klu
 .tran 20n 350u
 
 .control
+let free_end = 99u
+set nostepsizelimit
+let free_time = 1u
+stop when time > $&free_time
 run
+delete all
+while free_time lt free_end
+  let free_time = free_time + 1u
+  stop when time > $&free_time
+  resume
+  delete all
+end
+unset nostepsizelimit
+stop when time > 200u
+resume
+delete all
+let free_time = 200u
+let free_end = 349u
+set nostepsizelimit
+while free_time lt free_end
+  let free_time = free_time + 1u
+  stop when time > $&free_time
+  resume
+  delete all
+end
+unset nostepsizelimit
+resume
 
 * check that the oscillator ran before the disable
 meas tran supply_level avg v(vdda) from=1u to=2u

@@ -13,10 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from girth.figures import FigureError, read_figures  # noqa: E402
-from girth.oscillator import SEQUENCE, oscillator_body, plain_body, read_edges  # noqa: E402
+from girth.oscillator import (SEQUENCE, TRIMMED_GUARD, UNTRIMMED_GUARD, oscillator_body,  # noqa: E402
+                              plain_body, read_edges)
 from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
-from girth.window import TRIPS, WindowError, count_window  # noqa: E402
+from girth.window import TRIPS, WindowError, code_period, count_window  # noqa: E402
 
 CHARACTERISTIC = ROOT / "girth" / "characteristic.json"
 START_WORD = 16
@@ -25,7 +26,7 @@ CORNER_TEMPERATURES = (0, 27, 50, 70)
 SAMPLE_TEMPERATURES = (0, 27, 70)
 SWEEP_TEMPERATURES = tuple(range(0, 71, 10))
 WHOLE_TEMPERATURES = (0,)
-SHORT_PERIODS = 8
+SHORT_PERIODS = 4
 PARALLEL_RUNS = 2
 
 
@@ -40,10 +41,13 @@ class Read:
     short_exact: float
 
 
-def read(workdir, temperature, word, measured, vdd, label="read"):
+def read(workdir, temperature, word, measured, vdd, prediction, label="read"):
+    """prediction is (first period in us, guard) for the deck's free steps up to the first edge."""
     name = f"{label}_{temperature}c_w{word}_{measured}p"
+    first_period_us, guard = prediction
     body = oscillator_body(trim_sources(word), vdd=vdd, periods=max(measured - 2, 1),
-                           edges=measured + 1, edge_file=f"{name}.dat", delay=False)
+                           edges=measured + 1, edge_file=f"{name}.dat", delay=False,
+                           first_period_us=first_period_us, prediction_guard=guard)
     deck = write_deck(workdir, name, temperature, body)
 
     # Rerun a read whose trip came inside a free step on the plain deck, which caps the step at
@@ -69,6 +73,12 @@ def read(workdir, temperature, word, measured, vdd, label="read"):
           f"{' with error' if count.error else ''} ({count.exact:.2f} unrounded, "
           f"{short.exact:.2f} from {SHORT_PERIODS} periods)", flush=True)
     return Read(temperature, word, measured, count.code, count.error, count.exact, short.exact)
+
+
+def trimmed_prediction(characteristic, trim, temperature):
+    """First period that a part trimmed to trim should show at temperature, with its guard."""
+    code = characteristic.code(temperature) * (trim.target + trim.residual) / trim.target
+    return code_period(code) * 1e6, TRIMMED_GUARD
 
 
 def periods_for(temperature, sample, tester=False):
@@ -110,8 +120,9 @@ def main():
     print(f"temperature: {where}, supply {vdd} V", flush=True)
 
     # read at the tester temperature with the middle word and trim
+    prediction = (code_period(characteristic.code(TESTER_C)) * 1e6, UNTRIMMED_GUARD)
     tester = read(workdir, TESTER_C, START_WORD, periods_for(TESTER_C, sample, tester=True), vdd,
-                  label="trim")
+                  prediction, label="trim")
     trim = find_trim(tester.code, START_WORD, TESTER_C, characteristic, error=tester.error)
     untrimmed = characteristic.temperature(tester.code)
     print(f"temperature: word {START_WORD} reads {tester.code} ({untrimmed:.2f} degC untrimmed), "
@@ -124,7 +135,8 @@ def main():
     else:
         temperatures = SAMPLE_TEMPERATURES if sample else CORNER_TEMPERATURES
     with ThreadPoolExecutor(1 if sample else PARALLEL_RUNS) as pool:
-        runs = {t: pool.submit(read, workdir, t, trim.word, periods_for(t, sample), vdd)
+        runs = {t: pool.submit(read, workdir, t, trim.word, periods_for(t, sample), vdd,
+                               trimmed_prediction(characteristic, trim, t))
                 for t in temperatures}
         reads = {t: run.result() for t, run in runs.items()}
 

@@ -243,13 +243,35 @@ A model bin that stops ngspice
 
 Oscillator deck steps
    A plain ``tran 20n`` oscillator run spent about half its points in the 100 µs wake and about 300
-   points a period around each trip. The deck now keeps the 20 ns cap through the wake and from 5 %
-   of a period before each predicted trip until 500 ns after the edge, and steps freely along the
-   ramps with a stop every 0.5 µs. The period moved by −0.0094 %, +0.0028 % and −0.0054 % at tt, ss
-   and ff against the plain deck, for 94, 77 and 78 CPU-s against 138, 112 and 143
-   (``signoff sim benches/oscillator_step.toml oscillator_step``, word 16, 2026-12-24). Free steps
-   through the wake moved the ff period by 0.021 % and delayed the first edge at tt by 33 µs, so the
-   wake keeps its cap.
+   points a period around each trip. The deck keeps the 20 ns cap from 5 % of a period before each
+   predicted trip until 500 ns after the edge, and steps freely along the ramps with a stop every
+   0.5 µs. The period moved by −0.0094 %, +0.0028 % and −0.0054 % at tt, ss and ff against the
+   plain deck, for 94, 77 and 78 CPU-s against 138, 112 and 143
+   (``signoff sim benches/oscillator_step.toml oscillator_step``, word 16, 2026-12-24).
+
+   Free steps through the wake had then moved the ff period by 0.021 % and delayed the first edge
+   at tt by 33 µs, so the wake kept its cap, and the capped wake cost 11 156 Newton iterations
+   against 2 308 with free steps and a stop every microsecond (standalone ngspice runs of the deck
+   up to osc_en, tt, word 19, 2026-12-25). On the drawn core with the re-arming start-up, free
+   steps with a stop every microsecond left the first edge within 1 ns of the capped wake at tt,
+   ss and ff (109.699, 111.008 and 108.496 µs) and the period within 0.002 %, 0.002 % and 0.012 %
+   (standalone runs at word 16 and 27 °C, 2026-12-25), so the wake now steps freely. With KLU as
+   well, ``signoff sim benches/oscillator_step.toml oscillator_step`` at tt on the extracted core
+   gave −0.0064 % (−0.14 codes) against the plain deck, for 62.7 CPU-s against 166.3
+   (2026-12-25).
+
+   The first period after osc_en was capped too, 700 of the 1 800 points of a short read. A bench
+   can now predict it from the characteristic: the deck then steps freely from osc_en to 0.8 of the
+   prediction for a trimmed read and to 0.65 for the untrimmed read at word 16, and an edge inside
+   the free steps fails the read as a later early edge does. In a standalone run at tt, word 19,
+   the points fell from 2 006 to 1 713 and the period moved by 0.003 %.
+
+Trips cost the iterations
+   Counted with ``rusage`` after each stage of a standalone run (tt, word 19, 2026-12-25), a period
+   of the stepped deck spends about 350 Newton iterations in the 500 ns after an edge, 130 along
+   the ramp and 500 to 900 from the guard to the trip; 175 of the run's 1 713 points were
+   rejected. The wake now costs about 2 300 iterations in all, so a short read is mostly its
+   trips; fewer stops along the ramp would save little.
 
 Early trip inside a free step
    One mismatch sample at tt stopped its 27 °C read on the stepped deck's guard, an osc edge more
@@ -350,6 +372,34 @@ Clock corners in the conversion deck
    0.5 ns after a corner of the clock pulse, because the step restarts at a tenth after each
    breakpoint. KLU cut one conversion from about 806 to 649 CPU-s at tt with the same code (2062).
    A clipped sine squared by a kit clock buffer doubled the cost, and a tanh-shaped behavioural clock
-   with no breakpoints let the step jump over clock edges (1608 points in 60 µs), so neither was
-   kept.
+   with no breakpoints let the step jump over clock edges (1608 points in 60 µs) under the deck's
+   50 ns cap. ngspice's ``minbreak`` option did not merge the pulse's corners (the same 8 339 points
+   in 40 µs).
 
+   The clock is now that smooth source, vdd/2 · (1 + tanh(k · sin(ω(t − t0)))), crossing half the
+   supply on the modelled edges with 1.6 ns from 10 to 90 %, behind the same 50 Ω, and the deck
+   caps the step at 20 ns, so each half cycle holds at least three points and girth_ctrl sees
+   each edge at the first point after it, at most 20 ns late. In standalone runs of a whole
+   conversion at tt, word 19 (2026-12-25), the pulse clock gave code 2054 in 365.297 µs from
+   84 316 points and 638 CPU-s, and the smooth clock code 2054 in 365.301 µs from 29 929 points
+   and 391 CPU-s. It needs five Newton iterations a point against three, so the saving is 1.6
+   times, not the 2.8 times of the points. A 40 ns cap took longer still, and a 25 ns cap or
+   trapezoidal integration saved nothing (40 µs windows).
+
+Scatter of the finest line and comparator figures
+   The free wake and KLU moved no period or code beyond 0.015 %, but they moved the figures that
+   the decks read below their time resolution. The line deck's ramp start at 1.98 V read 0.060,
+   0.043, 0.056 and 0.107 mV at tt with the first deck, with KLU, with the free wake and with both
+   (standalone runs and ``signoff sim ... line``, 2026-12-25), and at 1.62 V 0.128 to 0.137 mV
+   except 0.069 mV with the free wake alone. line_sensitivity read 0.013 to 0.061 %/V, which is
+   0.02 % of a period over 0.36 V. The comparator's delay moved by about 1 ns, and its change over
+   the supply, a difference of two delays over 0.36 V, from 1.08 and 5.92 ns/V at tt, 0 and 70 °C,
+   to 6.17 and 9.86 ns/V (``signoff sim ... comparator`` at tt, 2026-12-25). These decks can't
+   judge a ramp start below about 0.1 mV or a delay change below about 5 ns/V; the two stretch
+   rows that ask for that stay listed.
+
+CPU time under load
+   The same short-read deck took 29.2 s of analysis in one standalone run and 18.6 s in another on
+   2026-12-25, with different runs beside it on the eight cores, so a CI run's CPU time depends on
+   what shares the machine. The README's CPU table comes from a clean-clone run held to two
+   cores, as on a CI machine.

@@ -26,36 +26,37 @@ rosc_en osc_en_source osc_en 1k
 xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xload osc 0 0 vdda vdda osc_logic sky130_fd_sc_hd__buf_1
 
-.options num_threads=1 method=gear
+* KLU solves each point in about two thirds of the time, with the same periods within 0.015 %.
+.options num_threads=1 method=gear klu
 .save v(osc) v(osc_logic) v(xdut.ramp) v(xdut.veb)
 """
 
 STEPPED = """
 .control
 set numdgt=12
-* The step is capped at 20 ns through the wake and from shortly before each trip until the reset
-* has ended. Along each ramp nostepsizelimit frees it, and a stop every half microsecond bounds it,
-* because a single step across a whole ramp moved the next trip by half a microsecond. Resume
-* reads the variable again, and each stop time is a breakpoint, so no free step crosses a trip.
-* Free steps through the wake changed the state at osc_en, by 0.02 % of the period at ff and by
-* a late first edge at tt, so the wake keeps the cap.
-stop when time > {wake_end_ns:.3f}n
+* The step is capped at 20 ns from a microsecond before osc_en to the first edge, and from shortly
+* before each trip until the reset has ended. Through the wake and along each ramp
+* nostepsizelimit frees it, and a stop every {wake_step_us:g} us in the wake and every
+* {free_step_us:g} us along a ramp bounds it, because a single step across a whole ramp moved the
+* next trip by half a microsecond. Resume reads the variable again, and each stop time is a
+* breakpoint, so no free step crosses a trip.
+set nostepsizelimit
+let wake_time = {wake_step_us}e-6
+stop when time > $&wake_time
 tran 20n {stop_us:.3f}u
 delete all
-
-* time the first edge from osc_en
-stop when v(osc_logic) > {half}
-resume
-delete all
-if v(osc_logic)[length(time) - 1] lt {half}
-  echo "error: no osc edge after osc_en"
-  quit 1
+while wake_time lt {wake_end_ns:.3f}e-9
+  let wake_time = wake_time + {wake_step_us}e-6
+  if wake_time gt {wake_end_ns:.3f}e-9
+    let wake_time = {wake_end_ns:.3f}e-9
+  end
+  stop when time > $&wake_time
+  resume
+  delete all
 end
-let edge_time = time[length(time) - 1]
-let period = edge_time - {release_ns:.3f}e-9
-let guard = {first_guard}
-let edge_count = 1
+unset nostepsizelimit
 
+{first_edge}
 * for each later edge, cap the step through the reset and again from just before the trip
 while edge_count < {edges}
   let level = v(osc_logic)[length(time) - 1] gt {half}
@@ -102,7 +103,11 @@ while edge_count < {edges}
   end
   let period = next_period
   let edge_time = time[length(time) - 1]
-  let guard = {guard}
+  if edge_count eq 0
+    let guard = {first_guard}
+  else
+    let guard = {guard}
+  end
   let edge_count = edge_count + 1
 end
 
@@ -113,6 +118,31 @@ let period_us = (edge_last - edge_first) / {periods} * 1e6
 echo "period_us = $&period_us"
 {measure_delay}{write_edges}.endc
 .end
+"""
+
+# first edge with no prediction: the step stays capped from before osc_en to the edge
+FIRST_EDGE = """
+* time the first edge from osc_en
+stop when v(osc_logic) > {half}
+resume
+delete all
+if v(osc_logic)[length(time) - 1] lt {half}
+  echo "error: no osc edge after osc_en"
+  quit 1
+end
+let edge_time = time[length(time) - 1]
+let period = edge_time - {release_ns:.3f}e-9
+let guard = {first_guard}
+let edge_count = 1
+"""
+
+# first edge from a predicted interval: the loop below steps freely from osc_en as after an edge
+PREDICTED_FIRST_EDGE = """
+* time the first edge from osc_en, which comes about {first_period_us:.3f} us later
+let edge_time = {release_ns:.3f}e-9
+let period = {first_period_us:.6f}e-6
+let guard = {prediction_guard}
+let edge_count = 0
 """
 
 PLAIN = """
@@ -142,9 +172,16 @@ PERIODS = 16
 # before. A trip earlier than the guard fails the run.
 FIRST_GUARD = 0.2
 GUARD = 0.05
+# A bench may predict the first edge after osc_en from the characteristic. The untrimmed read at
+# word 16 steps freely to 0.65 of the trimmed part's period at 27 degC, below the fast corner's
+# period at word 16 (about 0.9 of it); a trimmed read steps freely to 0.8 of its predicted period.
+UNTRIMMED_GUARD = 0.35
+TRIMMED_GUARD = 0.2
 # time after an edge for the reset one-shot and the comparator to recover
 SETTLE_NS = 500
 FREE_STEP_US = 0.5
+# bound on a free step through the wake
+WAKE_STEP_US = 1.0
 
 
 def _timing(edges):
@@ -155,17 +192,28 @@ def _timing(edges):
                 stop_us=release_ns * 1e-3 + (edges + 2) * LONGEST_PERIOD_US)
 
 
-def oscillator_body(trim, vdd=1.8, periods=PERIODS, edges=None, edge_file=None, delay=True):
+def oscillator_body(trim, vdd=1.8, periods=PERIODS, edges=None, edge_file=None, delay=True,
+                    first_period_us=None, prediction_guard=FIRST_GUARD):
     """Deck body of a cold enable. It runs until edges osc edges have passed, at least the
     3 + periods that the period measure uses, and writes osc to edge_file if one is named.
-    With delay it also prints td_ns, the delay from the trip to osc."""
+    With delay it also prints td_ns, the delay from the trip to osc. With first_period_us, a
+    prediction of the interval from osc_en to the first edge, the step runs free from osc_en to
+    prediction_guard of that interval before it, and an edge inside the free steps fails the run
+    as a later early edge does; without it the step stays capped up to the first edge."""
     last_cross = 3 + periods
     edges = max(edges or 0, last_cross)
     timing = _timing(edges)
+    if first_period_us is None:
+        first_edge = FIRST_EDGE.format(half=vdd / 2, first_guard=FIRST_GUARD, **timing)
+    else:
+        if not (first_period_us > 0 and 0 < prediction_guard < 1):
+            raise ValueError(f"prediction {first_period_us!r} us with guard {prediction_guard!r}")
+        first_edge = PREDICTED_FIRST_EDGE.format(first_period_us=first_period_us,
+                                                 prediction_guard=prediction_guard, **timing)
     control = STEPPED.format(
-        half=vdd / 2, periods=periods, last_cross=last_cross, edges=edges,
+        half=vdd / 2, periods=periods, last_cross=last_cross, edges=edges, first_edge=first_edge,
         wake_end_ns=timing["release_ns"] - 1000, settle_ns=SETTLE_NS,
-        free_step_us=FREE_STEP_US, first_guard=FIRST_GUARD, guard=GUARD,
+        free_step_us=FREE_STEP_US, wake_step_us=WAKE_STEP_US, first_guard=FIRST_GUARD, guard=GUARD,
         measure_delay=DELAY.format(half=vdd / 2) if delay else "",
         write_edges=f"wrdata {edge_file} v(osc_logic)\n" if edge_file else "", **timing)
     return OSCILLATOR.format(trim=trim, **timing) + control

@@ -5,11 +5,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# bench clock of the conversion deck, pulse(0 vdd 200n 2n 2n 60.5n 125n) through 50 ohm
-CLOCK_DELAY = 200e-9
-CLOCK_EDGE = 2e-9
+# bench clock of the conversion deck through 50 ohm: 8 MHz, half high, rising through half the
+# supply first at 201 ns, 1.6 ns from 10 to 90 % on each edge
+CLOCK_FIRST_EDGE = 201e-9
 CLOCK_PERIOD = 125e-9
-CLOCK_HIGH = 60.5e-9
+CLOCK_EDGE = 1.6e-9
 
 # start pulse of the conversion deck
 START_TIME = 1.03e-6
@@ -51,13 +51,26 @@ class Clock:
         return max(index, 0)
 
 
-CONVERSION_CLOCK = Clock(CLOCK_DELAY + CLOCK_EDGE / 2, CLOCK_PERIOD)
+CONVERSION_CLOCK = Clock(CLOCK_FIRST_EDGE, CLOCK_PERIOD)
 
 
-def clock_pulse(vdd="{vdd}"):
-    """SPICE pulse source arguments of the conversion clock."""
-    return (f"pulse(0 {vdd} {CLOCK_DELAY * 1e9:g}n {CLOCK_EDGE * 1e9:g}n {CLOCK_EDGE * 1e9:g}n "
-            f"{CLOCK_HIGH * 1e9:g}n {CLOCK_PERIOD * 1e9:g}n)")
+def code_period(code):
+    """Oscillator period in seconds that a code stands for, the code being TRIPS periods counted
+    in clock cycles."""
+    return code * CLOCK_PERIOD / TRIPS
+
+
+def clock_source(vdd="{vdd}"):
+    """Behavioural voltage of the conversion clock, vdd/2 * (1 + tanh(k sin(w (t - t0)))).
+
+    It crosses half the supply exactly at the edges of CONVERSION_CLOCK, and k sets the 10 to
+    90 % edge to CLOCK_EDGE. It runs from time zero, while the deck holds girth_ctrl in reset.
+    A pulse source would make a breakpoint at each corner, after which the step restarts at a
+    tenth, so the clock alone cost about 26 time points a cycle."""
+    omega = 2 * math.pi / CLOCK_PERIOD
+    sharpness = 2 * math.atanh(0.8) / (CLOCK_EDGE * omega)
+    return (f"v = {vdd} / 2 * (1 + tanh({sharpness:.4f} * sin({omega:.9e} * "
+            f"(time - {CLOCK_FIRST_EDGE:.4e}))))")
 
 
 @dataclass(frozen=True)

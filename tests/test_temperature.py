@@ -7,9 +7,9 @@ from pathlib import Path
 import pytest
 
 from girth.figures import FigureError
-from girth.oscillator import SEQUENCE, oscillator_body, plain_body
-from girth.window import (CLOCK_DELAY, CLOCK_EDGE, CLOCK_HIGH, CLOCK_PERIOD, START_EDGE,
-                          START_TIME, TRIPS)
+from girth.oscillator import SEQUENCE, TRIMMED_GUARD, oscillator_body, plain_body
+from girth.trim import Characteristic, Trim
+from girth.window import CLOCK_PERIOD, START_EDGE, START_TIME, TRIPS, clock_source, code_period
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -70,13 +70,12 @@ def test_windows_by_read():
 
 # decks agree with the counting model
 def test_conversion_deck_drives_the_modelled_clock_and_start():
-    body = conversion.CONVERSION.format(trim="", clock=conversion.clock_pulse(), stop=700)
-    clock = re.search(r"^vclk clk_source 0 pulse\(0 \{vdd\} (\S+)n (\S+)n (\S+)n (\S+)n (\S+)n\)",
-                      body, re.MULTILINE)
-    assert clock, body
-    delay, rise, fall, high, period = (float(x) * 1e-9 for x in clock.groups())
-    assert (delay, rise, fall, high, period) == pytest.approx(
-        (CLOCK_DELAY, CLOCK_EDGE, CLOCK_EDGE, CLOCK_HIGH, CLOCK_PERIOD))
+    body = conversion.CONVERSION.format(trim="", clock=conversion.clock_source(), stop=700)
+    assert f"bclk clk_source 0 {clock_source()}\n" in body
+    assert "rclk clk_source clk 50\n" in body
+    # the smooth clock has no breakpoints, so the cap on the step keeps three points a half cycle
+    tran = re.search(r"^tran (\S+)n 700u$", body, re.MULTILINE)
+    assert float(tran.group(1)) * 1e-9 * 3 < CLOCK_PERIOD / 2
     start = re.search(r"^vstart start_source 0 pwl\(0 0 (\S+)u 0 (\S+)u", body, re.MULTILINE)
     assert float(start.group(1)) * 1e-6 == pytest.approx(START_TIME)
     assert float(start.group(2)) * 1e-6 == pytest.approx(START_TIME + START_EDGE)
@@ -109,14 +108,18 @@ def test_oscillator_deck_caps_the_step_around_each_trip():
     assert "let free_end = edge_time + period * (1 - guard)" in control
     assert "let free_time = free_time + 0.5e-6" in control
     lines = [line.strip() for line in control.splitlines()]
-    assert lines.count("set nostepsizelimit") == lines.count("unset nostepsizelimit") == 1
+    assert lines.count("set nostepsizelimit") == lines.count("unset nostepsizelimit") == 2
 
-    # the wake runs capped, up to a stop a microsecond before osc_en
+    # the wake runs free with a stop every microsecond, up to a microsecond before osc_en, and
+    # the step is capped again from there to the first edge
     first_tran = lines.index(next(line for line in lines if line.startswith("tran ")))
-    assert lines.index("set nostepsizelimit") > first_tran
-    assert lines[first_tran - 1].startswith("stop when time > ")
-    wake_end = float(lines[first_tran - 1].split()[-1].rstrip("n")) * 1e-9
+    assert lines.index("set nostepsizelimit") < first_tran
+    assert lines[first_tran - 2] == "let wake_time = 1.0e-6"
+    assert "  let wake_time = wake_time + 1.0e-6" in control
+    wake_end = float(re.search(r"^while wake_time lt (\S+)$", control, re.MULTILINE).group(1))
     assert wake_end == pytest.approx(SEQUENCE.release_time + 0.9e-9 - 1e-6, abs=1e-9)
+    first_edge = lines.index("stop when v(osc_logic) > 0.9")
+    assert lines.index("unset nostepsizelimit") < first_edge
 
     # an edge inside a free step, a stalled osc or a missed edge fails the run
     assert 'echo "error: an osc edge came' in control
@@ -179,7 +182,7 @@ def fake_simulation(monkeypatch, tmp_path, first_log):
 def test_early_trip_in_a_free_step_rereads_on_the_plain_deck(monkeypatch, tmp_path):
     decks = fake_simulation(monkeypatch, tmp_path,
                             "error: an osc edge came more than 0.05 of a period early, inside a free step\n")
-    result = bench.read(tmp_path, 27, 17, 8, 1.8)
+    result = bench.read(tmp_path, 27, 17, 8, 1.8, (8.0, 0.2))
     assert decks == ["read_27c_w17_8p.sp", "read_27c_w17_8p_plain.sp"]
     assert result.code == 2048
 
@@ -187,5 +190,41 @@ def test_early_trip_in_a_free_step_rereads_on_the_plain_deck(monkeypatch, tmp_pa
 def test_other_failures_are_not_reread(monkeypatch, tmp_path):
     decks = fake_simulation(monkeypatch, tmp_path, "error: osc stopped after 3 edges\n")
     with pytest.raises(bench.BenchError):
-        bench.read(tmp_path, 27, 17, 8, 1.8)
+        bench.read(tmp_path, 27, 17, 8, 1.8, (8.0, 0.2))
     assert decks == ["read_27c_w17_8p.sp"]
+
+
+def test_predicted_first_edge_steps_freely_from_osc_en():
+    body = oscillator_body("* trim", vdd=1.8, periods=2, edges=5, first_period_us=8.0,
+                           prediction_guard=0.35)
+    control = body[body.index(".control"):]
+    # the loop finds the first edge from osc_en with the prediction's guard, then the first guard
+    assert f"let edge_time = {SEQUENCE.release_time * 1e9 + 0.9:.3f}e-9" in control
+    assert "let period = 8.000000e-6" in control
+    assert "let guard = 0.35" in control
+    assert "let edge_count = 0" in control
+    assert "  if edge_count eq 0\n    let guard = 0.2\n" in control
+    assert 'echo "error: no osc edge after osc_en"' not in control
+    # both forms drive the same circuit
+    plain = oscillator_body("* trim", vdd=1.8, periods=2, edges=5)
+    assert plain[:plain.index(".control")] == body[:body.index(".control")]
+
+
+@pytest.mark.parametrize("period, guard", [(0.0, 0.2), (-8.0, 0.2), (8.0, 0.0), (8.0, 1.0)])
+def test_a_garbled_prediction_fails(period, guard):
+    with pytest.raises(ValueError):
+        oscillator_body("* trim", first_period_us=period, prediction_guard=guard)
+
+
+def test_predictions_follow_the_characteristic():
+    # a code of 2048 is 32 periods of 64 clock cycles, 8 us each
+    assert code_period(2048) == pytest.approx(8e-6)
+    characteristic = Characteristic.load(ROOT / "girth" / "characteristic.json")
+    trim = Trim(19, 0.0, characteristic.code(27))
+    period, guard = bench.trimmed_prediction(characteristic, trim, 70)
+    assert period == pytest.approx(code_period(characteristic.code(70)) * 1e6)
+    assert guard == TRIMMED_GUARD
+    # a residual scales the prediction as read_temperature scales the code
+    high = Trim(19, 20.0, trim.target)
+    period_high, _ = bench.trimmed_prediction(characteristic, high, 70)
+    assert period_high / period == pytest.approx((trim.target + 20) / trim.target)

@@ -1,5 +1,6 @@
 # Counting window tests
 
+import math
 import random
 import subprocess
 from pathlib import Path
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 
 from girth.oscillator import read_edges
-from girth.window import (CODE_FULL, CONVERSION_CLOCK, TRIPS, Clock, WindowError, clock_pulse,
+from girth.window import (CLOCK_EDGE, CODE_FULL, CONVERSION_CLOCK, TRIPS, Clock, WindowError, clock_source,
                           conversion_sequence, count_window, crossings)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,10 +38,25 @@ def run_rtl(times, workdir):
 
 
 # clock and sequence
-def test_clock_matches_the_conversion_pulse():
+def test_clock_source_crosses_half_the_supply_on_the_modelled_edges():
     assert CONVERSION_CLOCK.time(0) == pytest.approx(201e-9)
     assert CONVERSION_CLOCK.period == pytest.approx(125e-9)
-    assert clock_pulse("1.8") == "pulse(0 1.8 200n 2n 2n 60.5n 125n)"
+    expression = clock_source("1.8").split("=", 1)[1]
+
+    def level(time):
+        return eval(expression, {"tanh": math.tanh, "sin": math.sin, "time": time})
+
+    # rising and falling edges through 0.9 V, 10 to 90 % in CLOCK_EDGE, over a whole conversion
+    for index in (0, 1, 800, 3500):
+        rise = CONVERSION_CLOCK.time(index)
+        fall = rise + CONVERSION_CLOCK.period / 2
+        assert level(rise) == pytest.approx(0.9, abs=1e-3)
+        assert level(fall) == pytest.approx(0.9, abs=1e-3)
+        assert level(rise - CLOCK_EDGE / 2) == pytest.approx(0.18, abs=2e-3)
+        assert level(rise + CLOCK_EDGE / 2) == pytest.approx(1.62, abs=2e-3)
+        assert level(fall - CLOCK_EDGE / 2) == pytest.approx(1.62, abs=2e-3)
+        assert level(rise + CONVERSION_CLOCK.period / 4) == pytest.approx(1.8, abs=1e-6)
+        assert level(fall + CONVERSION_CLOCK.period / 4) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_clock_index_is_the_next_edge_strictly_after():
