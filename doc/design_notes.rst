@@ -168,6 +168,17 @@ Start-up lost on the 64:1 core
    0 °C, 1.62 V fell from 70 to 53 µs (``signoff sim`` of the wake, start-up and supply-dip benches,
    2026-12-24).
 
+Slow return from a dip at fast and hot with a low supply (open)
+   At ff, 70 °C, 1.62 V the dip to 0.6 V with a 50 µs supply return recovers in 104.8 µs against
+   100 (``make crossings``, 2026-12-24). A standalone run of that copy (2026-12-25) shows why. In
+   the dip pgate fell below ground and its MIM lost charge, so when the supply is back at 206 µs
+   pgate sits 0.19 V high, |V_GS| 0.82 V against 1.01 V, and the core runs at 6 % of its current.
+   The start-up compares a bias-line tap with sinks from the same line, so a core at 6 % looks
+   alive: its kick node rose only to 55 mV and fell by 215 µs. The OTA then pulls pgate down with a
+   tail at 6 % of its current, 0.2 V on 3 pF, and the current reaches 90 % only at 290 µs. A kick
+   that also fires below an absolute current, or an OTA tail that does not hang on the core, would
+   mend it; neither is built, and the crossing stays listed.
+
 Extracted core loop
    The drawn core keeps 59.4°, 62.9° and 54.3° of phase margin at tt, ss and ff, against 62.8°,
    65.8° and 58.1° on the schematic. The 3° to 4° lost is the extracted wiring capacitance on the
@@ -256,9 +267,11 @@ Oscillator deck steps
    steps with a stop every microsecond left the first edge within 1 ns of the capped wake at tt,
    ss and ff (109.699, 111.008 and 108.496 µs) and the period within 0.002 %, 0.002 % and 0.012 %
    (standalone runs at word 16 and 27 °C, 2026-12-25), so the wake now steps freely. With KLU as
-   well, ``signoff sim benches/oscillator_step.toml oscillator_step`` at tt on the extracted core
-   gave −0.0064 % (−0.14 codes) against the plain deck, for 62.7 CPU-s against 166.3
-   (2026-12-25).
+   well, ``signoff sim benches/oscillator_step.toml oscillator_step`` on the extracted core gave
+   −0.0064 %, +0.0018 % and −0.0089 % (−0.14, +0.05 and −0.13 codes) against the plain deck at
+   tt, ss and ff, for 62.7, 64.5 and 52.4 CPU-s against 166.3, 144.4 and 174.5 (2026-12-25). That
+   configuration and the characteristic's had listed the leaf cells since the core was drawn, and
+   ngspice found no girth_core; both now list the drawn core.
 
    The first period after osc_en was capped too, 700 of the 1 800 points of a short read. A bench
    can now predict it from the characteristic: the deck then steps freely from osc_en to 0.8 of the
@@ -384,7 +397,11 @@ Clock corners in the conversion deck
    84 316 points and 638 CPU-s, and the smooth clock code 2054 in 365.301 µs from 29 929 points
    and 391 CPU-s. It needs five Newton iterations a point against three, so the saving is 1.6
    times, not the 2.8 times of the points. A 40 ns cap took longer still, and a 25 ns cap or
-   trapezoidal integration saved nothing (40 µs windows).
+   trapezoidal integration saved nothing (40 µs windows). The extra iterations come from sensing
+   the clock: in a 40 µs window of the wake with the enables from sources, the circuit took 6 047
+   iterations at 2 210 points, and an adc bridge on the smooth clock, feeding nothing, raised that
+   to 13 597 at 2 723 points; its output delay (1 ps, 100 ps or 1 ns) changed nothing (standalone runs,
+   2026-12-25). The conversions are still the largest part of CI's CPU time.
 
 Scatter of the finest line and comparator figures
    The free wake and KLU moved no period or code beyond 0.015 %, but they moved the figures that

@@ -161,10 +161,12 @@ circuit or its benches, PR a fault in the plan of the work that followed.
      - CI's CPU time (125 to 190 CPU-minutes on 8 cores) would outgrow a 2-core machine that stops at
        120 minutes once the temperature bench, the extracted core and the model were added.
      - A submission that doesn't land.
-     - Oscillator decks that step freely along the ramps, KLU in the conversion and low-supply
-       decks, coarse and fine operating-point sweeps in the loop benches, and a line bench of two
-       runs. The conversion's clock still costs about 25 time points a cycle, and the whole CI
-       still exceeds its budget.
+     - Oscillator decks that step freely through the wake and along the ramps, with KLU and a
+       predicted first edge, four-period short reads, a smooth conversion clock with no
+       breakpoints, free wakes in the line, comparator and power decks, KLU in the low-supply
+       decks, and coarse and fine operating-point sweeps in the loop benches. CI came down from
+       333 CPU-minutes on eight cores to 176 on two, still over its budget; the conversions take 76
+       of them.
      - The README's CPU table from a clean-clone run (pending, ``cpu_budget``).
    * - CR-6
      - girth_ctrl gates its clock with a behavioural latch and an AND, which synthesis maps to plain

@@ -34,8 +34,9 @@ xload osc 0 0 vdda vdda osc_logic sky130_fd_sc_hd__buf_1
 STEPPED = """
 .control
 set numdgt=12
-* The step is capped at 20 ns from a microsecond before osc_en to the first edge, and from shortly
-* before each trip until the reset has ended. Through the wake and along each ramp
+* The step is capped at 20 ns from a microsecond before osc_en, up to the first edge unless the
+* bench predicts it, and from shortly before each trip until the reset has ended. Through the wake
+* and along each ramp
 * nostepsizelimit frees it, and a stop every {wake_step_us:g} us in the wake and every
 * {free_step_us:g} us along a ramp bounds it, because a single step across a whole ramp moved the
 * next trip by half a microsecond. Resume reads the variable again, and each stop time is a

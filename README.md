@@ -27,40 +27,37 @@ ramp trim word, and one fixed characteristic maps codes to temperature.
 
 ## Results
 
-The figures come from the sign-off run inside the clean-clone CI run of commit 8dea0a4 on
-2026-12-24 (`bash .ci/run` with an empty HOME), except line_sensitivity. That run ended in SIGNOFF
-ERROR, because the line deck of that commit no longer used the corner's supply, so the line rows
-were not measured and the configuration of the drawn core did not run after it. The line figures
-come from `signoff sim signoff/girth.toml line` at each corner on the repaired deck (2026-12-24).
-girth_core is simulated from its extraction and every other block from its schematic with
-estimated wire loads. Corners are tt_027C_1v80, ss_000C_1v62 (high res and cap) and ff_070C_1v98
-(low res and cap).
+The figures come from the sign-off runs inside the clean-clone CI run of commit b4c44d7 on
+2026-12-25: `bash .ci/run` with an empty HOME, held to two cores of the development machine with
+`taskset -c 0,1` as on a 2-core CI machine. It passed; signoff/girth.toml ended in SIGNOFF OPEN with
+only pending rows unmet, and signoff/girth_core.toml in SIGNOFF PASS. girth_core is simulated from
+its extraction and every other block from its schematic with estimated wire loads, although
+signoff labels each row "schematic" because the other blocks are. Corners are tt_027C_1v80,
+ss_000C_1v62 (high res and cap) and ff_070C_1v98 (low res and cap).
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
 | temp_error | ≤ 3.0 °C | 0.42 °C | ss | temperature | met (0.13 to 0.42) |
-| temp_error_mismatch | ≤ 3.0 °C | 2.41 °C | tt, sample 18 | temperature | met over 20 samples |
+| temp_error_mismatch | ≤ 3.0 °C | 2.43 °C | tt, sample 18 | temperature | met over 20 samples |
 | temp_error_stretch | ≤ 2.0 °C | 0.42 °C | ss | temperature | met |
-| temp_error_mismatch_stretch | ≤ 2.0 °C | 2.41 °C | tt, sample 18 | temperature | missed, 3 of 20 samples above |
+| temp_error_mismatch_stretch | ≤ 2.0 °C | 2.43 °C | tt, sample 18 | temperature | missed, 3 of 20 samples above |
 | conversion_code_typical | 2007 to 2089 | 2054 | tt | conversion | met |
-| conversion_time | ≤ 500 µs | 400.6 µs | ss | conversion | met |
+| conversion_time | ≤ 500 µs | 400.6 µs | ss | conversion | met (397.9 to 400.6) |
 | conversion_monotonic | 1 | 1 | all three | conversion | met |
 | wake_time | ≤ 100 µs | 53.2 µs | ss | wake | met |
 | wake_time_stretch | ≤ 30 µs | 53.2 µs | ss | wake | missed (38.2 µs is the least) |
-| line_sensitivity | ≤ 0.5 %/V | 0.0153 %/V | ff | line | met on the extracted core (0.0131 tt, 0.0032 ss) |
+| line_sensitivity | ≤ 0.5 %/V | 0.080 %/V | ff | line | met (0.061 tt, 0.016 ss) |
 | active_power | ≤ 5 µW | 3.12 µW | tt | power | met |
 | powerdown_current | ≤ 50 nA | 1.29 nA | ff | powerdown | met, after a conversion |
-| ota_loop_phase_margin | ≥ 45° | 54.3° | ff | loop | met (62.9° at ss) |
+| ota_loop_phase_margin | ≥ 45° | 54.3° | ff | loop | met (59.4° tt, 62.9° ss) |
 | startup_fast_ramp | ≤ 100 µs | 67.9 µs | ss | startup_fast | met |
 | startup_slow_ramp | ≤ 100 µs | 25.5 µs | ss | startup_slow | met |
 | logic_reset | 0 | 0 | RTL | logic | met |
 | model_period, logic_bench, flow rows | | | | | pending, issue of the model and the flow |
 
-The drawn core's own configuration (signoff/girth_core.toml) ended in SIGNOFF PASS in
-`signoff run signoff/girth_core.toml` on commit f9ca312 (2026-12-24): DRC clean, LVS match,
-capacitance-only extraction, core_loop_phase_margin met, and its three faults caught. The phase
-margins of the extracted core were 59.4°, 62.9° and 54.3° at tt, ss and ff in the runs of the same
-day on the redrawn core.
+The drawn core's own configuration (signoff/girth_core.toml) ended in SIGNOFF PASS in the same CI
+run: DRC clean, LVS match, capacitance-only extraction, core_loop_phase_margin met, and its three
+faults caught.
 
 The project's own rows in signoff/girth.toml hold the design's own targets.
 
@@ -69,15 +66,15 @@ The project's own rows in signoff/girth.toml hold the design's own targets.
 | wake_ramp | ≤ 100 µs | 58.2 µs | ss | wake | met |
 | wake_pnp | ≤ 100 µs | 53.2 µs | ss | wake | met |
 | wake_reference_current | 50 to 250 nA | 105.6 nA | ss | wake | met (119.6 nA at ff) |
-| supply_dip_recovery | ≤ 100 µs | 74.9 µs | ss | supply_dip | met |
-| conversion_trim_word | 0 to 31 | 29 | ss | conversion | met (10 at ff) |
-| temperature_window | ≤ 1 code | 0.27 | tt | temperature | met |
+| supply_dip_recovery | ≤ 100 µs | 74.9 µs | ss | supply_dip | met (68.3 tt, 49.2 ff) |
+| conversion_trim_word | 0 to 31 | 29 | ss | conversion | met (19 tt, 10 ff) |
+| temperature_window | ≤ 1 code | 0.33 | ss, ff | temperature | met |
 | logic_rtl_bench | 0 | 0 | RTL | logic | met |
-| comparator_delay_low_supply | ≤ 200 ns | 171.6 ns | ss, 70 °C | comparator | met (stretch) |
-| comparator_delay_high_supply | ≤ 200 ns | 169.1 ns | ss, 70 °C | comparator | met (stretch) |
-| comparator_delay_supply_change | ≤ 4 ns/V | 8.14 ns/V | ff, 0 °C | comparator | missed (stretch) |
-| ramp_start_low_supply | ≤ 0.1 mV | 0.130 mV | ff | line | missed (stretch), 0.128 mV at tt, 0.090 mV at ss |
-| ramp_start_high_supply | ≤ 0.1 mV | 0.126 mV | ff | line | missed (stretch), 0.060 to 0.072 mV elsewhere |
+| comparator_delay_low_supply | ≤ 200 ns | 169.0 ns | ss, 70 °C | comparator | met (stretch) |
+| comparator_delay_high_supply | ≤ 200 ns | 167.9 ns | ss, 70 °C | comparator | met (stretch) |
+| comparator_delay_supply_change | ≤ 4 ns/V | 9.86 ns/V | tt, 70 °C | comparator | missed (stretch), 2.5 to 3.1 ns/V at ss and ff; below the deck's resolution, see the design notes |
+| ramp_start_low_supply | ≤ 0.1 mV | 0.136 mV | tt | line | missed (stretch), 0.116 and 0.117 mV at ff and ss; scatters by about 0.05 mV with the solver's steps |
+| ramp_start_high_supply | ≤ 0.1 mV | 0.107 mV | tt | line | missed (stretch), 0.051 and 0.068 mV at ss and ff; scatters as above |
 
 ### Temperature after trim
 
@@ -99,12 +96,16 @@ in 10 °C steps (run of 2026-12-24 on commit c0cdec5, drawn core).
 
 The trim words were 19 (tt), 29 (ss) and 10 (ff), from codes of 2153, 2488 and 1843 at 27 °C with
 word 16, which read 16.1, −16.6 and 49.1 °C untrimmed. The largest error between the CI points
-is 0.42 °C (ss, 70 °C).
+is 0.42 °C (ss, 70 °C). The sweep ran on the decks of that day; the CI run of commit b4c44d7, on
+the faster decks, gave the same trim words and the same codes at 0, 50 and 70 °C, except tt at
+0 °C (2320) and ff at 50 °C (1829), one count higher.
 
-Over the 20 mismatch samples of temp_error_mismatch at tt the bench gave a worst error of 2.41 °C
-(sample 18), a mean of 1.28 °C and a σ of 0.61 °C, with trim words of 17 to 24 (`signoff sim
-signoff/girth.toml temperature --corner tt_027C_1v80 --samples 20` on commit c0cdec5, 2026-12-24).
-The row is met and its 2.0 °C stretch row is missed by three samples.
+Over the 20 mismatch samples of temp_error_mismatch at tt the CI run of commit b4c44d7 gave a worst
+error of 2.43 °C (sample 18), a mean of 1.24 °C and a σ of 0.62 °C, with trim words of 17 to 24.
+The row is met and its 2.0 °C stretch row is missed by three samples. Those reads measure 4 periods
+after the discarded edge; the corners' whole-window reads show that this moves the code by 0.23 to
+0.33 counts (temperature_window). The run of 2026-12-24 on commit c0cdec5, with 8-period reads,
+gave 2.41 °C at the same sample, a mean of 1.28 °C and a σ of 0.61 °C.
 
 ### Crossings
 
@@ -220,30 +221,35 @@ Other targets:
 
 ## Bench CPU time
 
-The CPU time of each bench comes from the CI run below, on a clean clone of commit 8dea0a4 with an
-empty HOME on the 8-core development machine (2026-12-24). `python3 tools/bench_cpu.py watch FILE
-PID` sampled every simulator and layout process every 2 s while `bash .ci/run` ran, and `sum FILE`
-added each process's last CPU time under its bench, over all corners and samples.
+The CPU time of each bench comes from the CI run of the Results, on a clean clone of commit b4c44d7
+with an empty HOME, held to two cores with `taskset -c 0,1` (2026-12-25). `python3
+tools/bench_cpu.py watch FILE PID` sampled every simulator and layout process every 2 s while
+`bash .ci/run` ran, and `sum FILE` added each process's last CPU time under its bench, over all
+corners and samples. The sampler also saw 30.2 CPU-minutes of development runs outside that CI run
+on the other cores; they are left out below.
 
 | Bench | CPU-minutes, all corners and samples |
 |---|---|
-| temperature (3 corners and 20 mismatch samples at tt) | 172.1 |
-| conversion (3 corners, a trim read and 3 whole-circuit conversions each) | 117.7 |
-| comparator (3 corners at 0 and 70 °C) | 14.9 |
-| supply_dip | 6.9 |
-| loop | 3.2 |
-| powerdown (ff) | 3.1 |
-| startup_fast | 2.7 |
-| startup_slow | 2.5 |
-| power (tt) | 2.0 |
-| faults of signoff/girth.toml | 1.9 |
-| wake | 0.6 |
+| conversion (3 corners, a trim read and 3 whole-circuit conversions each) | 76.3 |
+| temperature (3 corners and 20 mismatch samples at tt) | 46.7 |
+| line (3 corners, 3 runs each) | 14.2 |
+| comparator (3 corners at 0 and 70 °C) | 9.2 |
+| supply_dip | 7.2 |
+| girth_core: core_loop, DRC, LVS, extraction and faults | 4.0 |
+| loop | 3.4 |
+| startup_slow | 3.2 |
+| startup_fast | 3.0 |
+| power (tt) | 1.6 |
+| powerdown (ff) | 1.0 |
+| faults of signoff/girth.toml | 0.9 |
+| wake | 0.8 |
 | logic | below 0.1 |
-| line (not run in that CI run, see Results) | 20.6, from the three repaired runs |
-| girth_core: DRC, LVS, extraction, core_loop and faults (not run in that CI run) | 4.6, from `signoff run signoff/girth_core.toml` on commit f9ca312 |
 
-The whole of `bash .ci/run` took 53.6 minutes of wall time and 333 CPU-minutes (user and system, from
-`/usr/bin/time`). That is over the 135 CPU-minutes that CI may take, so a 2-core machine would
-not finish it inside 120 minutes, and the item stands in signoff/pending (`cpu_budget`). The
-temperature bench over its 20 mismatch samples on the extracted core and the whole-circuit
-conversions, whose clock costs about 25 time points a cycle, take most of it.
+The whole of `bash .ci/run` took 89.8 minutes of wall time and 176.0 CPU-minutes on the two cores
+(user 10 422 s and system 135 s, from `/usr/bin/time`), against 333 CPU-minutes on eight cores in
+the CI run of commit 8dea0a4 (2026-12-24). It finishes inside the 120 minutes of a 2-core machine,
+but it is over the 135 CPU-minutes that this stage of the plan allows and over the 150 of the
+whole, so the item stays in signoff/pending (`cpu_budget`). The conversions are the largest share,
+76 CPU-minutes against a planned 30: a whole-circuit conversion still needs about 30 000 time
+points and five Newton iterations a point, because girth_ctrl senses every clock edge through a
+bridge (see the design notes). The temperature bench came to 47 CPU-minutes against a planned 60.
