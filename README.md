@@ -222,7 +222,8 @@ Other targets:
 ## Bench CPU time
 
 The CPU time of each bench comes from the CI run of the Results, on a clean clone of commit b4c44d7
-with an empty HOME, held to two cores with `taskset -c 0,1` (2026-12-25). `python3
+with an empty HOME, held to two cores with `taskset -c 0,1` (2026-12-25), so that signoff, which
+takes the cores it may use, ran two benches at a time. `python3
 tools/bench_cpu.py watch FILE PID` sampled every simulator and layout process every 2 s while
 `bash .ci/run` ran, and `sum FILE` added each process's last CPU time under its bench, over all
 corners and samples. The sampler also saw 30.2 CPU-minutes of development runs outside that CI run
