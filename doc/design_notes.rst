@@ -401,7 +401,10 @@ Clock corners in the conversion deck
    the clock: in a 40 µs window of the wake with the enables from sources, the circuit took 6 047
    iterations at 2 210 points, and an adc bridge on the smooth clock, feeding nothing, raised that
    to 13 597 at 2 723 points; its output delay (1 ps, 100 ps or 1 ns) changed nothing (standalone runs,
-   2026-12-25). The conversions are still the largest part of CI's CPU time.
+   2026-12-25). Neither did thresholds of 0.6 and 1.2 V in place of 0.9 V, sensing ahead of the
+   50 Ω, or 10 ns edges (13 193 to 13 597 iterations), and a 10 ns cap took 17 353. Each clock
+   edge that the bridge senses costs about eleven Newton iterations of the whole circuit,
+   whatever its shape, so the conversions are still the largest part of CI's CPU time.
 
 Scatter of the finest line and comparator figures
    The free wake and KLU moved no period or code beyond 0.015 %, but they moved the figures that
