@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from girth.figures import FigureError, period_code, read_figures, summarise_conversions  # noqa: E402
-from girth.oscillator import UNTRIMMED_GUARD, oscillator_body  # noqa: E402
+from girth.oscillator import first_period_prediction, oscillator_body  # noqa: E402
 from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
-from girth.window import clock_source, code_period  # noqa: E402
+from girth.window import clock_source  # noqa: E402
 
 CHARACTERISTIC = ROOT / "girth" / "characteristic.json"
 START_WORD = 16
@@ -67,10 +67,10 @@ echo "error = $&error"
 
 
 def oscillator_period(workdir, word, characteristic):
-    first_period_us = code_period(characteristic.code(TESTER_C)) * 1e6
+    first_period_us, guard = first_period_prediction(characteristic, TESTER_C)
     body = oscillator_body(trim_sources(word), vdd=float(environment("SIGNOFF_VDD")),
                            periods=TRIM_PERIODS, delay=False, first_period_us=first_period_us,
-                           prediction_guard=UNTRIMMED_GUARD)
+                           prediction_guard=guard)
     deck = write_deck(workdir, f"oscillator_w{word}", TESTER_C, body)
     return read_figures(simulate(deck, "conversion"), ["period_us"])["period_us"] * 1e-6
 

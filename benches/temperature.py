@@ -13,11 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from girth.figures import FigureError, read_figures  # noqa: E402
-from girth.oscillator import (SEQUENCE, TRIMMED_GUARD, UNTRIMMED_GUARD, oscillator_body,  # noqa: E402
+from girth.oscillator import (SEQUENCE, first_period_prediction, oscillator_body,  # noqa: E402
                               plain_body, read_edges)
 from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
-from girth.window import TRIPS, WindowError, code_period, count_window  # noqa: E402
+from girth.window import TRIPS, WindowError, count_window  # noqa: E402
 
 CHARACTERISTIC = ROOT / "girth" / "characteristic.json"
 START_WORD = 16
@@ -75,12 +75,6 @@ def read(workdir, temperature, word, measured, vdd, prediction, label="read"):
     return Read(temperature, word, measured, count.code, count.error, count.exact, short.exact)
 
 
-def trimmed_prediction(characteristic, trim, temperature):
-    """First period that a part trimmed to trim should show at temperature, with its guard."""
-    code = characteristic.code(temperature) * (trim.target + trim.residual) / trim.target
-    return code_period(code) * 1e6, TRIMMED_GUARD
-
-
 def periods_for(temperature, sample, tester=False):
     # A mismatch sample measures short windows only, and a corner keeps the whole window for
     # its trim read and its 0 degC read, which show how far the short window moves the code.
@@ -120,7 +114,7 @@ def main():
     print(f"temperature: {where}, supply {vdd} V", flush=True)
 
     # read at the tester temperature with the middle word and trim
-    prediction = (code_period(characteristic.code(TESTER_C)) * 1e6, UNTRIMMED_GUARD)
+    prediction = first_period_prediction(characteristic, TESTER_C)
     tester = read(workdir, TESTER_C, START_WORD, periods_for(TESTER_C, sample, tester=True), vdd,
                   prediction, label="trim")
     trim = find_trim(tester.code, START_WORD, TESTER_C, characteristic, error=tester.error)
@@ -136,7 +130,7 @@ def main():
         temperatures = SAMPLE_TEMPERATURES if sample else CORNER_TEMPERATURES
     with ThreadPoolExecutor(1 if sample else PARALLEL_RUNS) as pool:
         runs = {t: pool.submit(read, workdir, t, trim.word, periods_for(t, sample), vdd,
-                               trimmed_prediction(characteristic, trim, t))
+                               first_period_prediction(characteristic, t, trim))
                 for t in temperatures}
         reads = {t: run.result() for t, run in runs.items()}
 

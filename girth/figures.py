@@ -54,3 +54,10 @@ def period_code(period_s, clock_hz=8e6, periods=32):
     if not (period_s > 0 and math.isfinite(period_s)):
         raise FigureError(f"period {period_s!r} is not a positive time")
     return periods * period_s * clock_hz
+
+
+def code_period(code, clock_hz=8e6, periods=32):
+    """Oscillator period in seconds that a code stands for, the inverse of period_code."""
+    if not (code > 0 and math.isfinite(code)):
+        raise FigureError(f"code {code!r} is not a positive count")
+    return code / (periods * clock_hz)

@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from girth.figures import code_period
 from girth.window import WindowError, conversion_sequence, crossings
 
 # The enables rise on the clock edges at which girth_ctrl raises them in the conversion deck,
@@ -191,6 +192,16 @@ def _timing(edges):
     return dict(enable_ns=enable_ns, enable_top_ns=enable_ns + ENABLE_EDGE_NS,
                 release_ns=release_ns, release_top_ns=release_ns + ENABLE_EDGE_NS,
                 stop_us=release_ns * 1e-3 + (edges + 2) * LONGEST_PERIOD_US)
+
+
+def first_period_prediction(characteristic, temperature, trim=None):
+    """(first period in us, guard) for a read at temperature: without trim, the untrimmed read at
+    word 16, predicted from a trimmed part's code; with trim, that part's code scaled as
+    read_temperature scales it."""
+    code = characteristic.code(temperature)
+    if trim is None:
+        return code_period(code) * 1e6, UNTRIMMED_GUARD
+    return code_period(code * (trim.target + trim.residual) / trim.target) * 1e6, TRIMMED_GUARD
 
 
 def oscillator_body(trim, vdd=1.8, periods=PERIODS, edges=None, edge_file=None, delay=True,

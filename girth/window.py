@@ -54,12 +54,6 @@ class Clock:
 CONVERSION_CLOCK = Clock(CLOCK_FIRST_EDGE, CLOCK_PERIOD)
 
 
-def code_period(code):
-    """Oscillator period in seconds that a code stands for, the code being TRIPS periods counted
-    in clock cycles."""
-    return code * CLOCK_PERIOD / TRIPS
-
-
 def clock_source(vdd="{vdd}"):
     """Behavioural voltage of the conversion clock, vdd/2 * (1 + tanh(k sin(w (t - t0)))).
 

@@ -7,9 +7,11 @@ from pathlib import Path
 import pytest
 
 from girth.figures import FigureError
-from girth.oscillator import SEQUENCE, TRIMMED_GUARD, oscillator_body, plain_body
+from girth.oscillator import (SEQUENCE, TRIMMED_GUARD, UNTRIMMED_GUARD, first_period_prediction,
+                              oscillator_body, plain_body)
 from girth.trim import Characteristic, Trim
-from girth.window import CLOCK_PERIOD, START_EDGE, START_TIME, TRIPS, clock_source, code_period
+from girth.figures import code_period, period_code
+from girth.window import CLOCK_PERIOD, START_EDGE, START_TIME, TRIPS, clock_source
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -217,14 +219,25 @@ def test_a_garbled_prediction_fails(period, guard):
 
 
 def test_predictions_follow_the_characteristic():
-    # a code of 2048 is 32 periods of 64 clock cycles, 8 us each
+    # a code of 2048 is 32 periods of 64 clock cycles, 8 us each, and the two conversions invert
     assert code_period(2048) == pytest.approx(8e-6)
+    assert period_code(code_period(2153.5)) == pytest.approx(2153.5)
     characteristic = Characteristic.load(ROOT / "girth" / "characteristic.json")
+    # the untrimmed read is predicted from a trimmed part at the tester temperature
+    period, guard = first_period_prediction(characteristic, 27)
+    assert period == pytest.approx(code_period(characteristic.code(27)) * 1e6)
+    assert guard == UNTRIMMED_GUARD
     trim = Trim(19, 0.0, characteristic.code(27))
-    period, guard = bench.trimmed_prediction(characteristic, trim, 70)
+    period, guard = first_period_prediction(characteristic, 70, trim)
     assert period == pytest.approx(code_period(characteristic.code(70)) * 1e6)
     assert guard == TRIMMED_GUARD
     # a residual scales the prediction as read_temperature scales the code
     high = Trim(19, 20.0, trim.target)
-    period_high, _ = bench.trimmed_prediction(characteristic, high, 70)
+    period_high, _ = first_period_prediction(characteristic, 70, high)
     assert period_high / period == pytest.approx((trim.target + 20) / trim.target)
+
+
+@pytest.mark.parametrize("code", [0, -5, float("nan"), float("inf")])
+def test_a_garbled_code_has_no_period(code):
+    with pytest.raises(FigureError):
+        code_period(code)
