@@ -56,48 +56,64 @@ meas tran edge_nominal when v(osc)=$&half cross=1 td=$&trip_nominal
 let td_nominal = (edge_nominal - trip_nominal) * 1e9
 set td_nominal_text = "$&td_nominal"
 
+* The slow and fast corners sit at an end of the supply range, so their first run stands for
+* that end and is not repeated.
+let run_low = abs(supply_level - 1.62) gt 1m
+let run_high = abs(supply_level - 1.98) gt 1m
+set run_low_text = "$&run_low"
+set run_high_text = "$&run_high"
+set td_low_text = "$&td_nominal"
+set td_high_text = "$&td_nominal"
+
 * run at the bottom of the supply range
-alterparam vline=1.62
-reset
-setplot const
-set nostepsizelimit
-let wake_time = 1u
-stop when time > $&wake_time
-run
-delete all
-while wake_time lt wake_end
-  let wake_time = wake_time + 1u
+if $run_low_text
+  alterparam vline=1.62
+  reset
+  setplot const
+  set nostepsizelimit
+  let wake_time = 1u
   stop when time > $&wake_time
-  resume
+  run
   delete all
+  while wake_time lt wake_end
+    let wake_time = wake_time + 1u
+    stop when time > $&wake_time
+    resume
+    delete all
+  end
+  unset nostepsizelimit
+  resume
+  meas tran trip_low when v(xdut.ramp)=v(xdut.veb) rise=3
+  meas tran edge_low when v(osc)=0.81 cross=1 td=$&trip_low
+  let td_low = (edge_low - trip_low) * 1e9
+  set td_low_text = "$&td_low"
 end
-unset nostepsizelimit
-resume
-meas tran trip_low when v(xdut.ramp)=v(xdut.veb) rise=3
-meas tran edge_low when v(osc)=0.81 cross=1 td=$&trip_low
-let td_low = (edge_low - trip_low) * 1e9
-set td_low_text = "$&td_low"
 
 * repeat at the top of the supply range
-alterparam vline=1.98
-reset
-setplot const
-set nostepsizelimit
-let wake_time = 1u
-stop when time > $&wake_time
-run
-delete all
-while wake_time lt wake_end
-  let wake_time = wake_time + 1u
+if $run_high_text
+  alterparam vline=1.98
+  reset
+  setplot const
+  set nostepsizelimit
+  let wake_time = 1u
   stop when time > $&wake_time
-  resume
+  run
   delete all
+  while wake_time lt wake_end
+    let wake_time = wake_time + 1u
+    stop when time > $&wake_time
+    resume
+    delete all
+  end
+  unset nostepsizelimit
+  resume
+  meas tran trip_high when v(xdut.ramp)=v(xdut.veb) rise=3
+  meas tran edge_high when v(osc)=0.99 cross=1 td=$&trip_high
+  let td_high = (edge_high - trip_high) * 1e9
+  set td_high_text = "$&td_high"
 end
-unset nostepsizelimit
-resume
-meas tran trip_high when v(xdut.ramp)=v(xdut.veb) rise=3
-meas tran edge_high when v(osc)=0.99 cross=1 td=$&trip_high
-let td_198_ns = (edge_high - trip_high) * 1e9
+
+let td_198_ns = $td_high_text
 let td_162_ns = $td_low_text
 let td_ns = $td_nominal_text
 let td_change_ns_per_v = abs(td_198_ns - td_162_ns) / 0.36

@@ -44,7 +44,11 @@ xctrl vdda 0 clk rst_n start osc en osc_en busy done error
 * cycle holds at least three points. girth_ctrl sees each clock edge at the first point after it
 * crosses half the supply, up to 20 ns late. KLU cuts the cost of each point by about a third and
 * breaks only .noise, which this deck does not run.
-.options num_threads=1 method=gear klu
+* XSPICE lets a code model's analog input move at most 0.1 V, or a quarter of its value, between
+* Newton iterations, so every clock edge that the bridges sense took about ten more iterations of
+* the whole circuit. convabsstep lifts that limit above the supply. The bridges drive no analog
+* node, so the solution at each accepted point is the same.
+.options num_threads=1 method=gear klu convabsstep=10
 .save v(start) v(done) v(error) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 

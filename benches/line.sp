@@ -53,64 +53,86 @@ meas tran supply_level avg v(vdda) from=1u to=2u
 let half = supply_level / 2
 meas tran edge_first when v(osc)=$&half cross=3
 meas tran edge_last when v(osc)=$&half cross=9
+meas tran release_nominal when v(xdut.xramp.rst)=$&half fall=4
+meas tran ramp_nominal find v(xdut.ramp) at=$&release_nominal
 let period_nominal = (edge_last - edge_first) / 6
-set period_nominal_text = "$&period_nominal"
-
-* run at the bottom of the supply range
-alterparam vline=1.62
-reset
-setplot const
-set nostepsizelimit
-let wake_time = 1u
-stop when time > $&wake_time
-run
-delete all
-while wake_time lt wake_end
-  let wake_time = wake_time + 1u
-  stop when time > $&wake_time
-  resume
-  delete all
-end
-unset nostepsizelimit
-resume
-meas tran edge_first_low when v(osc)=0.81 cross=3
-meas tran edge_last_low when v(osc)=0.81 cross=9
-meas tran release_low when v(xdut.xramp.rst)=0.81 fall=4
-meas tran ramp_low find v(xdut.ramp) at=$&release_low
-let period_low = (edge_last_low - edge_first_low) / 6
-let ramp_start_162_mv = ramp_low * 1e3
+let ramp_nominal_mv = ramp_nominal * 1e3
 
 * keep the results as variables, since the next run opens a new plot
-set period_low_text = "$&period_low"
-set ramp_low_text = "$&ramp_start_162_mv"
+set period_nominal_text = "$&period_nominal"
+set period_low_text = "$&period_nominal"
+set period_high_text = "$&period_nominal"
+set ramp_low_text = "$&ramp_nominal_mv"
+set ramp_high_text = "$&ramp_nominal_mv"
+
+* The slow and fast corners sit at an end of the supply range, so their first run stands for
+* that end and is not repeated.
+let run_low = abs(supply_level - 1.62) gt 1m
+let run_high = abs(supply_level - 1.98) gt 1m
+set run_low_text = "$&run_low"
+set run_high_text = "$&run_high"
+
+* run at the bottom of the supply range
+if $run_low_text
+  alterparam vline=1.62
+  reset
+  setplot const
+  set nostepsizelimit
+  let wake_time = 1u
+  stop when time > $&wake_time
+  run
+  delete all
+  while wake_time lt wake_end
+    let wake_time = wake_time + 1u
+    stop when time > $&wake_time
+    resume
+    delete all
+  end
+  unset nostepsizelimit
+  resume
+  meas tran edge_first_low when v(osc)=0.81 cross=3
+  meas tran edge_last_low when v(osc)=0.81 cross=9
+  meas tran release_low when v(xdut.xramp.rst)=0.81 fall=4
+  meas tran ramp_low find v(xdut.ramp) at=$&release_low
+  let period_low = (edge_last_low - edge_first_low) / 6
+  let ramp_low_mv = ramp_low * 1e3
+  set period_low_text = "$&period_low"
+  set ramp_low_text = "$&ramp_low_mv"
+end
 
 * repeat at the top of the supply range
-alterparam vline=1.98
-reset
-setplot const
-set nostepsizelimit
-let wake_time = 1u
-stop when time > $&wake_time
-run
-delete all
-while wake_time lt wake_end
-  let wake_time = wake_time + 1u
+if $run_high_text
+  alterparam vline=1.98
+  reset
+  setplot const
+  set nostepsizelimit
+  let wake_time = 1u
   stop when time > $&wake_time
-  resume
+  run
   delete all
+  while wake_time lt wake_end
+    let wake_time = wake_time + 1u
+    stop when time > $&wake_time
+    resume
+    delete all
+  end
+  unset nostepsizelimit
+  resume
+  meas tran edge_first_high when v(osc)=0.99 cross=3
+  meas tran edge_last_high when v(osc)=0.99 cross=9
+  meas tran release_high when v(xdut.xramp.rst)=0.99 fall=4
+  meas tran ramp_high find v(xdut.ramp) at=$&release_high
+  let period_high = (edge_last_high - edge_first_high) / 6
+  let ramp_high_mv = ramp_high * 1e3
+  set period_high_text = "$&period_high"
+  set ramp_high_text = "$&ramp_high_mv"
 end
-unset nostepsizelimit
-resume
-meas tran edge_first_high when v(osc)=0.99 cross=3
-meas tran edge_last_high when v(osc)=0.99 cross=9
-meas tran release_high when v(xdut.xramp.rst)=0.99 fall=4
-meas tran ramp_high find v(xdut.ramp) at=$&release_high
-let period_high = (edge_last_high - edge_first_high) / 6
-let ramp_start_198_mv = ramp_high * 1e3
 
 let period_nominal = $period_nominal_text
 let period_low = $period_low_text
+let period_high = $period_high_text
 let ramp_start_162_mv = $ramp_low_text
+let ramp_start_198_mv = $ramp_high_text
 let period_us = period_nominal * 1e6
 let period_162_us = period_low * 1e6
 let period_198_us = period_high * 1e6
