@@ -361,6 +361,14 @@ A log line taken for an ngspice error
    value, because the check for an ngspice error matched any line that began with the word. The check
    now matches ``error:`` only, as ngspice writes its errors, besides the exit code.
 
+Supply decks at the ends of the range
+   The line and comparator decks ran at the corner's own supply, then at 1.62 and at 1.98 V. The
+   slow and fast corners sit at 1.62 and 1.98 V, so one of the three runs repeated the first. Those
+   decks now take the first run for that end of the range. At ss the line deck gave the same ramp
+   starts (0.1171 and 0.0507 mV) and 0.0152 %/V against 0.0159 %/V in the CI run of b4c44d7, for
+   153 CPU-s, and at ff the comparator deck gave the same delays at 0 and 70 °C to 0.01 ns, for
+   107 CPU-s for both temperatures (``signoff sim``, 2026-12-25).
+
 A line deck shorter than its measurement
    The first line deck ended at 200 µs and asked for the 19th osc crossing after the ramp was
    released at 60 µs, which comes at about 218 µs, so every measure failed. It now runs 220 µs and
@@ -405,6 +413,24 @@ Clock corners in the conversion deck
    50 Ω, or 10 ns edges (13 193 to 13 597 iterations), and a 10 ns cap took 17 353. Each clock
    edge that the bridge senses costs about eleven Newton iterations of the whole circuit,
    whatever its shape, so the conversions are still the largest part of CI's CPU time.
+
+Clock edges and the code models' input limit
+   The eleven iterations an edge came from XSPICE's convergence aid for code models, which is on
+   by default. It lets an analog input of a code model move at most 0.1 V, or a quarter of its
+   value, from one Newton iteration to the next and counts every clipped move as a failure to
+   converge, so a bridge input that crosses 1.8 V between two points takes about ten iterations to
+   follow it. In the 40 µs window above, an adc bridge on a constant node took 7 641 iterations,
+   on the clock 13 597, and on the clock with ``convabsstep=10`` 7 641 again (standalone runs,
+   2026-12-25). The conversion deck sets that option. The bridges drive no analog node, so each
+   accepted point has the same solution: a whole conversion at tt, word 19, gave code 2054 in
+   365.304 µs from 29 875 points against 2054 in 365.301 µs from 29 929, for 245 CPU-s against 383
+   (standalone runs, 2026-12-25). ``signoff sim signoff/girth.toml conversion --corner
+   tt_027C_1v80`` then took 812 CPU-s for the trim read and three conversions, with codes 2320,
+   2054 and 1665 and 399.68 µs at 0 °C as in the CI run of b4c44d7.
+
+   Any event-driven instance, even a digital one with no analog input, still added about 500
+   points and 1 600 iterations to that window, mostly as steps under 0.1 ns after the enable edge
+   and at the first trip. The cause was not found.
 
 Scatter of the finest line and comparator figures
    The free wake and KLU moved no period or code beyond 0.015 %, but they moved the figures that
