@@ -1,7 +1,7 @@
 GIRTH start-up on a 10 us supply ramp
 
 .include $ROOT/cells/girth_analog.spice
-.options num_threads=1
+.options num_threads=1 klu
 .param rise=10u
 .param start=5u
 .param stop=200u

@@ -295,7 +295,9 @@ Early trip inside a free step
 Slow start-up decks at low supply
    The slow-ramp start-up deck took 774 CPU-s at ff, 70 °C, because the default solver needed about
    25 Newton iterations a point while the supply was below 0.8 V. With KLU it took 61 CPU-s and gave
-   the same settling. The supply-dip deck uses KLU for the same reason.
+   the same settling. The supply-dip deck uses KLU for the same reason, and so does the fast-ramp
+   deck, which settled in 67.80 µs at ss against 67.92 µs in the CI run of b4c44d7, for 32 CPU-s
+   (``signoff sim signoff/girth.toml startup_fast --corner ss_000C_1v62``, 2026-12-25).
 
 Control logic
 -------------
