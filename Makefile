@@ -111,3 +111,11 @@ temperature-sweep: all
 	    grep -h '^temperature: ' build/temperature-sweep/$$corner/spec/temperature_sweep/$$corner/command.log \
 	        | sed -n '/sweep at/,$$p' | sed 's/^temperature: //'; \
 	done
+
+# datasheet plots from the last sign-off run of signoff/girth.toml
+SIGNOFF_RUN ?= build/signoff/girth
+
+.PHONY: datasheet-plots
+
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py $(SIGNOFF_RUN) --out doc

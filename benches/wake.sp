@@ -62,5 +62,8 @@ let iramp_na = iramp_final * 1e9
 let kick_end_mv = kick_end * 1e3
 print ipnp_na icomp_na iramp_na kick_end_mv
 print wake_us wake_ramp_us wake_pnp_us
+
+* keep the currents for the datasheet's wake plot
+wrdata wake_currents.dat ipnp icomp iramp
 .endc
 .end
