@@ -48,14 +48,16 @@ layout-png: $(LAYOUT)
 
 # co-simulated control logic, loaded by ngspice's d_cosim through the installed ivlng.vpi
 COSIM_VVP := build/cosim/girth_ctrl.vvp
+RTL_SIM := rtl/girth_ctrl.sv rtl/sim/sky130_fd_sc_hd__dlclkp_1.sv
 
 .PHONY: cosim
 
 cosim: $(COSIM_VVP)
 
-$(COSIM_VVP): rtl/girth_ctrl.sv
+# the clock-gate cell is the kit's in synthesis and the project's model in simulation
+$(COSIM_VVP): $(RTL_SIM)
 	@mkdir -p build/cosim
-	iverilog -g2012 -Wall -s girth_ctrl -o $@ $<
+	iverilog -g2012 -Wall -s girth_ctrl -o $@ $(RTL_SIM)
 
 # main job and tests
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -111,3 +113,4 @@ temperature-sweep: all
 	    grep -h '^temperature: ' build/temperature-sweep/$$corner/spec/temperature_sweep/$$corner/command.log \
 	        | sed -n '/sweep at/,$$p' | sed 's/^temperature: //'; \
 	done
+

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from girth.spice import BenchError  # noqa: E402
 
-RTL = ROOT / "rtl" / "girth_ctrl.sv"
+RTL = [ROOT / "rtl" / "girth_ctrl.sv", ROOT / "rtl" / "sim" / "sky130_fd_sc_hd__dlclkp_1.sv"]
 BENCH = ROOT / "tests" / "logic" / "girth_ctrl_tb.sv"
 RESET_BENCH = ROOT / "tests" / "logic" / "girth_ctrl_reset_tb.sv"
 
@@ -30,7 +30,7 @@ def simulate(bench, workdir, plusargs=()):
     image = workdir / (Path(bench).stem + ".vvp")
 
     # compile the design with its bench
-    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RTL), str(bench)],
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, RTL), str(bench)],
                            capture_output=True, text=True)
     if built.returncode != 0:
         raise BenchError(f"iverilog failed on {Path(bench).name}:\n{built.stderr}")

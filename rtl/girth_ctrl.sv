@@ -53,11 +53,11 @@ module girth_ctrl (
 
     assign start_request = start_sync & ~start_last;
 
-    // gate the clock
-    girth_clock_gate clock_gate (
-        .clk      (clk),
-        .enable   (start_request | busy),
-        .gated_clk(gated_clk)
+    // gate the clock with the kit's integrated clock-gate cell
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK (clk),
+        .GATE(start_request | busy),
+        .GCLK(gated_clk)
     );
 
     // synchronise osc and mark both edges
@@ -146,22 +146,5 @@ module girth_ctrl (
                 end
             endcase
         end
-
-endmodule
-
-module girth_clock_gate (
-    input  logic clk,
-    input  logic enable,
-    output logic gated_clk
-);
-
-    logic enable_latched;
-
-    // hold the enable through the high phase
-    always_latch
-        if (!clk)
-            enable_latched <= enable;
-
-    assign gated_clk = clk & enable_latched;
 
 endmodule

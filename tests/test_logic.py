@@ -1,6 +1,7 @@
 # Control logic tests
 
 import importlib.util
+import os
 import subprocess
 from pathlib import Path
 
@@ -60,7 +61,10 @@ def test_simulate_fails_on_a_broken_bench(tmp_path):
 
 # synthesis
 def test_yosys_reads_and_synthesises(tmp_path):
-    script = f"read_slang {bench.RTL} --top girth_ctrl; synth -top girth_ctrl; check -assert"
+    # read the kit's cells as black boxes, so that the clock gate stays the kit's cell and no latch is inferred
+    liberty = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    script = (f"read_liberty -lib {liberty}; read_slang {bench.RTL[0]} --top girth_ctrl; synth -top girth_ctrl; "
+              "check -assert; select -assert-count 1 t:sky130_fd_sc_hd__dlclkp_1; select -assert-none t:$*DLATCH*")
     run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
                          cwd=tmp_path, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr

@@ -13,7 +13,7 @@ from girth.window import (CLOCK_EDGE, CODE_FULL, CONVERSION_CLOCK, TRIPS, Clock,
                           conversion_sequence, count_window, crossings)
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "girth_ctrl.sv"
+RTL = [ROOT / "rtl" / "girth_ctrl.sv", ROOT / "rtl" / "sim" / "sky130_fd_sc_hd__dlclkp_1.sv"]
 BENCH = ROOT / "tests" / "logic" / "window_tb.sv"
 CASES = ROOT / "tests" / "cases"
 SEQUENCE = conversion_sequence()
@@ -25,7 +25,7 @@ def toggles(first, period, count=TRIPS + 1, rising=True):
 
 def run_rtl(times, workdir):
     image = workdir / "window_tb.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RTL), str(BENCH)],
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, RTL), str(BENCH)],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
     edge_file = workdir / "edges.txt"
