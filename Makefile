@@ -114,3 +114,8 @@ temperature-sweep: all
 	        | sed -n '/sweep at/,$$p' | sed 's/^temperature: //'; \
 	done
 
+# girth_ctrl through the stock OpenROAD flow on sky130hd, timed at its slow and fast Liberty corners
+.PHONY: flow
+
+flow:
+	$(PYTHON) benches/flow.py

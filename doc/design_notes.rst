@@ -423,3 +423,46 @@ CPU time under load
    2026-12-25, with different runs beside it on the eight cores, so a CI run's CPU time depends on
    what shares the machine. The README's CPU table comes from a clean-clone run held to two
    cores, as on a CI machine.
+
+Control logic flow
+------------------
+
+The figures below come from ``signoff sim signoff/girth.toml flow`` on 2026-12-25, which runs
+``python3 benches/flow.py``: the stock OpenROAD flow of girth_ctrl on sky130hd from source in an
+empty build folder, with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners. You
+start the same bench with ``make flow``, which builds in build/flow.
+
+=====================  =========  =========
+Figure                 Slow       Fast
+=====================  =========  =========
+setup slack            11.221 ns  11.964 ns
+hold slack             0.627 ns   0.156 ns
+=====================  =========  =========
+
+The routed block holds 355 cells besides fill and taps, with a design area of 4139 µm² (53 % of the core) and no
+routing, antenna or KLayout DRC violation. The worst setup path is the bound on the asynchronous
+reset, and the worst hold path lies between the two stages of the start synchroniser.
+
+Clock gate mapped to a latch and an AND
+   The clock gate was an ``always_latch`` and an AND in the RTL. Yosys's generic ``synth`` of
+   that RTL kept a latch cell ($_DLATCH_) ahead of the AND, so the gated clock came from plain
+   logic, which the flow's clock-tree and timing steps treat as such (CR-6 of the design review).
+   girth_ctrl now places the kit's integrated clock-gate cell, sky130_fd_sc_hd__dlclkp_1, by name. Synthesis takes the
+   cell from the Liberty, and every simulation compiles the behavioural model of the same cell in
+   rtl/sim with the RTL. With the cell in place, the timer reads the enable on GATE as a clock
+   gating check against CLK at both corners, and the bench fails if either report lacks that
+   check. The Yosys test now fails on any inferred latch.
+
+Slack read one corner at a time
+   The flow repairs with both corners loaded in one session. The bench instead reads the routed
+   database and its extracted parasitics once for each corner in a separate session, with the
+   5 % derates set again (early 0.95, late 1.05), so that no latency of one corner mixes with the
+   other. The flow's own repair after the clock tree is skipped. It runs instead in the post-tree
+   hook, after the SDC is read again with the tree marked as built, so that the clock is
+   propagated through the tree and the clock-gate cell in that repair.
+
+KLayout deck on four threads
+   The kit's KLayout DRC deck in the flow asks for four threads. The bench writes a copy that asks
+   for one and runs the flow's DRC step on it, and it stops if the deck no longer holds that line.
+   The whole bench took 147 CPU-s (133 s user and 14 s system, 116 s wall) under ``make flow`` on
+   2026-12-25, with two threads for OpenROAD.
