@@ -48,14 +48,16 @@ layout-png: $(LAYOUT)
 
 # co-simulated control logic, loaded by ngspice's d_cosim through the installed ivlng.vpi
 COSIM_VVP := build/cosim/girth_ctrl.vvp
+RTL_SIM := rtl/girth_ctrl.sv rtl/sim/sky130_fd_sc_hd__dlclkp_1.sv
 
 .PHONY: cosim
 
 cosim: $(COSIM_VVP)
 
-$(COSIM_VVP): rtl/girth_ctrl.sv
+# the clock-gate cell is the kit's in synthesis and the project's model in simulation
+$(COSIM_VVP): $(RTL_SIM)
 	@mkdir -p build/cosim
-	iverilog -g2012 -Wall -s girth_ctrl -o $@ $<
+	iverilog -g2012 -Wall -s girth_ctrl -o $@ $(RTL_SIM)
 
 # main job and tests
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -119,3 +121,9 @@ SIGNOFF_RUN ?= build/signoff/girth
 
 datasheet-plots:
 	$(PYTHON) tools/datasheet_plots.py $(SIGNOFF_RUN) --out doc
+
+# girth_ctrl through the stock OpenROAD flow on sky130hd, timed at its slow and fast Liberty corners
+.PHONY: flow
+
+flow:
+	$(PYTHON) benches/flow.py
