@@ -15,6 +15,8 @@ from girth.spice import BenchError  # noqa: E402
 RTL = ROOT / "rtl" / "girth_ctrl.sv"
 BENCH = ROOT / "tests" / "logic" / "girth_ctrl_tb.sv"
 RESET_BENCH = ROOT / "tests" / "logic" / "girth_ctrl_reset_tb.sv"
+MODEL = ROOT / "model" / "girth_analog.sv"
+MODEL_BENCH = ROOT / "tests" / "logic" / "girth_model_tb.sv"
 
 
 def read_figure(text, name):
@@ -24,14 +26,19 @@ def read_figure(text, name):
     return int(values[0])
 
 
-def simulate(bench, workdir, plusargs=()):
+def simulate(bench, workdir, plusargs=(), models=()):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / (Path(bench).stem + ".vvp")
 
-    # compile the design with its bench
-    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RTL), str(bench)],
-                           capture_output=True, text=True)
+    # compile the design with its bench, and any model with its include files beside it
+    for model in models:
+        if not Path(model).is_file():
+            raise BenchError(f"{os.path.relpath(model, ROOT)} is missing, so {Path(bench).name} can't run")
+    includes = [f"-I{Path(model).parent}" for model in models]
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", *includes, "-o", str(image), str(RTL),
+                            *map(str, models), str(bench)],
+                           capture_output=True, text=True, cwd=ROOT)
     if built.returncode != 0:
         raise BenchError(f"iverilog failed on {Path(bench).name}:\n{built.stderr}")
 
@@ -43,21 +50,26 @@ def simulate(bench, workdir, plusargs=()):
     return run.stdout
 
 
-def main():
-    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
-
-    # run the self-checking bench
-    print("logic: running the girth_ctrl testbench", flush=True)
-    text = simulate(BENCH, workdir)
-    (workdir / "girth_ctrl_tb.log").write_text(text)
+def run_checks(bench, workdir, title, models=()):
+    print(f"logic: running the {title}", flush=True)
+    text = simulate(bench, workdir, models=models)
+    (workdir / (Path(bench).stem + ".log")).write_text(text)
     checks = read_figure(text, "checks")
     failures = read_figure(text, "failures")
     if checks == 0:
-        raise BenchError("the testbench ran no check")
+        raise BenchError(f"the {title} ran no check")
     for line in text.splitlines():
         if "FAILED" in line:
             print(f"logic: {line.strip()}")
     print(f"logic: {checks} checks, {failures} failed", flush=True)
+    return failures
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+
+    # run the testbench around the stand-in oscillator
+    rtl_failures = run_checks(BENCH, workdir, "girth_ctrl testbench around a stand-in oscillator")
 
     # run the reset test
     print("logic: running the reset test", flush=True)
@@ -65,7 +77,12 @@ def main():
     (workdir / "girth_ctrl_reset_tb.log").write_text(text)
     unknown = read_figure(text, "unknown_outputs")
 
-    print(f"rtl_failures = {failures}")
+    # run the testbench around the model at 0, 27 and 70 degC
+    failures = run_checks(MODEL_BENCH, workdir, "girth_ctrl testbench around girth_analog",
+                          models=[MODEL])
+
+    print(f"failures = {failures}")
+    print(f"rtl_failures = {rtl_failures}")
     print(f"unknown_outputs = {unknown}")
 
 

@@ -58,6 +58,37 @@ def test_simulate_fails_on_a_broken_bench(tmp_path):
         bench.simulate(broken, tmp_path)
 
 
+def test_model_bench_fails_without_the_model(tmp_path):
+    missing = tmp_path / "model" / "girth_analog.sv"
+    with pytest.raises(bench.BenchError, match="girth_analog.sv is missing"):
+        bench.run_checks(bench.MODEL_BENCH, tmp_path, "bench around the model", models=[missing])
+
+
+# check counting
+def write_bench(path, lines):
+    body = "".join(f'        $display("{line}");\n' for line in lines)
+    path.write_text(f"module printed_tb;\n    initial begin\n{body}        $finish;\n    end\nendmodule\n")
+    return path
+
+
+def test_run_checks_returns_the_failures(tmp_path):
+    printed = write_bench(tmp_path / "printed_tb.sv",
+                          ["  check one: ok", "  check two: FAILED", "checks = 3", "failures = 1"])
+    assert bench.run_checks(printed, tmp_path, "printed bench") == 1
+
+
+def test_run_checks_rejects_a_bench_without_checks(tmp_path):
+    printed = write_bench(tmp_path / "printed_tb.sv", ["checks = 0", "failures = 0"])
+    with pytest.raises(bench.BenchError, match="no check"):
+        bench.run_checks(printed, tmp_path, "printed bench")
+
+
+def test_run_checks_rejects_a_bench_without_failures(tmp_path):
+    printed = write_bench(tmp_path / "printed_tb.sv", ["checks = 4", "failures: 0"])
+    with pytest.raises(bench.BenchError):
+        bench.run_checks(printed, tmp_path, "printed bench")
+
+
 # synthesis
 def test_yosys_reads_and_synthesises(tmp_path):
     script = f"read_slang {bench.RTL} --top girth_ctrl; synth -top girth_ctrl; check -assert"
