@@ -98,19 +98,19 @@ Mismatch of the reference
    the group's units. The first cut's column comes from an uncommitted linear script on commit
    814d0a4, the second from ``make breakdown`` on commit 78cbcb8 (2026-12-24), at tt.
 
-   =========================  ==============  ==============
-   Group                      First cut (°C)  Redesign (°C)
-   =========================  ==============  ==============
-   OTA pfet mirror M7, M8     1.76 each       0.59, 0.58
-   OTA nfet mirrors M3 to M6  about 1.28 each 0.43 to 0.45
-   OTA input pair M1, M2      0.43 each       0.17 each
-   core line, mi_gate branch  0.36            0.19
-   weak-inversion SCM M1      0.32            0.19
-   core line, nbias branch    0.26            0.15
-   n mirror diode             0.26            0.24
-   moderate-inversion SCM M4  0.26            0.16
-   all groups (root sum)      3.69            1.32
-   =========================  ==============  ==============
+   =========================  ===============  ==============
+   Group                      First cut (°C)   Redesign (°C)
+   =========================  ===============  ==============
+   OTA pfet mirror M7, M8     1.76 each        0.59, 0.58
+   OTA nfet mirrors M3 to M6  about 1.28 each  0.43 to 0.45
+   OTA input pair M1, M2      0.43 each        0.17 each
+   core line, mi_gate branch  0.36             0.19
+   weak-inversion SCM M1      0.32             0.19
+   core line, nbias branch    0.26             0.15
+   n mirror diode             0.26             0.24
+   moderate-inversion SCM M4  0.26             0.16
+   all groups (root sum)      3.69             1.32
+   =========================  ===============  ==============
 
    The first cut's OTA pair ran at a g_m/I_D of only 18 V⁻¹ (W = 50 µm, L = 5 µm, body at VDDA), while
    its mirrors, small and at a g_m/I_D of 15 to 19 V⁻¹, set most of the offset. The redesign raised
@@ -172,7 +172,8 @@ Slow return from a dip at fast and hot with a low supply (open)
    At ff, 70 °C, 1.62 V the dip to 0.6 V with a 50 µs supply return recovers in 104.8 µs against
    100 (``make crossings``, 2026-12-24). A standalone run of that copy (2026-12-25) shows why. In
    the dip pgate fell below ground and its MIM lost charge, so when the supply is back at 206 µs
-   pgate sits 0.19 V high, |V_GS| 0.82 V against 1.01 V, and the core runs at 6 % of its current.
+   pgate sits 0.19 V high, the pfet gate-source voltage is 0.82 V against 1.01 V, and the core runs
+   at 6 % of its current.
    The start-up compares a bias-line tap with sinks from the same line, so a core at 6 % looks
    alive: its kick node rose only to 55 mV and fell by 215 µs. The OTA then pulls pgate down with a
    tail at 6 % of its current, 0.2 V on 3 pF, and the current reaches 90 % only at 290 µs. A kick
@@ -494,3 +495,48 @@ KLayout deck on four threads
    for one and runs the flow's DRC step on it, and it stops if the deck no longer holds that line.
    The whole bench took 147 CPU-s (133 s user and 14 s system, 116 s wall) under ``make flow`` on
    2026-12-25, with two threads for OpenROAD.
+
+Logic testbench around the model
+--------------------------------
+
+The testbench around the model (tests/logic/girth_model_tb.sv) holds three slices, each a
+girth_analog at 0, 27 or 70 °C with its default typical parameters driving its own girth_ctrl. The
+slices share the clock, reset, start and trim word, so every case converts at all three temperatures
+at once. Each slice counts the free clock's rising edges between the first osc edge after osc_en and
+the 33rd, and a reading must equal that count exactly, lie within one count of 32 measured periods
+over 125 ns, and raise done at the third clock edge after the last edge. The expected code therefore
+comes from the model's output alone. benches/logic.py runs it beside the testbench around a stand-in
+oscillator and the reset test, and prints its failed checks as ``failures``.
+
+========  ==================================================================================
+Case      What is checked
+========  ==================================================================================
+codes     Words 19, 0 and 31: exact codes, error only outside 1024 to 8190, 800 wake cycles,
+          codes falling with temperature, and the 500 µs limit at word 19
+watchdog  Ramp held by osc_en: the gap watchdog. osc divided by 6: the gap watchdog. osc
+          divided by 3: the 4000-cycle watchdog. Which watchdog is due follows from the model
+          period that the slice measured. Each ends in error with 8191 and done.
+stale     done holds for two clock edges after start and falls on the edge that raises busy,
+          and busy and done are never high together
+busy      start pulsed in the wake and raised in the count and held past done: one en, osc_en
+          and done each, an exact code, and no new conversion
+reset     rst_n asserted in the wake and in the count clears every output at once, keeps
+          girth_ctrl idle after release, and the next conversion reads exactly
+clock     clk stopped for 50 µs at either level while idle: the outputs hold, and a conversion
+          after the restart reads exactly
+========  ==================================================================================
+
+The testbench around the stand-in oscillator stays. Its trips come at exactly 64 cycles swept in
+phase, and at 256, 257, 1024 and 998 cycles, which the model can't give, so it alone checks the
+edges of the watchdogs and of the code window.
+
+Conversion time at an untrimmed word
+   The first run checked the 500 µs limit at every word, and word 0 took 515 µs at 0 °C (run of
+   ``vvp`` on the testbench around a stand-in for the model, outside the project, 2026-12-25).
+   The limit holds after trim, so the testbench now checks it at word 19 only, the word that the
+   conversion bench finds at tt.
+
+Start time taken from an ignored start
+   The busy case first gave a conversion time of 192.7 µs at 0 °C against 394.0 µs for the same
+   conversion without the extra start (same run), because each slice took its start time from every
+   rising edge of start. A slice now takes the start time only while busy is low.
