@@ -165,15 +165,19 @@ circuit or its benches, PR a fault in the plan of the work that followed.
        predicted first edge, four-period short reads, a smooth conversion clock with no
        breakpoints, free wakes in the line, comparator and power decks, KLU in the low-supply
        decks, and coarse and fine operating-point sweeps in the loop benches. CI came down from
-       333 CPU-minutes on eight cores to 176 on two, still over its budget; the conversions take 76
-       of them.
+       333 CPU-minutes on eight cores to 176 on two, still over its budget; the conversions took 76
+       of them. The conversion deck then lifted XSPICE's step limit on code-model inputs, which had
+       cost about ten Newton iterations a sensed clock edge, and the line and comparator decks stopped
+       repeating their first run at the slow and fast corners.
      - The README's CPU table from a clean-clone run (pending, ``cpu_budget``).
    * - CR-6
      - girth_ctrl gates its clock with a behavioural latch and an AND, which synthesis maps to plain
        logic on the clock path.
      - Risks the flow rows.
-     - The kit's integrated clock-gate cell in synthesis, with a behavioural model for simulation.
-     - The flow rows (pending, ``flow``).
+     - girth_ctrl instantiates sky130_fd_sc_hd__dlclkp_1, and simulations compile a behavioural
+       model of that cell (rtl/sim).
+     - The five flow rows, whose timing report must hold a check on the gate's enable, and the
+       Yosys test in tests/test_logic.py, which fails on an inferred latch or a missing gate cell.
    * - PR-1
      - Once girth_core is drawn, the whole circuit simulates its extraction, so a planted patch to its
        schematic moves only the LVS reference and the row that caught it stays met.
