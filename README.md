@@ -204,20 +204,25 @@ Other targets:
 | `make temperature-sweep` | trims each corner and reads 0 to 70 °C in 10 °C steps |
 | `make breakdown` | each device group's share of the 70 °C reading's mismatch, at tt |
 | `make crossings` | each block's shortest bench at the corner crossings |
+| `make flow` | girth_ctrl through the stock OpenROAD flow, with its violations and slack at the slow and fast Liberty corners |
+| `make model-parameters`, `make model-records` | the real-number model's parameter sets from block decks at each corner, and its records that are too long for CI |
+| `make datasheet-plots` | the datasheet's plots from the last sign-off run of signoff/girth.toml |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | Leaf cells as xschem schematics, the hand-written levels girth_core.spice and girth_analog.spice, and the scripts that typed out the regular and generated schematics |
-| rtl/ | girth_ctrl, the conversion control logic |
+| rtl/ | girth_ctrl, the conversion control logic, and in rtl/sim a behavioural model of the kit's clock-gate cell for simulation |
+| model/ | The real-number SystemVerilog model of girth_analog, its generated parameter sets and the records script |
+| flow/ | The stock OpenROAD flow's configuration, constraints and timing script for girth_ctrl |
 | benches/ | ngspice decks and the command benches (conversion, device parameters, logic) |
 | girth/ | Python: trim procedure, device-parameter extraction, SCM sizing, bench support |
 | tests/ | pytest and Icarus tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | layout/ | The Magic script that draws girth_core and the script that renders its picture |
-| tools/ | The sampler that sums each bench's CPU time |
-| doc/ | Design review, design notes and the layout picture |
+| tools/ | The sampler that sums each bench's CPU time, and the script that draws the datasheet's plots |
+| doc/ | Datasheet, design review, design notes, and the plots and layout picture |
 
 ## Bench CPU time
 
