@@ -111,3 +111,19 @@ temperature-sweep: all
 	    grep -h '^temperature: ' build/temperature-sweep/$$corner/spec/temperature_sweep/$$corner/command.log \
 	        | sed -n '/sweep at/,$$p' | sed 's/^temperature: //'; \
 	done
+
+# parameter sets of the real-number model at each corner from block decks; outside CI
+MODEL_CORNERS := tt_027C_1v80 ss_000C_1v62 ff_070C_1v98
+
+.PHONY: model-parameters model-records
+
+model-parameters: all
+	@for corner in $(MODEL_CORNERS); do \
+	    signoff sim benches/model_parameters.toml model_parameters --corner $$corner \
+	        --out build/model-parameters/$$corner || exit 1; \
+	    grep -h '^model_parameters: ' build/model-parameters/$$corner/spec/model_parameters/$$corner/command.log; \
+	done
+
+# the model's records over temperature, trim words and a spread of parts; outside CI
+model-records: cosim
+	$(PYTHON) model/records.py --out build/model-records.txt

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+# Model bench
+
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from girth import model  # noqa: E402
+from girth.figures import FigureError, read_figures  # noqa: E402
+from girth.oscillator import first_period_prediction, oscillator_body, read_edges  # noqa: E402
+from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
+from girth.trim import K0, Characteristic, TrimError  # noqa: E402
+from girth.window import WindowError  # noqa: E402
+
+CHARACTERISTIC = ROOT / "girth" / "characteristic.json"
+TYPICAL = ROOT / "model" / "girth_analog_tt.svh"
+WORD = 16
+# periods of the transistor and model windows after the first edge
+PERIODS = 4
+
+
+def oscillator_deck(workdir, temperature, vdd, characteristic):
+    name = f"oscillator_{temperature:g}c_w{WORD}"
+    prediction_us, guard = first_period_prediction(characteristic, temperature)
+    body = oscillator_body(trim_sources(WORD), vdd=vdd, periods=PERIODS - 2, edges=PERIODS + 1,
+                           edge_file=f"{name}.dat", delay=False, first_period_us=prediction_us,
+                           prediction_guard=guard)
+    return write_deck(workdir, name, temperature, body)
+
+
+def transistor_period(deck, vdd):
+    read_figures(simulate(deck, "model"), ["period_us"])
+    edges = read_edges(deck.with_suffix(".dat"), vdd)
+    return model.edge_period(edges, PERIODS), edges
+
+
+def bias_deck(workdir, temperature):
+    name = f"bias_{temperature:g}c_w{WORD}"
+    return write_deck(workdir, name, temperature, model.bias_body(trim_sources(WORD), f"{name}.dat"))
+
+
+def bias(workdir, deck):
+    name = deck.stem
+    read_figures(simulate(deck, "model"), ["bias_points"])
+    data = model.load_columns(Path(workdir) / f"{name}.dat", 4)
+    enable_ns, release_ns = model._enables()
+    return model.analyse_bias(data, enable_ns * 1e-9, release_ns * 1e-9)
+
+
+def ramp(workdir, temperature, vdd, veb_v, current_na):
+    name = f"ramp_{temperature:g}c_w{WORD}"
+    body = model.ramp_body(trim_sources(WORD), vdd, veb_v, current_na, f"{name}.dat")
+    deck = write_deck(workdir, name, temperature, body)
+    read_figures(simulate(deck, "model"), ["ramp_points"])
+    data = model.load_columns(Path(workdir) / f"{name}.dat", 4)
+    _, release_ns = model._enables()
+    return model.analyse_ramp(data, vdd, veb_v, current_na, release_ns * 1e-9)
+
+
+def blocks(workdir, temperature, vdd, deck):
+    measured = bias(workdir, deck)
+    print(f"model: I_ref {measured.iref_na:.3f} nA, V_EB {measured.veb_v * 1e3:.2f} mV, "
+          f"wake {measured.wake_us:.1f} us, tap current "
+          + ", ".join(f"{i:.3f}" for i in measured.tap_currents_na)
+          + f" nA at {', '.join(f'{v:g}' for v in measured.tap_levels_v)} V, "
+          f"I_ramp {measured.iramp_na:.3f} nA, tap capacitance {measured.tap_cap_pf * 1e3:.2f} fF",
+          flush=True)
+    charged = ramp(workdir, temperature, vdd, measured.veb_v, measured.iramp_na)
+    print(f"model: C_ramp {charged.cramp_pf:.4f} pF, slope {charged.slope_v_per_us * 1e3:.2f} mV/us, "
+          f"t_c {charged.comparator_ns:.2f} ns, t_r {charged.reset_ns:.2f} ns, "
+          f"ideal-current period {charged.period_ns:.2f} ns", flush=True)
+    return measured, charged
+
+
+def main():
+    workdir = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    temperature = float(environment("SIGNOFF_TEMP"))
+    characteristic = Characteristic.load(CHARACTERISTIC)
+    typical = model.read_include(TYPICAL)
+    print(f"model: {environment('SIGNOFF_CORNER')} at {temperature:g} degC, supply {vdd} V, "
+          f"word {WORD}", flush=True)
+
+    # Write both first decks before either runs, because each deck rewrites the shared includes
+    # of the run folder.
+    oscillator = oscillator_deck(workdir, temperature, vdd, characteristic)
+    first_block = bias_deck(workdir, temperature)
+
+    # block decks and the transistor oscillator, two runs at a time
+    with ThreadPoolExecutor(1) as pool:
+        reference = pool.submit(transistor_period, oscillator, vdd)
+        measured, charged = blocks(workdir, temperature, vdd, first_block)
+        period, _ = reference.result()
+    print(f"model: transistor period {period * 1e9:.2f} ns over {PERIODS} periods", flush=True)
+
+    # run the model with the extracted parameters
+    parameters = model.bench_parameters(typical, temperature, measured, charged, WORD, K0)
+    edges = model.run_model(parameters, temperature, WORD, workdir, edges=PERIODS + 1)
+    model_period = model.edge_period(edges, PERIODS)
+    expected = model.laws(parameters, temperature, WORD)["period_ns"] * 1e-9
+    print(f"model: model period {model_period * 1e9:.2f} ns (equation {expected * 1e9:.2f} ns)",
+          flush=True)
+
+    # print the figures
+    print(f"iref_na = {measured.iref_na:.4f}")
+    print(f"iramp_na = {measured.iramp_na:.4f}")
+    print(f"veb_mv = {measured.veb_v * 1e3:.3f}")
+    print(f"c_ramp_pf = {parameters.CRAMP_PF:.5f}")
+    print(f"c_tap_ff = {measured.tap_cap_pf * 1e3:.3f}")
+    print(f"tc_ns = {charged.comparator_ns:.3f}")
+    print(f"tr_ns = {charged.reset_ns:.3f}")
+    print(f"td_ns = {charged.comparator_ns + charged.reset_ns:.3f}")
+    print(f"wake_us = {measured.wake_us:.2f}")
+    print(f"transistor_period_us = {period * 1e6:.6f}")
+    print(f"model_period_us = {model_period * 1e6:.6f}")
+    print(f"period_error_pct = {model.period_error_pct(model_period, period):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, FigureError, model.ModelError, TrimError, WindowError, OSError,
+            subprocess.SubprocessError) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,6 @@
+* GIRTH analog level without a core instance, for the model's netlist test
+
+.subckt girth_analog VDDA VSSA en osc_en trim0 trim1 trim2 trim3 trim4 osc
+xpnp veb VSSA pnp_ref
+xramp VDDA VSSA en osc_en ramp ishot trip shot_gate ramp
+.ends girth_analog
