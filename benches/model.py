@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Model bench
 
+import argparse
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,10 +24,11 @@ WORD = 16
 PERIODS = 4
 
 
-def oscillator_deck(workdir, temperature, vdd, characteristic):
-    name = f"oscillator_{temperature:g}c_w{WORD}"
+def oscillator_deck(workdir, temperature, vdd, characteristic, word):
+    workdir.mkdir(exist_ok=True)
+    name = f"oscillator_{temperature:g}c_w{word}"
     prediction_us, guard = first_period_prediction(characteristic, temperature)
-    body = oscillator_body(trim_sources(WORD), vdd=vdd, periods=PERIODS - 2, edges=PERIODS + 1,
+    body = oscillator_body(trim_sources(word), vdd=vdd, periods=PERIODS - 2, edges=PERIODS + 1,
                            edge_file=f"{name}.dat", delay=False, first_period_us=prediction_us,
                            prediction_guard=guard)
     return write_deck(workdir, name, temperature, body)
@@ -38,9 +40,10 @@ def transistor_period(deck, vdd):
     return model.edge_period(edges, PERIODS), edges
 
 
-def bias_deck(workdir, temperature):
-    name = f"bias_{temperature:g}c_w{WORD}"
-    return write_deck(workdir, name, temperature, model.bias_body(trim_sources(WORD), f"{name}.dat"))
+def bias_deck(workdir, temperature, word):
+    workdir.mkdir(exist_ok=True)
+    name = f"bias_{temperature:g}c_w{word}"
+    return write_deck(workdir, name, temperature, model.bias_body(trim_sources(word), f"{name}.dat"))
 
 
 def bias(workdir, deck):
@@ -51,9 +54,9 @@ def bias(workdir, deck):
     return model.analyse_bias(data, enable_ns * 1e-9, release_ns * 1e-9)
 
 
-def ramp(workdir, temperature, vdd, veb_v, current_na):
-    name = f"ramp_{temperature:g}c_w{WORD}"
-    body = model.ramp_body(trim_sources(WORD), vdd, veb_v, current_na, f"{name}.dat")
+def ramp(workdir, temperature, vdd, veb_v, current_na, word):
+    name = f"ramp_{temperature:g}c_w{word}"
+    body = model.ramp_body(trim_sources(word), vdd, veb_v, current_na, f"{name}.dat")
     deck = write_deck(workdir, name, temperature, body)
     read_figures(simulate(deck, "model"), ["ramp_points"])
     data = model.load_columns(Path(workdir) / f"{name}.dat", 4)
@@ -61,7 +64,7 @@ def ramp(workdir, temperature, vdd, veb_v, current_na):
     return model.analyse_ramp(data, vdd, veb_v, current_na, release_ns * 1e-9)
 
 
-def blocks(workdir, temperature, vdd, deck):
+def blocks(workdir, temperature, vdd, deck, word):
     measured = bias(workdir, deck)
     print(f"model: I_ref {measured.iref_na:.3f} nA, V_EB {measured.veb_v * 1e3:.2f} mV, "
           f"wake {measured.wake_us:.1f} us, tap current "
@@ -69,7 +72,7 @@ def blocks(workdir, temperature, vdd, deck):
           + f" nA at {', '.join(f'{v:g}' for v in measured.tap_levels_v)} V, "
           f"I_ramp {measured.iramp_na:.3f} nA, tap capacitance {measured.tap_cap_pf * 1e3:.2f} fF",
           flush=True)
-    charged = ramp(workdir, temperature, vdd, measured.veb_v, measured.iramp_na)
+    charged = ramp(workdir, temperature, vdd, measured.veb_v, measured.iramp_na, word)
     print(f"model: C_ramp {charged.cramp_pf:.4f} pF, slope {charged.slope_v_per_us * 1e3:.2f} mV/us, "
           f"t_c {charged.comparator_ns:.2f} ns, t_r {charged.reset_ns:.2f} ns, "
           f"ideal-current period {charged.period_ns:.2f} ns", flush=True)
@@ -77,31 +80,34 @@ def blocks(workdir, temperature, vdd, deck):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--word", type=int, default=WORD, help="trim word of every run")
+    word = parser.parse_args().word
     workdir = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     temperature = float(environment("SIGNOFF_TEMP"))
     characteristic = Characteristic.load(CHARACTERISTIC)
     typical = model.read_include(TYPICAL)
     print(f"model: {environment('SIGNOFF_CORNER')} at {temperature:g} degC, supply {vdd} V, "
-          f"word {WORD}", flush=True)
+          f"word {word}", flush=True)
 
-    # Write both first decks before either runs, because each deck rewrites the shared includes
-    # of the run folder.
-    oscillator = oscillator_deck(workdir, temperature, vdd, characteristic)
-    first_block = bias_deck(workdir, temperature)
+    # Keep the oscillator and the block decks in folders of their own, because every deck
+    # rewrites the includes beside it.
+    oscillator = oscillator_deck(workdir / "oscillator", temperature, vdd, characteristic, word)
+    first_block = bias_deck(workdir / "blocks", temperature, word)
 
     # block decks and the transistor oscillator, two runs at a time
     with ThreadPoolExecutor(1) as pool:
         reference = pool.submit(transistor_period, oscillator, vdd)
-        measured, charged = blocks(workdir, temperature, vdd, first_block)
+        measured, charged = blocks(workdir / "blocks", temperature, vdd, first_block, word)
         period, _ = reference.result()
     print(f"model: transistor period {period * 1e9:.2f} ns over {PERIODS} periods", flush=True)
 
     # run the model with the extracted parameters
-    parameters = model.bench_parameters(typical, temperature, measured, charged, WORD, K0)
-    edges = model.run_model(parameters, temperature, WORD, workdir, edges=PERIODS + 1)
+    parameters = model.bench_parameters(typical, temperature, measured, charged, word, K0)
+    edges = model.run_model(parameters, temperature, word, workdir, edges=PERIODS + 1)
     model_period = model.edge_period(edges, PERIODS)
-    expected = model.laws(parameters, temperature, WORD)["period_ns"] * 1e-9
+    expected = model.laws(parameters, temperature, word)["period_ns"] * 1e-9
     print(f"model: model period {model_period * 1e9:.2f} ns (equation {expected * 1e9:.2f} ns)",
           flush=True)
 

@@ -30,7 +30,10 @@ PARALLEL_RUNS = 2
 
 
 def blocks(workdir, vdd, temperature, word):
+    # Give each job its own folder, because every deck rewrites the includes beside it.
     name = f"{temperature}c_w{word}"
+    workdir = Path(workdir) / name
+    workdir.mkdir(parents=True, exist_ok=True)
     bias_deck = write_deck(workdir, f"bias_{name}", temperature,
                            model.bias_body(trim_sources(word), f"bias_{name}.dat"))
     read_figures(simulate(bias_deck, "model_parameters"), ["bias_points"])

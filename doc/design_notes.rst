@@ -423,3 +423,49 @@ CPU time under load
    2026-12-25, with different runs beside it on the eight cores, so a CI run's CPU time depends on
    what shares the machine. The README's CPU table comes from a clean-clone run held to two
    cores, as on a CI machine.
+
+Real-number model
+-----------------
+
+The model and its bench are described in the model document (Real-number model, Parameter
+extraction). girth_core is simulated from its extraction in every deck below, and the other blocks
+from their schematics with estimated wire loads.
+
+Ramp tap capacitance left out of C_ramp
+   The first ramp deck charged the ramp cell from an ideal current equal to the tap's and held the
+   core's ramp tap on a source, and its period came out 1.5 % short of the transistor oscillator's
+   (8282.6 against 8406.1 ns at tt, 27 °C, word 16). The tap's own capacitance, the drains of the
+   trim mirror and the extracted wiring of the core, also sits on the ramp node. The bias deck now
+   takes the charge that the tap source delivers on each of its steps, 20.0 fF over 0 to V_EB, and
+   the model's C_ramp is the ramp cell's 1.4248 pF plus that. The period error fell to 0.104 %
+   (``signoff sim signoff/girth.toml model --corner tt_027C_1v80 --at temp=27``, 2026-12-25).
+
+Ramp fit across the reset
+   The first slope fit took every point between 20 % and 80 % of V_EB between two osc edges, and
+   that includes the reset's discharge, which begins at the trip before the toggle's edge. It gave
+   2.8 pF and a negative t_c, which the model refused at elaboration. The fit now takes only the
+   rise from the ramp's lowest point after one reset to its peak before the next.
+
+Tap levels below V_EB when cold
+   At tt, −40 °C V_EB is 758 mV, above the first deck's top tap level of 0.75 V, so the effective
+   ramp current could not be taken. The tap now steps up to 0.9 V, and I(V) is interpolated
+   between the levels rather than fitted, so a level near the mirror's compliance limit does not
+   bend the fit below it.
+
+Quadratic temperature laws
+   With quadratic laws about 27 °C, the typical set's period missed the block decks by up to
+   0.40 % (70 °C), because I_ref and I_u follow an S-shaped curve over −40 to 125 °C and t_c rises
+   steeply above 70 °C. Cubic laws for I_ref, I_u and t_c bring the largest miss at word 16 to
+   0.07 % over 0 to 70 °C and 0.07 % over −40 to 125 °C (``make model-parameters`` at tt,
+   2026-12-25). The residual at word 31 stays 0.27 %, because the tap took 17.3 fF there against
+   20.0 fF at word 16, and the model holds C_ramp constant over the word.
+
+A ramp bound shorter than the cold period
+   At ss, −40 °C, 1.62 V (cap high) the ramp takes about 12.5 µs to reach 90 % of V_EB, and the
+   ramp deck's bound of 12.5 µs, taken from the oscillator deck, stopped it. The ramp deck and the
+   model run are now bounded at 25 µs a period.
+
+Unknown check in Icarus
+   ``$isunknown`` returned 1 for a fully known vector in Icarus 13, so the model drove osc unknown
+   as soon as en rose. The model tests for an unknown osc_en or trim bit by an XOR reduction
+   compared with ``1'bx`` instead.

@@ -36,7 +36,9 @@ NEAR_FRACTION = 0.9
 RAMP_EDGES = 3
 FREE_STEP_US = 0.5
 SETTLE_NS = 500
-LONGEST_PERIOD_US = 12.5
+# bound on one ramp of the ramp deck and on the model run's periods, above the longest period
+# over -40 to 125 degC and every word
+LONGEST_PERIOD_US = 25.0
 
 
 class ModelError(ValueError):
