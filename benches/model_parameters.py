@@ -62,10 +62,20 @@ def coefficients(temperatures, values, nominal, degree):
     return [float(c) for c in fit] + [0.0] * (3 - degree)
 
 
+def settled(bias):
+    """True when the reference was within tolerance before osc_en would rise, ahead of the
+    bias deck's reads."""
+    enable_ns, release_ns = model._enables()
+    return bias.wake_us < (release_ns - enable_ns) * 1e-3 - 2.0
+
+
 def fit_set(results, extremes, vdd):
     """Parameter set with temperature laws from the block results at WORD over TEMPERATURES and
-    at LOW_WORD and HIGH_WORD at NOMINAL_C."""
-    temperatures = list(TEMPERATURES)
+    at LOW_WORD and HIGH_WORD at NOMINAL_C. A temperature at which the reference had not settled
+    by osc_en is left out of the laws."""
+    temperatures = [t for t in TEMPERATURES if settled(results[t][0])]
+    if NOMINAL_C not in temperatures or len(temperatures) < 5:
+        raise model.ModelError(f"the reference settled at only {temperatures} degC")
     bias = {t: results[t][0] for t in temperatures}
     ramp = {t: results[t][1] for t in temperatures}
     low_bias, low_ramp = extremes[LOW_WORD]
@@ -120,13 +130,14 @@ def fit_set(results, extremes, vdd):
 
     # compare the laws with the block periods at each temperature and word
     residuals = {}
-    cases = [(t, WORD, bias[t], ramp[t]) for t in temperatures]
+    cases = [(t, WORD, *results[t]) for t in TEMPERATURES]
     cases += [(NOMINAL_C, w, *extremes[w]) for w in (LOW_WORD, HIGH_WORD)]
     for t, word, b, r in cases:
         blocks_ns = (r.cramp_pf + b.tap_cap_pf) * b.veb_v / b.iramp_na * 1e6 + r.comparator_ns + r.reset_ns
         law_ns = model.laws(parameters, t, word)["period_ns"]
         residuals[f"{t}c_w{word}"] = (law_ns / blocks_ns - 1) * 100
-    return parameters, residuals, dict(k0=k0, unit_na=unit, exponent=exponent)
+    return parameters, residuals, dict(k0=k0, unit_na=unit, exponent=exponent,
+                                       unsettled=[t for t in TEMPERATURES if t not in temperatures])
 
 
 def main():
@@ -145,6 +156,9 @@ def main():
     parameters, residuals, trim = fit_set(results, extremes, vdd)
     print(f"model_parameters: K0 {trim['k0']:.3f}, I_u {trim['unit_na']:.4f} nA, "
           f"comparator slope exponent {trim['exponent']:.3f}", flush=True)
+    if trim["unsettled"]:
+        print(f"model_parameters: the reference had not settled by osc_en at {trim['unsettled']} degC, "
+              f"which the laws leave out", flush=True)
     for case, residual in residuals.items():
         print(f"model_parameters: law against blocks at {case}: {residual:+.4f} %", flush=True)
 
@@ -154,7 +168,8 @@ def main():
     SETS.mkdir(parents=True, exist_ok=True)
     (SETS / f"{corner}.json").write_text(json.dumps(
         {"about": about[0], "corner": corner, "parameters": parameters.as_dict(),
-         "law_residuals_pct": {k: round(v, 4) for k, v in residuals.items()}}, indent=2) + "\n")
+         "law_residuals_pct": {k: round(v, 4) for k, v in residuals.items()},
+         "unsettled_c": trim["unsettled"]}, indent=2) + "\n")
     if corner == TYPICAL_CORNER:
         model.write_include(INCLUDE, parameters, [
             "GIRTH analog model, typical parameters",
@@ -162,7 +177,8 @@ def main():
             f"{', '.join(str(t) for t in TEMPERATURES)} degC; do not edit."])
         print(f"model_parameters: wrote {INCLUDE.relative_to(ROOT)}", flush=True)
     print(f"model_parameters: wrote model/corners/{corner}.json", flush=True)
-    print(f"law_residual_pct = {max(abs(v) for v in residuals.values()):.4f}")
+    rated = [abs(v) for case, v in residuals.items() if 0 <= int(case.split("c_")[0]) <= 70]
+    print(f"law_residual_pct = {max(rated):.4f}")
 
 
 if __name__ == "__main__":

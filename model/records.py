@@ -31,8 +31,9 @@ SEED = 2026
 
 # Spread of parts: each part scales the unit ramp current, the ramp capacitance and the
 # comparator delay by independent normal factors, shifts V_EB, and tilts the unit current's
-# temperature coefficient, which the one-point trim can't remove.
-SPREAD = {"UNIT_NA": 0.05, "CRAMP_PF": 0.01, "COMPARATOR_NS": 0.05}
+# temperature coefficient, which the one-point trim can't remove. The 3 % of the unit current
+# stands for the 20 mismatch samples of the temperature row, whose trim words ran from 17 to 24.
+SPREAD = {"UNIT_NA": 0.03, "CRAMP_PF": 0.01, "COMPARATOR_NS": 0.05}
 VEB_SIGMA_V = 0.002
 UNIT_TILT_SIGMA_PER_K = 1e-4
 
@@ -206,7 +207,7 @@ def main():
         for t in SWEEP_C:
             code, error, reading = reads[t]
             codes.append(code)
-            shown = "   none" if reading is None else f"{reading:8.2f}  {reading - t:+6.2f}"
+            shown = "  outside the characteristic" if reading is None else f"{reading:8.2f}  {reading - t:+6.2f}"
             report(f"  {t:5d} {code:6d}  {int(error):5d}  {shown}")
         monotonic = all(b < a for a, b in zip(codes, codes[1:]))
         rated = [abs(reads[t][2] - t) for t in SWEEP_C if 0 <= t <= 70 and reads[t][2] is not None]
@@ -248,9 +249,11 @@ def main():
             words.append(trim.word)
             part_errors = [abs(r - t) if r is not None else float("inf") for t, (_, _, r) in reads.items()]
             errors.append(max(part_errors))
-        untrimmed = [characteristic.temperature(c) - TESTER_C for c, _ in first]
+        target = characteristic.code(TESTER_C)
+        untrimmed = [(c / target - 1) * 100 for c, _ in first]
         errors = np.array(errors)
-        report(f"  {corner}: untrimmed reading at {TESTER_C:g} degC {min(untrimmed):+.1f} to {max(untrimmed):+.1f} degC off; "
+        report(f"  {corner}: untrimmed code at {TESTER_C:g} degC, word {START_WORD}, {min(untrimmed):+.1f} to "
+               f"{max(untrimmed):+.1f} % off the target; "
                f"trim words {min(words)} to {max(words)}; {refused} refused by the procedure; "
                f"worst error 0 to 70 degC {errors.max():.2f} degC, mean {errors.mean():.2f}, "
                f"{int((errors > 3.0).sum())} parts above 3.0 degC, {int((errors > 2.0).sum())} above 2.0 degC")

@@ -347,6 +347,15 @@ def test_parameter_set_fit_reproduces_its_blocks():
     assert fitted.VEB_ETA == pytest.approx(3.5, abs=1e-4)
     assert fitted.COMPARATOR_SLOPE_EXPONENT == pytest.approx(0.5)
     assert max(abs(r) for r in residuals.values()) < 1e-6
+    assert trim["unsettled"] == []
+
+
+def test_parameter_set_leaves_out_an_unsettled_reference():
+    generator = load("model_parameters")
+    good = model.Bias(100.0, 0.6, 40.0, (0, 0.75), (1, 1), 100.0, 0.02)
+    late = replace(good, wake_us=99.0)
+    assert generator.settled(good)
+    assert not generator.settled(late)
 
 
 # records
