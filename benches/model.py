@@ -40,39 +40,16 @@ def transistor_period(deck, vdd):
     return model.edge_period(edges, PERIODS), edges
 
 
-def bias_deck(workdir, temperature, word):
+def blocks(workdir, temperature, vdd, word):
     workdir.mkdir(exist_ok=True)
-    name = f"bias_{temperature:g}c_w{word}"
-    return write_deck(workdir, name, temperature, model.bias_body(trim_sources(word), f"{name}.dat"))
-
-
-def bias(workdir, deck):
-    name = deck.stem
-    read_figures(simulate(deck, "model"), ["bias_points"])
-    data = model.load_columns(Path(workdir) / f"{name}.dat", 4)
-    enable_ns, release_ns = model._enables()
-    return model.analyse_bias(data, enable_ns * 1e-9, release_ns * 1e-9)
-
-
-def ramp(workdir, temperature, vdd, veb_v, current_na, word):
-    name = f"ramp_{temperature:g}c_w{word}"
-    body = model.ramp_body(trim_sources(word), vdd, veb_v, current_na, f"{name}.dat")
-    deck = write_deck(workdir, name, temperature, body)
-    read_figures(simulate(deck, "model"), ["ramp_points"])
-    data = model.load_columns(Path(workdir) / f"{name}.dat", 4)
-    _, release_ns = model._enables()
-    return model.analyse_ramp(data, vdd, veb_v, current_na, release_ns * 1e-9)
-
-
-def blocks(workdir, temperature, vdd, deck, word):
-    measured = bias(workdir, deck)
+    measured, charged = model.run_blocks(workdir, f"blocks_{temperature:g}c_w{word}", temperature,
+                                         trim_sources(word), vdd)
     print(f"model: I_ref {measured.iref_na:.3f} nA, V_EB {measured.veb_v * 1e3:.2f} mV, "
           f"wake {measured.wake_us:.1f} us, tap current "
           + ", ".join(f"{i:.3f}" for i in measured.tap_currents_na)
           + f" nA at {', '.join(f'{v:g}' for v in measured.tap_levels_v)} V, "
           f"I_ramp {measured.iramp_na:.3f} nA, tap capacitance {measured.tap_cap_pf * 1e3:.2f} fF",
           flush=True)
-    charged = ramp(workdir, temperature, vdd, measured.veb_v, measured.iramp_na, word)
     print(f"model: C_ramp {charged.cramp_pf:.4f} pF, slope {charged.slope_v_per_us * 1e3:.2f} mV/us, "
           f"t_c {charged.comparator_ns:.2f} ns, t_r {charged.reset_ns:.2f} ns, "
           f"ideal-current period {charged.period_ns:.2f} ns", flush=True)
@@ -91,15 +68,14 @@ def main():
     print(f"model: {environment('SIGNOFF_CORNER')} at {temperature:g} degC, supply {vdd} V, "
           f"word {word}", flush=True)
 
-    # Keep the oscillator and the block decks in folders of their own, because every deck
+    # Keep the oscillator and the blocks deck in folders of their own, because every deck
     # rewrites the includes beside it.
     oscillator = oscillator_deck(workdir / "oscillator", temperature, vdd, characteristic, word)
-    first_block = bias_deck(workdir / "blocks", temperature, word)
 
-    # block decks and the transistor oscillator, two runs at a time
+    # run the blocks deck beside the transistor oscillator
     with ThreadPoolExecutor(1) as pool:
         reference = pool.submit(transistor_period, oscillator, vdd)
-        measured, charged = blocks(workdir / "blocks", temperature, vdd, first_block, word)
+        measured, charged = blocks(workdir / "blocks", temperature, vdd, word)
         period, _ = reference.result()
     print(f"model: transistor period {period * 1e9:.2f} ns over {PERIODS} periods", flush=True)
 

@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from girth import model  # noqa: E402
-from girth.figures import FigureError, read_figures  # noqa: E402
-from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
+from girth.figures import FigureError  # noqa: E402
+from girth.spice import BenchError, environment, trim_sources  # noqa: E402
 
 TEMPERATURES = (-40, 0, 27, 50, 70, 100, 125)
 NOMINAL_C = 27
@@ -34,18 +34,8 @@ def blocks(workdir, vdd, temperature, word):
     name = f"{temperature}c_w{word}"
     workdir = Path(workdir) / name
     workdir.mkdir(parents=True, exist_ok=True)
-    bias_deck = write_deck(workdir, f"bias_{name}", temperature,
-                           model.bias_body(trim_sources(word), f"bias_{name}.dat"))
-    read_figures(simulate(bias_deck, "model_parameters"), ["bias_points"])
-    enable_ns, release_ns = model._enables()
-    bias = model.analyse_bias(model.load_columns(bias_deck.with_suffix(".dat"), 4),
-                              enable_ns * 1e-9, release_ns * 1e-9)
-    ramp_deck = write_deck(workdir, f"ramp_{name}", temperature,
-                           model.ramp_body(trim_sources(word), vdd, bias.veb_v, bias.iramp_na,
-                                           f"ramp_{name}.dat"))
-    read_figures(simulate(ramp_deck, "model_parameters"), ["ramp_points"])
-    ramp = model.analyse_ramp(model.load_columns(ramp_deck.with_suffix(".dat"), 4), vdd, bias.veb_v,
-                              bias.iramp_na, release_ns * 1e-9)
+    bias, ramp = model.run_blocks(workdir, f"blocks_{name}", temperature, trim_sources(word), vdd,
+                                  "model_parameters")
     print(f"model_parameters: {temperature} degC word {word}: I_ref {bias.iref_na:.3f} nA, "
           f"V_EB {bias.veb_v * 1e3:.2f} mV, I_ramp {bias.iramp_na:.3f} nA, "
           f"C_ramp {(ramp.cramp_pf + bias.tap_cap_pf):.4f} pF, t_c {ramp.comparator_ns:.2f} ns, "

@@ -68,14 +68,16 @@ Two block decks of the whole circuit give the parameters. girth_core is simulate
 extraction in both, and every other block from its schematic with estimated wire loads.
 
 The bias deck wakes the circuit with osc_en low and the core's ramp tap on a voltage source instead
-of the ramp. It gives I_ref (the pnp_ref emitter current), V_EB, the wake time (the last time the
-pnp current is more than 1 % off its final value), the tap current at 0 to 0.9 V, from which
-I_ramp is the current that charges the ramp to V_EB in the same time, and the capacitance that the
-tap adds to the ramp node, from the charge that the source delivers on each step. These figures
-come from the extracted core, except V_EB, which is the schematic pnp_ref biased by it.
+of the ramp. It gives I_ref (the pnp_ref emitter current), V_EB, and the wake time (the last time
+the pnp current is more than 1 % off its final value). The tap is then held at four levels from 0
+to 0.9 V, and I_ramp is the current that charges the ramp to V_EB in the same time as the tap
+current at those levels. Last, the tap falls to 0 V and rises again at about the ramp's slope, and
+the charge that the source takes beyond the mirror's current gives the capacitance that the tap
+adds to the ramp node. These figures come from the extracted core, except V_EB, which is the
+schematic pnp_ref biased by it.
 
 The ramp deck holds the tap at V_EB/2 and charges the ramp from an ideal current equal to I_ramp,
-so the ramp has its real slope, through three trips. Each ramp after the first is fitted as a line
+so the ramp has its real slope, through two trips. The ramp between them is fitted as a line
 between 20 % and 80 % of V_EB. Its slope gives the ramp cell's capacitance, and the line's times
 at V_EB and at 0 V give t_c and t_r. These figures come from the schematic ramp, comparator and
 toggle, biased by the extracted core.

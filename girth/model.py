@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from girth.oscillator import ENABLE_DELAY_NS, ENABLE_EDGE_NS, SEQUENCE
-from girth.spice import ANALOG, BenchError
+from girth.figures import read_figures
+from girth.spice import ANALOG, BenchError, simulate, write_deck
 from girth.window import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,12 +21,15 @@ BOLTZMANN_Q = 8.617333262e-5
 
 # tap voltages of the bias deck, each reached in TAP_EDGE_NS, held for TAP_HOLD_US and read over
 # the last TAP_READ_US
-TAP_LEVELS_V = (0.0, 0.15, 0.30, 0.45, 0.60, 0.75, 0.90)
-TAP_HOLD_US = 3.0
-TAP_READ_US = 1.0
+TAP_LEVELS_V = (0.0, 0.30, 0.60, 0.90)
+TAP_HOLD_US = 2.0
+TAP_READ_US = 0.8
 TAP_EDGE_NS = 200
-# window after each tap edge that holds its displacement charge
-TAP_CHARGE_US = 1.0
+# After the steps the tap falls to 0 V as the reset leaves it, and rises again at about the ramp's
+# own slope, so that its displacement current gives the capacitance that the ramp sees.
+TAP_FALL_NS = 20
+TAP_REST_NS = 50
+TAP_SLOPE_V_PER_US = 0.08
 # the reference counts as awake once the pnp current stays within this of its final value
 WAKE_TOLERANCE = 0.01
 # ramp window of the slope fit, as fractions of V_EB
@@ -169,83 +173,64 @@ def _enables():
     return enable_ns, release_ns
 
 
-WAKE = """
-* The step runs free through the wake, bounded by a stop every microsecond, and is capped from a
-* microsecond before osc_en.
-set nostepsizelimit
-let wake_time = 1e-6
-stop when time > $&wake_time
-tran {step} {stop_us:.3f}u
-delete all
-while wake_time lt {wake_end_ns:.3f}e-9
-  let wake_time = wake_time + 1e-6
-  if wake_time gt {wake_end_ns:.3f}e-9
-    let wake_time = {wake_end_ns:.3f}e-9
-  end
-  stop when time > $&wake_time
-  resume
-  delete all
-end
-unset nostepsizelimit
-"""
-
-BIAS = """
+BLOCKS = """
 * supply, and the enable at the time that girth_ctrl raises it
 vsupply vdda 0 {{vdd}}
 ven en_source 0 pwl(0 0 {enable_ns:.3f}n 0 {enable_top_ns:.3f}n {{vdd}})
 ren en_source en 1k
-* osc_en stays low, so the ramp is held in reset
-rosc_en 0 osc_en 1k
-{trim}
-
-* the core's ramp tap on a source that steps through the ramp's voltages
-vtap ramp_tap 0 pwl({tap_steps})
-xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc ramp_tap ramp girth_blocks
-xload osc 0 0 vdda vdda osc_logic sky130_fd_sc_hd__buf_1
-
-{blocks}
-.options num_threads=1 method=gear klu
-.save i(vtap) v(xdut.veb) @q.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
-
-.control
-set numdgt=12
-set wr_singlescale
-{wake}
-resume
-let ipnp = @q.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
-wrdata {data_file} ipnp v(xdut.veb) i(vtap)
-let bias_points = length(time)
-echo "bias_points = $&bias_points"
-.endc
-.end
-"""
-
-RAMP = """
-* supply, and the enables at the times that girth_ctrl raises them
-vsupply vdda 0 {{vdd}}
-ven en_source 0 pwl(0 0 {enable_ns:.3f}n 0 {enable_top_ns:.3f}n {{vdd}})
-ren en_source en 1k
+* osc_en holds the ramp in reset through the bias reads
 vosc_en osc_en_source 0 pwl(0 0 {release_ns:.3f}n 0 {release_top_ns:.3f}n {{vdd}})
 rosc_en osc_en_source osc_en 1k
 {trim}
 
-* the core's ramp tap held at mid-ramp, and the ramp charged by the current that the tap gave
-vtap ramp_tap 0 {tap_v:.4f}
-itest 0 ramp_node {current_na:.6f}n
+* the core's ramp tap on a source that steps through the ramp's voltages, rises at the ramp's
+* slope and then holds mid-ramp, and the ramp charged by an ideal current set from the tap's
+vtap ramp_tap 0 pwl({tap_points})
+itest 0 ramp_node 0
 xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc ramp_tap ramp_node girth_blocks
 xload osc 0 0 vdda vdda osc_logic sky130_fd_sc_hd__buf_1
 
 {blocks}
 .options num_threads=1 method=gear klu
-.save v(ramp_node) v(osc_logic) v(xdut.veb)
+.save i(vtap) v(xdut.veb) @q.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] v(ramp_node) v(osc_logic)
 
 .control
 set numdgt=12
 set wr_singlescale
-{wake}
+* The step runs free through the wake, bounded by a stop every microsecond, and through the tap's
+* steps and rise, bounded by a stop every {bias_step_us:g} us.
+set nostepsizelimit
+let stop_time = 1e-6
+stop when time > $&stop_time
+tran 20n {stop_us:.3f}u
+delete all
+while stop_time lt {wake_end_ns:.3f}e-9
+  let stop_time = stop_time + 1e-6
+  stop when time > $&stop_time
+  resume
+  delete all
+end
+while stop_time lt {bias_end_ns:.3f}e-9
+  let stop_time = stop_time + {bias_step_us}e-6
+  stop when time > $&stop_time
+  resume
+  delete all
+end
+
+* charge the ramp from the tap's current at mid-ramp
+meas tran test_current avg i(vtap) from={read_start_ns:.3f}n to={read_end_ns:.3f}n
+if test_current le 0
+  echo "error: the ramp tap gave no current"
+  quit 1
+end
+alter itest dc = $&test_current
+let test_current_na = test_current * 1e9
+echo "test_current_na = $&test_current_na"
+
 * Each ramp steps freely with a stop every {free_step_us:g} us up to {near_fraction:g} of V_EB, and the
 * step is capped at 20 ns from there through the trip until {settle_ns:g} ns after the osc edge.
-let near = {near_v:.6f}
+meas tran veb_level avg v(xdut.veb) from={read_start_ns:.3f}n to={read_end_ns:.3f}n
+let near = {near_fraction} * veb_level
 let edge_count = 0
 while edge_count < {edges}
   set nostepsizelimit
@@ -285,45 +270,72 @@ while edge_count < {edges}
   delete all
   let edge_count = edge_count + 1
 end
-wrdata {data_file} v(ramp_node) v(osc_logic) v(xdut.veb)
-let ramp_points = length(time)
-echo "ramp_points = $&ramp_points"
+let ipnp = @q.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+wrdata {data_file} ipnp v(xdut.veb) i(vtap) v(ramp_node) v(osc_logic)
+let block_points = length(time)
+echo "block_points = $&block_points"
 .endc
 .end
 """
 
+# tap voltage while the ideal current charges the ramp, and the bound on a free step before that
+TAP_HOLD_V = 0.3
+BIAS_STEP_US = 0.2
 
-def bias_body(trim, data_file="bias.dat"):
-    """Deck body that wakes the whole circuit with osc_en low and then steps the core's ramp tap
-    through TAP_LEVELS_V, from the time at which osc_en would rise."""
-    enable_ns, release_ns = _enables()
+
+@dataclass(frozen=True)
+class Timing:
+    """Times of the blocks deck in ns: the enable, the tap's first step at the time that osc_en
+    rises in the oscillator deck, the tap's rise, and the release of the ramp."""
+    enable_ns: float
+    steps_ns: float
+    sweep_start_ns: float
+    sweep_end_ns: float
+    release_ns: float
+
+
+def blocks_timing():
+    enable_ns, steps_ns = _enables()
+    start, end = sweep_times(steps_ns * 1e-9)
+    return Timing(enable_ns, steps_ns, start * 1e9, end * 1e9, end * 1e9 + 2000)
+
+
+def blocks_body(trim, vdd, data_file="blocks.dat"):
+    """Deck body that wakes the whole circuit with osc_en low, steps the core's ramp tap through
+    TAP_LEVELS_V from the time at which osc_en rises in the oscillator deck, sweeps it from 0 V at
+    TAP_SLOPE_V_PER_US, and then holds it at TAP_HOLD_V while an ideal current equal to the tap's
+    charges the ramp through RAMP_EDGES trips."""
+    timing = blocks_timing()
     points = ["0 0"]
-    time_ns = release_ns
-    for level in TAP_LEVELS_V:
-        points.append(f"{time_ns:.3f}n {level:.3f}")
-        time_ns += TAP_HOLD_US * 1e3
-        points.append(f"{time_ns - TAP_EDGE_NS:.3f}n {level:.3f}")
-    stop_us = time_ns * 1e-3
-    wake = WAKE.format(step="50n", stop_us=stop_us, wake_end_ns=release_ns - 1000)
-    return BIAS.format(enable_ns=enable_ns, enable_top_ns=enable_ns + ENABLE_EDGE_NS, trim=trim,
-                       tap_steps=" ".join(points), blocks=blocks_subcircuit(), wake=wake,
-                       data_file=data_file)
+    for index, level in enumerate(TAP_LEVELS_V):
+        points.append(f"{timing.steps_ns + index * TAP_HOLD_US * 1e3:.3f}n {level:.3f}")
+        points.append(f"{timing.steps_ns + (index + 1) * TAP_HOLD_US * 1e3 - TAP_EDGE_NS:.3f}n {level:.3f}")
+    points.append(f"{timing.sweep_start_ns - TAP_REST_NS:.3f}n 0")
+    points.append(f"{timing.sweep_start_ns:.3f}n 0")
+    points.append(f"{timing.sweep_end_ns:.3f}n {TAP_LEVELS_V[-1]:.3f}")
+    points.append(f"{timing.sweep_end_ns + TAP_EDGE_NS:.3f}n {TAP_HOLD_V:.3f}")
+    read_end_ns = timing.steps_ns + (TAP_LEVELS_V.index(TAP_HOLD_V) + 1) * TAP_HOLD_US * 1e3 - TAP_EDGE_NS
+    stop_us = timing.release_ns * 1e-3 + (RAMP_EDGES + 1) * LONGEST_PERIOD_US
+    return BLOCKS.format(enable_ns=timing.enable_ns, enable_top_ns=timing.enable_ns + ENABLE_EDGE_NS,
+                         release_ns=timing.release_ns, release_top_ns=timing.release_ns + ENABLE_EDGE_NS,
+                         trim=trim, tap_points=" ".join(points), blocks=blocks_subcircuit(),
+                         bias_step_us=BIAS_STEP_US, stop_us=stop_us, wake_end_ns=timing.steps_ns - 1000,
+                         bias_end_ns=timing.sweep_end_ns + 1000, read_start_ns=read_end_ns - TAP_READ_US * 1e3,
+                         read_end_ns=read_end_ns, free_step_us=FREE_STEP_US, near_fraction=NEAR_FRACTION,
+                         settle_ns=SETTLE_NS, edges=RAMP_EDGES, longest_us=LONGEST_PERIOD_US,
+                         half=vdd / 2, data_file=data_file)
 
 
-def ramp_body(trim, vdd, veb_v, current_na, data_file="ramp.dat"):
-    """Deck body that charges the ramp from an ideal current equal to the tap's, through three
-    trips after osc_en, with the core's ramp tap held at half V_EB."""
-    if not (veb_v > 0 and current_na > 0):
-        raise ModelError(f"ramp deck needs a positive V_EB and current, not {veb_v!r} V, {current_na!r} nA")
-    enable_ns, release_ns = _enables()
-    stop_us = release_ns * 1e-3 + (RAMP_EDGES + 1) * LONGEST_PERIOD_US
-    wake = WAKE.format(step="20n", stop_us=stop_us, wake_end_ns=release_ns - 1000)
-    return RAMP.format(enable_ns=enable_ns, enable_top_ns=enable_ns + ENABLE_EDGE_NS,
-                       release_ns=release_ns, release_top_ns=release_ns + ENABLE_EDGE_NS, trim=trim,
-                       tap_v=veb_v / 2, current_na=current_na, blocks=blocks_subcircuit(), wake=wake,
-                       free_step_us=FREE_STEP_US, near_fraction=NEAR_FRACTION,
-                       near_v=NEAR_FRACTION * veb_v, settle_ns=SETTLE_NS, edges=RAMP_EDGES,
-                       longest_us=LONGEST_PERIOD_US, half=vdd / 2, data_file=data_file)
+def run_blocks(workdir, name, temperature, trim, vdd, label="model"):
+    """Bias and Ramp results of one blocks deck."""
+    deck = write_deck(workdir, name, temperature, blocks_body(trim, vdd, f"{name}.dat"))
+    figures = read_figures(simulate(deck, label), ["block_points", "test_current_na"])
+    data = load_columns(deck.with_suffix(".dat"), 6)
+    timing = blocks_timing()
+    bias = analyse_bias(data[:, :4], timing.enable_ns * 1e-9, timing.steps_ns * 1e-9)
+    ramp = analyse_ramp(data[:, [0, 4, 5, 2]], vdd, bias.veb_v, figures["test_current_na"],
+                        timing.release_ns * 1e-9)
+    return bias, ramp
 
 
 def load_columns(path, columns):
@@ -401,23 +413,33 @@ def analyse_bias(data, enable_time, release_time):
         currents.append(_mean_over(time, itap, end - TAP_READ_US * 1e-6, end, "the tap current") * 1e9)
     iramp = effective_current(TAP_LEVELS_V, currents, veb_v)
     cap = tap_capacitance(time, itap, release_time, currents, veb_v)
+
     return Bias(iref * 1e9, veb_v, wake_us, TAP_LEVELS_V, tuple(currents), iramp, cap)
 
 
+def sweep_times(release_time):
+    """Start of the tap's rise after the steps, and the time at which it reaches the top level."""
+    steps_end = release_time + len(TAP_LEVELS_V) * TAP_HOLD_US * 1e-6 - TAP_EDGE_NS * 1e-9
+    start = steps_end + (TAP_FALL_NS + TAP_REST_NS) * 1e-9
+    return start, start + TAP_LEVELS_V[-1] / TAP_SLOPE_V_PER_US * 1e-6
+
+
 def tap_capacitance(time, itap, release_time, currents_na, veb_v):
-    """Capacitance in pF that the core's ramp tap adds to the ramp node over 0 to veb_v, from the
-    charge that the tap source delivers on each edge beyond the mirror's own current."""
-    charges = [0.0]
-    for index in range(1, len(TAP_LEVELS_V)):
-        start = release_time + index * TAP_HOLD_US * 1e-6 - TAP_EDGE_NS * 1e-9
-        inside = (time >= start - 50e-9) & (time <= start + TAP_CHARGE_US * 1e-6)
-        if inside.sum() < 4:
-            raise ModelError(f"fewer than four points across the tap edge at {start * 1e6:.2f} us")
-        settled = (currents_na[index - 1] + currents_na[index]) / 2 * 1e-9
-        charges.append(charges[-1] + float(np.trapezoid(settled - itap[inside], time[inside])))
-    charge = float(np.interp(veb_v, TAP_LEVELS_V, charges))
+    """Capacitance in pF that the core's ramp tap adds to the ramp node over 0 to veb_v: the
+    charge that the tap source takes from the mirror's current, beyond the steps' current at the
+    same voltage, while the tap rises from 0 V to veb_v, over veb_v."""
+    start, end = sweep_times(release_time)
+    reached = start + veb_v / TAP_SLOPE_V_PER_US * 1e-6
+    if not reached <= end:
+        raise ModelError(f"V_EB {veb_v:.3f} V lies above the tap's rise")
+    inside = (time >= start) & (time <= reached)
+    if inside.sum() < 20 or time[-1] < reached:
+        raise ModelError(f"fewer than twenty points on the tap's rise from {start * 1e6:.2f} us")
+    voltage = (time[inside] - start) * TAP_SLOPE_V_PER_US * 1e6
+    settled = np.interp(voltage, TAP_LEVELS_V, currents_na) * 1e-9
+    charge = float(np.trapezoid(settled - itap[inside], time[inside]))
     if not charge > 0:
-        raise ModelError("the ramp tap took no charge on its edges")
+        raise ModelError("the ramp tap took no charge on its rise")
     return charge / veb_v * 1e12
 
 
@@ -448,8 +470,8 @@ def _line(time, ramp, start, end, veb_v):
 
 
 def analyse_ramp(data, vdd, veb_v, current_na, release_time):
-    """C_ramp, t_c and t_r from the ramp deck's columns (time, ramp, osc, veb). Each ramp after
-    the first is fitted as a line between FIT_LOW and FIT_HIGH of V_EB; C_ramp is the current
+    """C_ramp, t_c and t_r from the ramp deck's columns (time, ramp, osc, veb). Each ramp that
+    follows an osc edge is fitted as a line between FIT_LOW and FIT_HIGH of V_EB; C_ramp is the current
     over its slope, t_c runs from the line reaching V_EB to the osc edge, and t_r from the edge to
     the next line's start at 0 V."""
     time, ramp, osc = data[:, 0], data[:, 1], data[:, 2]

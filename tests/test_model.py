@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -25,26 +26,30 @@ def load(name, folder="benches"):
     return module
 
 
-# synthetic bias deck: pnp current settling at wake_us, tap steps with a displacement charge
+# synthetic bias deck: pnp current settling at wake_us, tap steps and a rise, with a displacement current
+def tap_points():
+    edge = model.TAP_EDGE_NS * 1e-9
+    points = [(0.0, 0.0)]
+    for index, level in enumerate(model.TAP_LEVELS_V):
+        points += [(RELEASE + index * model.TAP_HOLD_US * 1e-6, level),
+                   (RELEASE + (index + 1) * model.TAP_HOLD_US * 1e-6 - edge, level)]
+    start, end = model.sweep_times(RELEASE)
+    points += [(start - model.TAP_REST_NS * 1e-9, 0.0), (start, 0.0), (end, model.TAP_LEVELS_V[-1])]
+    return np.array(points)
+
+
 def bias_data(iref=100e-9, veb=0.62, wake_us=40.0, tap=lambda v: 98e-9 * (1 + 0.01 * v), cap=20e-15):
-    time = list(np.arange(0, RELEASE - 1e-6, 0.5e-6))
-    time += list(np.arange(RELEASE - 1e-6, RELEASE + len(model.TAP_LEVELS_V) * model.TAP_HOLD_US * 1e-6, 10e-9))
-    time = np.array(time)
+    _, end = model.sweep_times(RELEASE)
+    time = np.concatenate([np.arange(0, RELEASE - 1e-6, 0.5e-6), np.arange(RELEASE - 1e-6, end, 10e-9)])
     settle = ENABLE + wake_us * 1e-6
     ipnp = np.where(time < ENABLE, 1e-12, np.where(time < settle, iref * 0.5, iref))
     ipnp = np.where((time >= settle) & (time < settle + 1e-6), iref * 1.02, ipnp)
 
     # tap voltage and its displacement current
-    edge = model.TAP_EDGE_NS * 1e-9
-    voltage = np.zeros_like(time)
-    dvdt = np.zeros_like(time)
-    for index, level in enumerate(model.TAP_LEVELS_V[1:], start=1):
-        start = RELEASE + index * model.TAP_HOLD_US * 1e-6 - edge
-        step = level - model.TAP_LEVELS_V[index - 1]
-        rising = (time >= start) & (time < start + edge)
-        voltage = np.where(time >= start + edge, level, np.where(rising, model.TAP_LEVELS_V[index - 1]
-                                                                  + step * (time - start) / edge, voltage))
-        dvdt = np.where(rising, step / edge, dvdt)
+    points = tap_points()
+    voltage = np.interp(time, points[:, 0], points[:, 1])
+    segment = np.clip(np.searchsorted(points[:, 0], time, side="right") - 1, 0, len(points) - 2)
+    dvdt = np.diff(points[:, 1])[segment] / np.diff(points[:, 0])[segment]
     itap = np.array([tap(v) for v in voltage]) - cap * dvdt
     return np.column_stack([time, ipnp, np.full_like(time, veb), itap])
 
@@ -121,6 +126,13 @@ def test_bias_refuses_a_run_that_ends_early():
     data = bias_data()
     with pytest.raises(model.ModelError):
         model.analyse_bias(data[data[:, 0] < RELEASE + 5e-6], ENABLE, RELEASE)
+
+
+def test_bias_refuses_a_run_that_ends_on_the_tap_rise():
+    data = bias_data()
+    start, _ = model.sweep_times(RELEASE)
+    with pytest.raises(model.ModelError):
+        model.analyse_bias(data[data[:, 0] < start + 2e-6], ENABLE, RELEASE)
 
 
 def test_bias_refuses_a_tap_with_no_charge():
@@ -372,3 +384,15 @@ def test_records_spread_repeats_with_its_seed():
     first = records.spread_parts(TYPICAL, 5, 3)
     assert first == records.spread_parts(TYPICAL, 5, 3)
     assert first != records.spread_parts(TYPICAL, 5, 4)
+
+
+# blocks deck
+def test_blocks_deck_reads_the_tap_before_the_ramp_runs():
+    timing = model.blocks_timing()
+    assert timing.enable_ns < timing.steps_ns < timing.sweep_start_ns < timing.sweep_end_ns < timing.release_ns
+    body = model.blocks_body("* trim", 1.8)
+    read = re.search(r"meas tran test_current avg i\(vtap\) from=(\S+)n to=(\S+)n", body)
+    start, end = float(read.group(1)), float(read.group(2))
+    level = model.TAP_LEVELS_V.index(model.TAP_HOLD_V)
+    assert timing.steps_ns + level * model.TAP_HOLD_US * 1e3 < start < end < timing.sweep_start_ns
+    assert f"vosc_en osc_en_source 0 pwl(0 0 {timing.release_ns:.3f}n" in body
