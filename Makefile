@@ -113,7 +113,7 @@ temperature-sweep: all
 	done
 
 # parameter sets of the real-number model at each corner from block decks; outside CI
-MODEL_CORNERS := tt_027C_1v80 ss_000C_1v62 ff_070C_1v98
+MODEL_CORNERS ?= tt_027C_1v80 ss_000C_1v62 ff_070C_1v98
 
 .PHONY: model-parameters model-records
 

@@ -63,7 +63,7 @@ def fit_set(results, extremes, vdd):
     """Parameter set with temperature laws from the block results at WORD over TEMPERATURES and
     at LOW_WORD and HIGH_WORD at NOMINAL_C. A temperature at which the reference had not settled
     by osc_en is left out of the laws."""
-    temperatures = [t for t in TEMPERATURES if settled(results[t][0])]
+    temperatures = [t for t in TEMPERATURES if t in results and settled(results[t][0])]
     if NOMINAL_C not in temperatures or len(temperatures) < 5:
         raise model.ModelError(f"the reference settled at only {temperatures} degC")
     bias = {t: results[t][0] for t in temperatures}
@@ -120,14 +120,14 @@ def fit_set(results, extremes, vdd):
 
     # compare the laws with the block periods at each temperature and word
     residuals = {}
-    cases = [(t, WORD, *results[t]) for t in TEMPERATURES]
+    cases = [(t, WORD, *results[t]) for t in TEMPERATURES if t in results]
     cases += [(NOMINAL_C, w, *extremes[w]) for w in (LOW_WORD, HIGH_WORD)]
     for t, word, b, r in cases:
         blocks_ns = (r.cramp_pf + b.tap_cap_pf) * b.veb_v / b.iramp_na * 1e6 + r.comparator_ns + r.reset_ns
         law_ns = model.laws(parameters, t, word)["period_ns"]
         residuals[f"{t}c_w{word}"] = (law_ns / blocks_ns - 1) * 100
     return parameters, residuals, dict(k0=k0, unit_na=unit, exponent=exponent,
-                                       unsettled=[t for t in TEMPERATURES if t not in temperatures])
+                                       unsettled=[t for t in results if t not in temperatures])
 
 
 def main():
@@ -140,10 +140,21 @@ def main():
     jobs = [(t, WORD) for t in TEMPERATURES] + [(NOMINAL_C, LOW_WORD), (NOMINAL_C, HIGH_WORD)]
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         runs = {job: pool.submit(blocks, workdir, vdd, *job) for job in jobs}
-        done = {job: run.result() for job, run in runs.items()}
-    results = {t: done[(t, WORD)] for t in TEMPERATURES}
+        done, failed = {}, {}
+        for job, run in runs.items():
+            try:
+                done[job] = run.result()
+            except model.ModelError as problem:
+                # Leave out a temperature away from the nominal whose reference was still
+                # moving through the reads, and say why.
+                if job[0] == NOMINAL_C:
+                    raise
+                failed[job[0]] = str(problem)
+                print(f"model_parameters: {job[0]} degC left out: {problem}", flush=True)
+    results = {t: done[(t, WORD)] for t in TEMPERATURES if t not in failed}
     extremes = {w: done[(NOMINAL_C, w)] for w in (LOW_WORD, HIGH_WORD)}
     parameters, residuals, trim = fit_set(results, extremes, vdd)
+    trim["unsettled"] += sorted(failed)
     print(f"model_parameters: K0 {trim['k0']:.3f}, I_u {trim['unit_na']:.4f} nA, "
           f"comparator slope exponent {trim['exponent']:.3f}", flush=True)
     if trim["unsettled"]:

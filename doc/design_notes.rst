@@ -435,10 +435,15 @@ Ramp tap capacitance left out of C_ramp
    The first ramp deck charged the ramp cell from an ideal current equal to the tap's and held the
    core's ramp tap on a source, and its period came out 1.5 % short of the transistor oscillator's
    (8282.6 against 8406.1 ns at tt, 27 °C, word 16). The tap's own capacitance, the drains of the
-   trim mirror and the extracted wiring of the core, also sits on the ramp node. The bias deck now
-   takes the charge that the tap source delivers on each of its steps, 20.0 fF over 0 to V_EB, and
-   the model's C_ramp is the ramp cell's 1.4248 pF plus that. The period error fell to 0.104 %
-   (``signoff sim signoff/girth.toml model --corner tt_027C_1v80 --at temp=27``, 2026-12-25).
+   trim mirror and the extracted wiring of the core, also sits on the ramp node. Taken from the
+   charge on 200 ns steps of the tap, it was 20.0 fF at word 16 and 17.3 fF at word 31, and the
+   period error fell to 0.104 % at word 16 but stayed 0.32 % at word 31, because a fast step gets
+   part of its charge back while the mirror's cascode node settles. The tap now falls to 0 V as the
+   reset leaves it and rises at 0.08 V/µs, about the ramp's slope, and the source's charge beyond the
+   mirror's current gives 21.6 fF at word 16 and 21.4 fF at word 31. The error is 0.015 % at word 16
+   and 0.047 % at word 31 (``signoff sim signoff/girth.toml model --corner tt_027C_1v80 --at
+   temp=27`` and ``signoff sim benches/model_words.toml model_word31`` at the same corner,
+   2026-12-25, on separate bias and ramp decks).
 
 Ramp fit across the reset
    The first slope fit took every point between 20 % and 80 % of V_EB between two osc edges, and
@@ -469,3 +474,25 @@ Unknown check in Icarus
    ``$isunknown`` returned 1 for a fully known vector in Icarus 13, so the model drove osc unknown
    as soon as en rose. The model tests for an unknown osc_en or trim bit by an XOR reduction
    compared with ``1'bx`` instead.
+
+The first period alone
+   A blocks deck that stopped after two trips measured only the first period after osc_en, whose
+   reset ended about 6 ns sooner than the later ones, and the error at tt, 27 °C rose from 0.015 %
+   to 0.078 %. The deck keeps three trips and averages the two periods between them, as the
+   transistor window averages four.
+
+One wake for the bias and the ramp
+   The bias and ramp decks each woke the whole circuit for 100 µs, and the bench took about 70 CPU-s
+   a run. They are now one deck: after the bias reads it sets the ideal ramp current to the tap's
+   current at 0.3 V with ``alter`` and releases the ramp. The bench then took 52.6, 69.6 and 65.8
+   CPU-s at tt, 27 °C, ss, 0 °C and ff, 70 °C, and the period error was 0.042 %, 0.054 % and
+   0.042 % (``signoff sim signoff/girth.toml model`` at each with ``--at``, under ``/usr/bin/time``,
+   2026-12-25). The CPU time of the same run moves by about 15 % with the load on the machine.
+
+An unsettled reference at ss, −40 °C
+   At ss, −40 °C, 1.62 V the pnp current was still more than 1 % off its final value when osc_en
+   would rise, 100 µs after en, and read 75.8 nA against 105.6 nA at 0 °C (``make
+   model-parameters``, 2026-12-25). The laws of a set leave such a temperature out, so the slow
+   set's records at −40 °C are an extrapolation of its laws. −40 °C lies outside the rated range,
+   and no row covers it.
+
