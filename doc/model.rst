@@ -92,3 +92,35 @@ first edge. The row model_period holds it to 0.5 % at 0, 27 and 70 °C at every 
 
 ``make model-records`` runs girth_ctrl with the model in Icarus for the records that are too long
 for CI, and writes build/model-records.txt.
+
+Results
+-------
+
+``signoff sim signoff/girth.toml model -j 1`` ran the row's nine points on commit 0f333b4
+(2026-12-25). Every figure is met, and the model reads a shorter period than the transistors at
+every point.
+
+=============  ======  ==============  =============  ==========
+Corner         °C      transistor (µs)  model (µs)    error (%)
+=============  ======  ==============  =============  ==========
+tt_027C_1v80   0       9.5005          9.4961         0.046
+tt_027C_1v80   27      8.4061          8.4026         0.041
+tt_027C_1v80   70      6.8154          6.8133         0.032
+ss_000C_1v62   0       10.984          10.978         0.053
+ss_000C_1v62   27      9.7208          9.7156         0.053
+ss_000C_1v62   70      7.8877          7.8816         0.078
+ff_070C_1v98   0       8.1373          8.1347         0.032
+ff_070C_1v98   27      7.2020          7.1954         0.092
+ff_070C_1v98   70      5.8344          5.8321         0.040
+=============  ======  ==============  =============  ==========
+
+The nine runs took 496 CPU-s (user and system time of the command, with signoff's own share),
+55 CPU-s a run.
+
+``make model-records`` (2026-12-25, on the sets of commit 0f333b4) trimmed each corner's set at
+27 °C from word 16 to words 19, 29 and 10, the words that the transistor benches find, and read
+2316, 2324 and 2304 at 0 °C and 1664, 1671 and 1653 at 70 °C at tt, ss and ff. The largest error
+from 0 to 70 °C was 0.32, 0.39 and 0.17 °C, and the code fell with temperature from −40 to 125 °C
+and with every trim word at every corner. Over 50 parts a corner, the trim procedure refused 11 of
+the slow corner's parts, whose code at word 31 is still above the target, and left no part above
+3.0 °C at any corner.
