@@ -460,15 +460,15 @@ Tap levels below V_EB when cold
 Quadratic temperature laws
    With quadratic laws about 27 °C, the typical set's period missed the block decks by up to
    0.40 % (70 °C), because I_ref and I_u follow an S-shaped curve over −40 to 125 °C and t_c rises
-   steeply above 70 °C. Cubic laws for I_ref, I_u and t_c bring the largest miss at word 16 to
-   0.07 % over 0 to 70 °C and 0.07 % over −40 to 125 °C (``make model-parameters`` at tt,
-   2026-12-25). The residual at word 31 stays 0.27 %, because the tap took 17.3 fF there against
-   20.0 fF at word 16, and the model holds C_ramp constant over the word.
+   steeply above 70 °C. Cubic laws for I_ref, I_u and t_c, with the tap capacitance taken on its
+   rise, leave at most 0.095 %, 0.073 % and 0.13 % over 0 to 70 °C at tt, ss and ff, and at most
+   0.021 % at words 0 and 31 (``make model-parameters``, 2026-12-25).
 
 A ramp bound shorter than the cold period
-   At ss, −40 °C, 1.62 V (cap high) the ramp takes about 12.5 µs to reach 90 % of V_EB, and the
-   ramp deck's bound of 12.5 µs, taken from the oscillator deck, stopped it. The ramp deck and the
-   model run are now bounded at 25 µs a period.
+   At ss, −40 °C, 1.62 V the ramp deck charged the ramp from 84 nA, the tap current of a reference
+   that had not settled, and the ramp needed more than the deck's bound of 12.5 µs, taken from the
+   oscillator deck, to reach 90 % of V_EB. The ramp deck and the model run are now bounded at 25 µs
+   a period.
 
 Unknown check in Icarus
    ``$isunknown`` returned 1 for a fully known vector in Icarus 13, so the model drove osc unknown
@@ -490,9 +490,9 @@ One wake for the bias and the ramp
    2026-12-25). The CPU time of the same run moves by about 15 % with the load on the machine.
 
 An unsettled reference at ss, −40 °C
-   At ss, −40 °C, 1.62 V the pnp current was still more than 1 % off its final value when osc_en
-   would rise, 100 µs after en, and read 75.8 nA against 105.6 nA at 0 °C (``make
-   model-parameters``, 2026-12-25). The laws of a set leave such a temperature out, so the slow
-   set's records at −40 °C are an extrapolation of its laws. −40 °C lies outside the rated range,
-   and no row covers it.
-
+   At ss, −40 °C, 1.62 V the pnp current was still rising when the blocks deck read the tap, from
+   17 nA 50 µs after en to 93 nA at 110 µs, against 105.6 nA settled at 0 °C, so the tap's charge
+   came out negative and ``make model-parameters`` stopped (2026-12-25). A temperature away from
+   27 °C whose deck fails, or whose reference is not settled when osc_en would rise, is now left
+   out of the laws and listed in its set, so the slow set's records at −40 °C are an extrapolation
+   of its laws. −40 °C lies outside the rated range, and no row covers it.
