@@ -540,3 +540,76 @@ Start time taken from an ignored start
    The busy case first gave a conversion time of 192.7 µs at 0 °C against 394.0 µs for the same
    conversion without the extra start (same run), because each slice took its start time from every
    rising edge of start. A slice now takes the start time only while busy is low.
+
+Real-number model
+-----------------
+
+The model and its bench are described in the model document (Real-number model, Parameter
+extraction). girth_core is simulated from its extraction in every deck below, and the other blocks
+from their schematics with estimated wire loads.
+
+Ramp tap capacitance left out of C_ramp
+   The first ramp deck charged the ramp cell from an ideal current equal to the tap's and held the
+   core's ramp tap on a source, and its period came out 1.5 % short of the transistor oscillator's
+   (8282.6 against 8406.1 ns at tt, 27 °C, word 16). The tap's own capacitance, the drains of the
+   trim mirror and the extracted wiring of the core, also sits on the ramp node. Taken from the
+   charge on 200 ns steps of the tap, it was 20.0 fF at word 16 and 17.3 fF at word 31, and the
+   period error fell to 0.104 % at word 16 but stayed 0.32 % at word 31, because a fast step gets
+   part of its charge back while the mirror's cascode node settles. The tap now falls to 0 V as the
+   reset leaves it and rises at 0.08 V/µs, about the ramp's slope, and the source's charge beyond the
+   mirror's current gives 21.6 fF at word 16 and 21.4 fF at word 31. The error is 0.015 % at word 16
+   and 0.047 % at word 31 (``signoff sim signoff/girth.toml model --corner tt_027C_1v80 --at
+   temp=27`` and ``signoff sim benches/model_words.toml model_word31`` at the same corner,
+   2026-12-25, on separate bias and ramp decks).
+
+Ramp fit across the reset
+   The first slope fit took every point between 20 % and 80 % of V_EB between two osc edges, and
+   that includes the reset's discharge, which begins at the trip before the toggle's edge. It gave
+   2.8 pF and a negative t_c, which the model refused at elaboration. The fit now takes only the
+   rise from the ramp's lowest point after one reset to its peak before the next.
+
+Tap levels below V_EB when cold
+   At tt, −40 °C V_EB is 758 mV, above the first deck's top tap level of 0.75 V, so the effective
+   ramp current could not be taken. The tap now steps up to 0.9 V, and I(V) is interpolated
+   between the levels rather than fitted, so a level near the mirror's compliance limit does not
+   bend the fit below it.
+
+Quadratic temperature laws
+   With quadratic laws about 27 °C, the typical set's period missed the block decks by up to
+   0.40 % (70 °C), because I_ref and I_u follow an S-shaped curve over −40 to 125 °C and t_c rises
+   steeply above 70 °C. Cubic laws for I_ref, I_u and t_c, with the tap capacitance taken on its
+   rise, leave at most 0.095 %, 0.073 % and 0.13 % over 0 to 70 °C at tt, ss and ff, and at most
+   0.021 % at words 0 and 31 (``make model-parameters``, 2026-12-25).
+
+A ramp bound shorter than the cold period
+   At ss, −40 °C, 1.62 V the ramp deck charged the ramp from 84 nA, the tap current of a reference
+   that had not settled, and the ramp needed more than the deck's bound of 12.5 µs, taken from the
+   oscillator deck, to reach 90 % of V_EB. The ramp deck and the model run are now bounded at 25 µs
+   a period.
+
+Unknown check in Icarus
+   ``$isunknown`` returned 1 for a fully known vector in Icarus 13, so the model drove osc unknown
+   as soon as en rose. The model tests for an unknown osc_en or trim bit by an XOR reduction
+   compared with ``1'bx`` instead.
+
+The first period alone
+   A blocks deck that stopped after two trips measured only the first period after osc_en, whose
+   reset ended about 6 ns sooner than the later ones, and the error at tt, 27 °C rose from 0.015 %
+   to 0.078 %. The deck keeps three trips and averages the two periods between them, as the
+   transistor window averages four.
+
+One wake for the bias and the ramp
+   The bias and ramp decks each woke the whole circuit for 100 µs, and the bench took about 70 CPU-s
+   a run. They are now one deck: after the bias reads it sets the ideal ramp current to the tap's
+   current at 0.3 V with ``alter`` and releases the ramp. The bench then took 52.6, 69.6 and 65.8
+   CPU-s at tt, 27 °C, ss, 0 °C and ff, 70 °C, and the period error was 0.042 %, 0.054 % and
+   0.042 % (``signoff sim signoff/girth.toml model`` at each with ``--at``, under ``/usr/bin/time``,
+   2026-12-25). The CPU time of the same run moves by about 15 % with the load on the machine.
+
+An unsettled reference at ss, −40 °C
+   At ss, −40 °C, 1.62 V the pnp current was still rising when the blocks deck read the tap, from
+   17 nA 50 µs after en to 93 nA at 110 µs, against 105.6 nA settled at 0 °C, so the tap's charge
+   came out negative and ``make model-parameters`` stopped (2026-12-25). A temperature away from
+   27 °C whose deck fails, or whose reference is not settled when osc_en would rise, is now left
+   out of the laws and listed in its set, so the slow set's records at −40 °C are an extrapolation
+   of its laws. −40 °C lies outside the rated range, and no row covers it.
