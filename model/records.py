@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from girth import model  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
 
-RTL = ROOT / "rtl" / "girth_ctrl.sv"
+RTL = [ROOT / "rtl" / "girth_ctrl.sv", ROOT / "rtl" / "sim" / "sky130_fd_sc_hd__dlclkp_1.sv"]
 SETS = ROOT / "model" / "corners"
 CHARACTERISTIC = ROOT / "girth" / "characteristic.json"
 CORNERS = ("tt_027C_1v80", "ss_000C_1v62", "ff_070C_1v98")
@@ -115,7 +115,7 @@ def convert(cases, workdir, name):
                                   prints=prints))
     image = workdir / f"{name}.vvp"
     built = subprocess.run(["iverilog", "-g2012", f"-I{model.MODEL.parent}", "-s", "girth_records", "-o", str(image),
-                            str(RTL), str(model.MODEL), str(bench)], capture_output=True, text=True)
+                            *map(str, RTL), str(model.MODEL), str(bench)], capture_output=True, text=True)
     if built.returncode != 0:
         raise model.ModelError(f"iverilog failed on {bench.name}:\n{built.stderr}")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=3600)
