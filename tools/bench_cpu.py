@@ -58,12 +58,12 @@ def totals(latest):
 
 
 def watch(path, pid):
-    # sample every simulator and layout tool while the watched process lives
+    # sample every simulator, layout and flow tool while the watched process lives
     with open(path, "a") as output:
         while subprocess.run(["kill", "-0", str(pid)], capture_output=True).returncode == 0:
             listing = subprocess.run(["ps", "-eo", "pid=,times=,args="], capture_output=True, text=True).stdout
             for line in listing.splitlines():
-                if re.search(r"\b(ngspice|magic|netgen|klayout|iverilog|vvp)\b", line):
+                if re.search(r"\b(ngspice|magic|netgen|klayout|iverilog|vvp|openroad|yosys)\b", line):
                     output.write(line.strip() + "\n")
             output.flush()
             time.sleep(SAMPLE_PERIOD_S)
