@@ -613,3 +613,13 @@ An unsettled reference at ss, −40 °C
    27 °C whose deck fails, or whose reference is not settled when osc_en would rise, is now left
    out of the laws and listed in its set, so the slow set's records at −40 °C are an extrapolation
    of its laws. −40 °C lies outside the rated range, and no row covers it.
+
+A model fault that the model follows
+   The second circuit fault draws the ramp MIM 16.1 µm long instead of 26.1 µm. The model takes
+   C_ramp from the same netlist, so model_period stays met: in a patched copy at ss it read 0.005 to
+   0.109 % over 0, 27 and 70 °C, while the blocks deck gave 1.021 pF against 1.620 pF without the
+   slip. The project's row model_ramp_capacitance (1.2 to 1.7 pF, 1.282 pF at ff and 1.620 pF at ss
+   without the slip) catches it. At ff the patched bench stopped at the oscillator deck's first-edge
+   guard, because the first edge came more than 0.35 of the predicted period early, so the row got
+   no value there, which fails it as well (``signoff sim signoff/girth.toml model`` at ss and ff in
+   the patched copy, 2026-12-25).
