@@ -11,9 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from girth import model  # noqa: E402
-from girth.figures import FigureError, read_figures  # noqa: E402
-from girth.oscillator import first_period_prediction, oscillator_body, read_edges  # noqa: E402
-from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
+from girth.figures import FigureError  # noqa: E402
+from girth.oscillator import (first_period_prediction, oscillator_body, plain_body,  # noqa: E402
+                              read_edges, simulate_read)
+from girth.spice import BenchError, environment, trim_sources, write_deck  # noqa: E402
 from girth.trim import K0, Characteristic, TrimError  # noqa: E402
 from girth.window import WindowError  # noqa: E402
 
@@ -34,8 +35,14 @@ def oscillator_deck(workdir, temperature, vdd, characteristic, word):
     return write_deck(workdir, name, temperature, body)
 
 
-def transistor_period(deck, vdd):
-    read_figures(simulate(deck, "model"), ["period_us"])
+def transistor_period(deck, vdd, word, temperature):
+    # write the plain deck only if the stepped read trips early, as one far from the prediction can
+    def plain_deck():
+        name = f"{deck.stem}_plain"
+        body = plain_body(trim_sources(word), vdd=vdd, periods=PERIODS, edge_file=f"{name}.dat")
+        return write_deck(deck.parent, name, temperature, body)
+
+    deck = simulate_read(deck, "model", plain_deck)
     edges = read_edges(deck.with_suffix(".dat"), vdd)
     return model.edge_period(edges, PERIODS), edges
 
@@ -74,7 +81,7 @@ def main():
 
     # run the blocks deck beside the transistor oscillator
     with ThreadPoolExecutor(1) as pool:
-        reference = pool.submit(transistor_period, oscillator, vdd)
+        reference = pool.submit(transistor_period, oscillator, vdd, word, temperature)
         measured, charged = blocks(workdir / "blocks", temperature, vdd, word)
         period, _ = reference.result()
     print(f"model: transistor period {period * 1e9:.2f} ns over {PERIODS} periods", flush=True)

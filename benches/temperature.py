@@ -12,10 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from girth.figures import FigureError, read_figures  # noqa: E402
+from girth.figures import FigureError  # noqa: E402
 from girth.oscillator import (SEQUENCE, first_period_prediction, oscillator_body,  # noqa: E402
-                              plain_body, read_edges)
-from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
+                              plain_body, read_edges, simulate_read)
+from girth.spice import BenchError, environment, trim_sources, write_deck  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
 from girth.window import TRIPS, WindowError, count_window  # noqa: E402
 
@@ -50,21 +50,15 @@ def read(workdir, temperature, word, measured, vdd, prediction, label="read"):
                            first_period_us=first_period_us, prediction_guard=guard)
     deck = write_deck(workdir, name, temperature, body)
 
-    # Rerun a read whose trip came inside a free step on the plain deck, which caps the step at
-    # 20 ns throughout, because the stepped deck can't tell such an edge from a numerical one.
-    try:
-        read_figures(simulate(deck, "temperature"), ["period_us"])
-    except BenchError:
-        log = deck.with_suffix(".log")
-        if not (log.exists() and "of a period early, inside a free step" in log.read_text()):
-            raise
-        print(f"temperature: {name} tripped early inside a free step, rerunning on the plain deck",
-              flush=True)
-        name = f"{name}_plain"
-        body = plain_body(trim_sources(word), vdd=vdd, periods=max(measured - 2, 1), edge_file=f"{name}.dat")
-        deck = write_deck(workdir, name, temperature, body)
-        read_figures(simulate(deck, "temperature"), ["period_us"])
-    edges = read_edges(Path(workdir) / f"{name}.dat", vdd)
+    # write the plain deck only if the stepped read trips early
+    def plain_deck():
+        plain_name = f"{name}_plain"
+        body = plain_body(trim_sources(word), vdd=vdd, periods=max(measured - 2, 1),
+                          edge_file=f"{plain_name}.dat")
+        return write_deck(workdir, plain_name, temperature, body)
+
+    deck = simulate_read(deck, "temperature", plain_deck)
+    edges = read_edges(deck.with_suffix(".dat"), vdd)
 
     # count the window as girth_ctrl would, and the short window from the same run
     count = count_window(edges, SEQUENCE, measured)

@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from girth.figures import code_period
+from girth.figures import code_period, read_figures
+from girth.spice import BenchError, simulate
 from girth.window import WindowError, conversion_sequence, crossings
 
 # The enables rise on the clock edges at which girth_ctrl raises them in the conversion deck,
@@ -241,6 +242,27 @@ def plain_body(trim, vdd=1.8, periods=PERIODS, edge_file=None):
     return OSCILLATOR.format(trim=trim, **timing) + PLAIN.format(
         half=vdd / 2, periods=periods, last_cross=last_cross,
         write_edges=f"wrdata {edge_file} v(osc_logic)\n" if edge_file else "", **timing)
+
+
+# what the stepped deck prints when an edge comes inside a free step
+EARLY_EDGE = "of a period early, inside a free step"
+
+
+def simulate_read(deck, bench, plain_deck):
+    """Run a stepped read and return the deck that gave its edges. A read whose trip came inside
+    a free step is rerun on the deck that plain_deck() writes, which caps the step at 20 ns
+    throughout, because the stepped deck can't tell such an edge from a numerical one."""
+    try:
+        read_figures(simulate(deck, bench), ["period_us"])
+        return deck
+    except BenchError:
+        log = deck.with_suffix(".log")
+        if not (log.exists() and EARLY_EDGE in log.read_text()):
+            raise
+    print(f"{bench}: {deck.stem} tripped early inside a free step, rerunning on the plain deck", flush=True)
+    plain = plain_deck()
+    read_figures(simulate(plain, bench), ["period_us"])
+    return plain
 
 
 def read_edges(path, vdd):

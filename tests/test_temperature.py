@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from girth import oscillator
 from girth.figures import FigureError
 from girth.oscillator import (SEQUENCE, TRIMMED_GUARD, UNTRIMMED_GUARD, first_period_prediction,
                               oscillator_body, plain_body)
@@ -173,7 +174,7 @@ def fake_simulation(monkeypatch, tmp_path, first_log):
             raise bench.BenchError(f"ngspice failed on {deck.name}")
         return "period_us = 8.0\n"
 
-    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(oscillator, "simulate", simulate)
     monkeypatch.setattr(bench, "write_deck", lambda workdir, name, temperature, body: tmp_path / f"{name}.sp")
     monkeypatch.setattr(bench, "read_edges", lambda path, vdd: [100e-6 + 8e-6 * k for k in range(12)])
     monkeypatch.setattr(bench, "count_window", lambda edges, sequence, measured: type(

@@ -1,0 +1,49 @@
+# Stepped reads that fall back to the plain deck
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from girth import oscillator  # noqa: E402
+from girth.spice import BenchError  # noqa: E402
+
+
+def fake_simulate(failures):
+    """simulate() that fails for the decks named in failures with their log text."""
+    def simulate(deck, bench):
+        if deck.stem in failures:
+            deck.with_suffix(".log").write_text(failures[deck.stem])
+            raise BenchError(f"ngspice failed on {deck.name}")
+        return "period_us = 8.0\n"
+    return simulate
+
+
+def test_stepped_read_kept(tmp_path, monkeypatch):
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate({}))
+    deck = tmp_path / "read.sp"
+    assert oscillator.simulate_read(deck, "bench", lambda: pytest.fail("plain deck written")) == deck
+
+
+def test_early_trip_reruns_plain(tmp_path, monkeypatch, capsys):
+    text = f"error: an osc edge came more than 0.35 {oscillator.EARLY_EDGE}\n"
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate({"read": text}))
+    plain = tmp_path / "read_plain.sp"
+    assert oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: plain) == plain
+    assert "rerunning on the plain deck" in capsys.readouterr().out
+
+
+def test_other_failure_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate({"read": "error: osc stopped after 3 edges\n"}))
+    with pytest.raises(BenchError):
+        oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: tmp_path / "read_plain.sp")
+
+
+def test_plain_failure_raises(tmp_path, monkeypatch):
+    text = f"error: {oscillator.EARLY_EDGE}\n"
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate({"read": text, "read_plain": "error\n"}))
+    with pytest.raises(BenchError):
+        oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: tmp_path / "read_plain.sp")
