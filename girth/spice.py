@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,12 +46,25 @@ def link_logic(workdir):
     if not VVP.is_file():
         raise BenchError(f"{VVP} is missing; run make cosim")
     link = Path(workdir) / "girth_ctrl.vvp"
-    if not link.exists():
+    try:
         link.symlink_to(VVP)
+    except FileExistsError:
+        pass
 
     # ngspice lower-cases sim_args, so the image is named relative to the run folder
     text = COSIM.read_text().replace("$ROOT/build/cosim/girth_ctrl.vvp", "girth_ctrl.vvp")
-    (Path(workdir) / "ctrl_cosim.sp").write_text(text)
+    write_shared(Path(workdir) / "ctrl_cosim.sp", text)
+
+
+def write_shared(path, text):
+    """Write an include that decks running beside each other read. An unchanged file is left
+    alone, and a new one replaces the old in one step, so that no ngspice reads it half written."""
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return
+    partial = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def write_deck(workdir, name, temperature, body):
@@ -63,7 +77,7 @@ def write_deck(workdir, name, temperature, body):
     analog, count = re.subn(r"^\.include\s+girth_core\.spice\s*$", "", analog, flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{ANALOG} does not include girth_core.spice once")
-    (workdir / "girth_analog.spice").write_text(analog)
+    write_shared(workdir / "girth_analog.spice", analog)
     deck.write_text(f"* GIRTH {name}\n{header_at(temperature)}\n"
                     f".include {environment('SIGNOFF_NETLIST')}\n"
                     f".include {workdir / 'girth_analog.spice'}\n"

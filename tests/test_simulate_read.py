@@ -47,3 +47,15 @@ def test_plain_failure_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(oscillator, "simulate", fake_simulate({"read": text, "read_plain": "error\n"}))
     with pytest.raises(BenchError):
         oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: tmp_path / "read_plain.sp")
+
+
+def test_shared_include_written_once(tmp_path):
+    from girth.spice import write_shared
+    path = tmp_path / "girth_analog.spice"
+    write_shared(path, "* one\n")
+    stamp = path.stat().st_mtime_ns
+    write_shared(path, "* one\n")
+    assert path.stat().st_mtime_ns == stamp
+    write_shared(path, "* two\n")
+    assert path.read_text() == "* two\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["girth_analog.spice"]

@@ -1,0 +1,352 @@
+GIRTH temperature and process monitor
+=====================================
+
+GIRTH is a die temperature monitor for SKY130, delivered as a hard macro with its control logic.
+After a one-point trim at 27 °C it reads the die temperature within ±3.0 °C from 0 to 70 °C, and
+a conversion, wake-up included, takes about 0.4 ms. The analog part draws about 1.7 µA from a
+1.62 to 1.98 V supply while it converts and about 1 nA in power-down.
+
+Design
+------
+
+A self-biased current reference built from two self-cascode MOSFETs (SCMs) and an OTA sets a
+current that follows the specific current of nfet_01v8. A 5-bit trimmed copy of that current
+charges a MIM ramp capacitor, and an untrimmed copy biases a diode-connected pnp_05v5. A two-stage
+comparator trips when the ramp reaches the pnp's emitter-base voltage, a one-shot resets the ramp
+and a toggle flip-flop turns each trip into one edge of osc. The trip interval is
+
+.. math::
+
+   T = \frac{C_\mathrm{ramp} V_\mathrm{EB}}{(K_0 + w) I_u} + t_d
+
+where w is the trim word, K0 is the fixed part of the ramp mirror in units I_u of the trim bits,
+and t_d is the comparator and reset delay. V_EB falls by about 2 mV/K while the reference current
+rises, so T falls by about 0.4 %/K. The control logic, girth_ctrl, counts the 8 MHz clock over 32
+trips, so the code is 2048 at 27 °C after trim and falls by about 9.5 codes a kelvin.
+
+::
+
+   en ──► start-up ──► reference core: SCMs, OTA, mirrors ──► trim mirror (trim[4:0]) ──► ramp
+                                                         └──► pnp_ref ──► V_EB
+   ramp ──► comparator ──► trip ──► one-shot, toggle ──► osc ──► girth_ctrl ──► code[12:0]
+
+The reference core (both SCM arrays, the OTA and the mirrors with the trim array) is drawn as one
+common-centroid array, and every other block is placed beside it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA, VSSA
+     - supply
+     - Analog supply, 1.62 to 1.98 V
+   * - VDDD, VSSD
+     - supply
+     - Logic supply, the same range
+   * - clk
+     - input
+     - 8 MHz conversion clock. It must run from a few cycles before start rises until done rises.
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. Release it with start low.
+   * - start
+     - input
+     - A rising edge starts one conversion. It is ignored while busy is high.
+   * - trim[4:0]
+     - input
+     - Ramp trim word, held static during a conversion
+   * - code[12:0]
+     - output
+     - Clock count over 32 trips, held until the next start. A watchdog end writes 8191.
+   * - busy
+     - output
+     - High from the third clock edge after start until done rises
+   * - done
+     - output
+     - High once a conversion has ended, cleared by the next start
+   * - error
+     - output
+     - High with done when a watchdog ended the conversion or the count left 1024 to 8190
+
+start is synchronised on clk, so done still shows the previous conversion for three clock edges
+after start rises, and busy rises on the edge that clears done. Wait for busy high, or done low,
+before you poll done. girth_ctrl gates its own clock with the kit's integrated clock-gate cell, so
+the logic is quiet between conversions.
+
+Conversion
+----------
+
+A conversion runs these steps on the clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Step
+     - Clock cycles
+     - What happens
+   * - start synchroniser
+     - 3
+     - busy rises and done falls
+   * - wake
+     - 800 (100 µs)
+     - en is high, and the reference and the pnp bias settle
+   * - first trip
+     - about 70
+     - osc_en releases the ramp, and the first osc edge is discarded
+   * - count
+     - about 2048 at 27 °C
+     - the clock is counted over the next 32 osc edges
+   * - end
+     - 3
+     - done rises with code and error, and en and osc_en fall
+
+Two watchdogs end a conversion with error and code 8191: more than 256 cycles between two osc
+edges, or 4000 cycles after osc_en. The counter saturates at 8191.
+
+Trim and temperature reading
+----------------------------
+
+Trim each part once, at a known tester temperature T0 between 0 and 70 °C.
+
+1. Convert with trim word 16 and read the code c.
+2. Call ``girth.trim.find_trim(c, 16, T0, characteristic)``. It returns the word w1 and the residual
+   code that w1 leaves.
+3. Store w1 and the residual in the part's fuses or in the host's memory, and drive trim[4:0] with
+   w1 from then on.
+4. Convert a later code r to temperature with ``girth.trim.read_temperature(r, trim,
+   characteristic)``.
+
+The procedure models the code as c(w) = a/(K0 + w) + b, where b is the part of the period that the
+trim does not scale. One characteristic, fitted at tt and kept in girth/characteristic.json, maps
+codes to temperature. Codes with error set, codes outside 1024 to 8190, words outside 0 to 31 and
+tester temperatures outside 0 to 70 °C are refused.
+
+An example, from the temperature bench at tt in the sign-off run of commit ccafcbf (2026-12-25):
+
+.. code-block:: python
+
+   from girth.trim import Characteristic, find_trim, read_temperature
+
+   characteristic = Characteristic.load("girth/characteristic.json")
+   trim = find_trim(2153, 16, 27.0, characteristic)   # word 16 reads 2153 at 27.0 °C
+   trim.word                                          # 19, with a residual of 5.98 codes
+   read_temperature(1665, trim, characteristic)     # 70.05 °C, read at 70 °C
+
+The untrimmed spread is large, because the reference current, the ramp capacitor and V_EB all move
+with process. With word 16 at 27 °C the three corners read as follows (temperature bench, sign-off
+run of commit ccafcbf (2026-12-25)).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code at 27 °C, word 16
+     - Untrimmed reading
+     - Trim word
+   * - tt, 1.8 V
+     - 2153
+     - 16.1 °C
+     - 19
+   * - ss, 1.62 V
+     - 2488
+     - −16.6 °C
+     - 29
+   * - ff, 1.98 V
+     - 1843
+     - 49.1 °C
+     - 10
+
+Over the 20 mismatch samples at tt the trim words were 17 to 24. The real-number model with a
+spread of 50 parts at each corner (described under Real-number model) needed words 15 to 24 at tt,
+25 to 31 at ss and 6 to 14 at ff, and 11 of the 50 slow parts needed a word above 31, which the
+procedure refuses. The slow corner has little trim range left upward.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the sign-off run inside the clean-clone CI run of commit ccafcbf (2026-12-25). The corners
+are tt at 27 °C and 1.8 V, ss at 0 °C and 1.62 V with high resistors and capacitors, and ff at
+70 °C and 1.98 V with low resistors and capacitors. The reference core is simulated from its
+extracted layout and every other block from its schematic with estimated wire loads, so the figures
+marked "extracted core" hold the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 18 14 16
+
+   * - Parameter
+     - Conditions
+     - Value
+     - Limit
+     - From
+   * - Temperature error after trim, 0 to 70 °C
+     - each corner
+     - 0.42 °C (ss)
+     - ±3.0 °C
+     - transistor periods, extracted core
+   * - Temperature error after trim, 0 to 70 °C
+     - 20 mismatch samples at tt
+     - 2.43 °C (sample 18), mean 1.24 °C
+     - ±3.0 °C
+     - transistor periods, extracted core
+   * - Conversion time, wake included
+     - 0, 27 and 70 °C, each corner
+     - 397.9 to 400.6 µs
+     - 500 µs
+     - whole circuit with co-simulated logic, extracted core
+   * - Code at 27 °C after trim
+     - tt
+     - 2054
+     - 2007 to 2089
+     - whole circuit, extracted core
+   * - Code monotonic in temperature
+     - 0, 27 and 70 °C, each corner
+     - yes
+     - yes
+     - whole circuit, extracted core
+   * - Wake-up, enable to reference within 1 %
+     - each corner
+     - 38.2 to 53.2 µs
+     - 100 µs
+     - extracted core
+   * - Period line sensitivity, 1.62 to 1.98 V
+     - each corner
+     - 0.015 to 0.080 %/V
+     - 0.5 %/V
+     - extracted core
+   * - Analog active power
+     - tt, 1.8 V, 27 °C
+     - 3.12 µW
+     - 5 µW
+     - extracted core
+   * - Analog power-down current
+     - ff, 1.98 V, 70 °C, after a conversion
+     - 1.29 nA
+     - 50 nA
+     - extracted core
+   * - OTA loop phase margin
+     - each corner
+     - 54.3 to 62.9°
+     - 45°
+     - extracted core
+   * - Start-up settling, 10 µs supply ramp
+     - each corner
+     - 48.7 to 67.8 µs
+     - 100 µs
+     - extracted core
+   * - Start-up settling, 1 ms supply ramp
+     - each corner
+     - 0 to 25.5 µs
+     - 100 µs
+     - extracted core
+   * - Recovery from a supply dip
+     - each corner
+     - 49.2 to 74.9 µs
+     - 100 µs (the project's own row)
+     - extracted core
+   * - Model period against transistors
+     - 0, 27 and 70 °C, each corner
+     - 0.092 % worst
+     - 0.5 %
+     - model against extracted core
+   * - Logic: setup slack
+     - slow and fast Liberty, 5 % derate
+     - 11.22 ns, 11.96 ns
+     - ≥ 0
+     - routed flow
+   * - Logic: hold slack
+     - slow and fast Liberty, 5 % derate
+     - 0.627 ns, 0.156 ns
+     - ≥ 0
+     - routed flow
+
+Typical curves
+--------------
+
+The plots are drawn by ``make datasheet-plots`` (tools/datasheet_plots.py) from the bench folders
+of the same sign-off run.
+
+.. figure:: code_temperature.png
+
+   Code against temperature after the 27 °C trim, at each corner
+
+.. figure:: error_temperature.png
+
+   Error after trim at each corner and for the 20 mismatch samples at tt, with the ±3.0 °C limit
+
+.. figure:: period_supply.png
+
+   Oscillator period at word 16 against VDDA
+
+.. figure:: wake.png
+
+   pnp_ref bias current after en rises, at each corner
+
+Layout
+------
+
+The reference core measures 226.2 µm by 235.6 µm (53 471 µm²). It is drawn by
+layout/girth_core.tcl in Magic as one common-centroid array, with dummies at its edges and guard
+rings, and every port is labelled on metal. It passes the kit's DRC with no error and matches its
+schematic in LVS.
+
+.. figure:: girth_core_layout.png
+
+   girth_core, drawn by ``make layout-png``
+
+Control logic
+-------------
+
+girth_ctrl goes through the stock OpenROAD flow on sky130_fd_sc_hd with ``make flow``. Timing is
+checked at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners with a 5 %
+derate and the 8 MHz clock, and the enable of the clock-gate cell is timed against its clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - setup slack
+     - 11.221 ns
+     - 11.964 ns
+   * - hold slack
+     - 0.627 ns
+     - 0.156 ns
+
+The routed block holds 355 cells besides fill and taps, in a design area of 4139 µm², with no
+routing, antenna or DRC violation.
+
+start and osc are asynchronous inputs with two-flop synchronisers, and rst_n is an asynchronous
+reset, so none of them has a hold check against clk.
+
+Real-number model
+-----------------
+
+model/girth_analog.sv models girth_analog for system simulation in Icarus. It has the same pins,
+and you set only TEMPERATURE_C to get a typical part at that temperature. doc/model.rst gives its
+equations and parameters. Against the transistor oscillator at word 16 its period is within
+0.092 % at 0, 27 and 70 °C at every corner (limit 0.5 %).
+
+Limitations
+-----------
+
+These figures of the same sign-off run miss the project's stretch goals, which gate nothing.
+
+- Wake-up takes 53.2 µs at ss against a 30 µs goal.
+- Three of the 20 mismatch samples read more than 2.0 °C off after trim (worst 2.43 °C).
+- The comparator delay changes by up to 9.86 ns/V over the supply at tt, 70 °C, against a 4 ns/V
+  goal, and the ramp starts up to 0.136 mV above ground against 0.1 mV. The benches resolve a delay
+  change to about 5 ns/V and a ramp start to about 0.05 mV, so these figures scatter.
+
+At the crossing of the fast corner, 70 °C and 1.62 V, a supply dip to 0.6 V that returns over 50 µs
+recovered in 104.8 µs (``make crossings``, 2026-12-24). After such a dip, allow 110 µs before you
+start a conversion. At the slow corner the trim has little range left upward, and a part whose
+reference runs more than about 2 % below the slow corner can't be trimmed.
