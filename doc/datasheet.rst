@@ -128,7 +128,7 @@ trim does not scale. One characteristic, fitted at tt and kept in girth/characte
 codes to temperature. Codes with error set, codes outside 1024 to 8190, words outside 0 to 31 and
 tester temperatures outside 0 to 70 °C are refused.
 
-An example, from the temperature bench at tt in the sign-off run of commit ccafcbf (2026-12-25):
+An example, from the temperature bench at tt in the sign-off run of commit af06ffc (2026-12-25), run on all eight cores:
 
 .. code-block:: python
 
@@ -141,7 +141,7 @@ An example, from the temperature bench at tt in the sign-off run of commit ccafc
 
 The untrimmed spread is large, because the reference current, the ramp capacitor and V_EB all move
 with process. With word 16 at 27 °C the three corners read as follows (temperature bench, sign-off
-run of commit ccafcbf (2026-12-25)).
+run of commit af06ffc (2026-12-25), run on all eight cores).
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ procedure refuses. The slow corner has little trim range left upward.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run inside the clean-clone CI run of commit ccafcbf (2026-12-25). The corners
+Every figure below comes from the sign-off run inside the clean-clone CI run of commit af06ffc (2026-12-25), run on all eight cores. The corners
 are tt at 27 °C and 1.8 V, ss at 0 °C and 1.62 V with high resistors and capacitors, and ff at
 70 °C and 1.98 V with low resistors and capacitors. The reference core is simulated from its
 extracted layout and every other block from its schematic with estimated wire loads, so the figures

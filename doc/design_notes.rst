@@ -364,6 +364,14 @@ A log line taken for an ngspice error
    value, because the check for an ngspice error matched any line that began with the word. The check
    now matches ``error:`` only, as ngspice writes its errors, besides the exit code.
 
+Includes rewritten under a running deck
+   The command benches write girth_analog.spice and ctrl_cosim.sp beside their decks before every
+   run, and two reads run at a time. In the eight-core CI run of commit ccafcbf (2026-12-25) the
+   ff read at 0 °C stopped with "unknown subckt girth_analog", because the next read was rewriting
+   that file while ngspice parsed it, and temp_error got no value at ff. The earlier runs had never
+   met it. A shared include is now written only when its text changes, and then through a new file
+   that replaces the old one in one step.
+
 Supply decks at the ends of the range
    The line and comparator decks ran at the corner's own supply, then at 1.62 and at 1.98 V. The
    slow and fast corners sit at 1.62 and 1.98 V, so one of the three runs repeated the first. Those
@@ -619,7 +627,11 @@ A model fault that the model follows
    C_ramp from the same netlist, so model_period stays met: in a patched copy at ss it read 0.005 to
    0.109 % over 0, 27 and 70 °C, while the blocks deck gave 1.021 pF against 1.620 pF without the
    slip. The project's row model_ramp_capacitance (1.2 to 1.7 pF, 1.282 pF at ff and 1.620 pF at ss
-   without the slip) catches it. At ff the patched bench stopped at the oscillator deck's first-edge
-   guard, because the first edge came more than 0.35 of the predicted period early, so the row got
-   no value there, which fails it as well (``signoff sim signoff/girth.toml model`` at ss and ff in
-   the patched copy, 2026-12-25).
+   without the slip) catches it. At ff the patched bench first stopped at the oscillator deck's
+   first-edge guard, because the first edge came more than 0.35 of the predicted period early
+   (``signoff sim signoff/girth.toml model`` at ss and ff in the patched copy, 2026-12-25). A row
+   with no value is an error, not a failure, so the fault check of the CI run of commit 9c7761c
+   failed with "no item went from pass to fail". The model bench now rereads such a window on the
+   plain deck, as the temperature bench does, through one helper in girth/oscillator.py, and the
+   patched copy then read 0.808 pF at ff, 27 and 70 °C, with model_period met at 0.025 and 0.110 %.
+   The capacitance row is judged on model_period's 27 °C runs, so it adds no run of its own.

@@ -27,13 +27,16 @@ ramp trim word, and one fixed characteristic maps codes to temperature.
 
 ## Results
 
-The figures come from the sign-off runs inside the clean-clone CI run of commit b4c44d7 on
-2026-12-25: `bash .ci/run` with an empty HOME, held to two cores of the development machine with
-`taskset -c 0,1` as on a 2-core CI machine. It passed; signoff/girth.toml ended in SIGNOFF OPEN with
-only pending rows unmet, and signoff/girth_core.toml in SIGNOFF PASS. girth_core is simulated from
-its extraction and every other block from its schematic with estimated wire loads, although
-signoff labels each row "schematic" because the other blocks are. Corners are tt_027C_1v80,
-ss_000C_1v62 (high res and cap) and ff_070C_1v98 (low res and cap).
+The figures come from the sign-off runs inside the clean-clone CI run of commit af06ffc on
+2026-12-25: `bash .ci/run` with an empty HOME on all eight cores of the development machine. It
+passed, and both signoff/girth.toml and signoff/girth_core.toml ended in SIGNOFF PASS. A CI run of
+commit 9c7761c held to two cores with `taskset -c 0,1`, as on a 2-core CI machine, gave the same
+figure for every row, and its bench CPU times are in the last section. That run failed its faults
+check, and an eight-core run of commit ccafcbf failed temp_error at ff; the design notes give both
+causes and fixes. girth_core is simulated from its extraction and every other block from its
+schematic with estimated wire loads, although signoff labels each row "schematic" because the other
+blocks are. Corners are tt_027C_1v80, ss_000C_1v62 (high res and cap) and ff_070C_1v98 (low res and
+cap). doc/datasheet.rst gives the same figures as a user guide.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -46,17 +49,21 @@ ss_000C_1v62 (high res and cap) and ff_070C_1v98 (low res and cap).
 | conversion_monotonic | 1 | 1 | all three | conversion | met |
 | wake_time | ≤ 100 µs | 53.2 µs | ss | wake | met |
 | wake_time_stretch | ≤ 30 µs | 53.2 µs | ss | wake | missed (38.2 µs is the least) |
-| line_sensitivity | ≤ 0.5 %/V | 0.080 %/V | ff | line | met (0.061 tt, 0.016 ss) |
+| line_sensitivity | ≤ 0.5 %/V | 0.080 %/V | ff | line | met (0.061 tt, 0.015 ss) |
 | active_power | ≤ 5 µW | 3.12 µW | tt | power | met |
 | powerdown_current | ≤ 50 nA | 1.29 nA | ff | powerdown | met, after a conversion |
 | ota_loop_phase_margin | ≥ 45° | 54.3° | ff | loop | met (59.4° tt, 62.9° ss) |
-| startup_fast_ramp | ≤ 100 µs | 67.9 µs | ss | startup_fast | met |
+| startup_fast_ramp | ≤ 100 µs | 67.8 µs | ss | startup_fast | met |
 | startup_slow_ramp | ≤ 100 µs | 25.5 µs | ss | startup_slow | met |
+| model_period | ≤ 0.5 % | 0.092 % | ff, 27 °C | model | met at 0, 27 and 70 °C at every corner (model against transistors) |
+| logic_bench | 0 | 0 | RTL | logic | met, around the real-number model |
 | logic_reset | 0 | 0 | RTL | logic | met |
-| model_period, logic_bench, flow rows | | | | | pending, issue of the model and the flow |
+| flow_violations | 0 | 0 | flow | flow | met |
+| flow_setup_slow, flow_setup_fast | ≥ 0 ns | 11.221 ns, 11.964 ns | flow | flow | met |
+| flow_hold_slow, flow_hold_fast | ≥ 0 ns | 0.627 ns, 0.156 ns | flow | flow | met |
 
-The drawn core's own configuration (signoff/girth_core.toml) ended in SIGNOFF PASS in the same CI
-run: DRC clean, LVS match, capacitance-only extraction, core_loop_phase_margin met, and its three
+The drawn core's own configuration (signoff/girth_core.toml) ended in SIGNOFF PASS in the run of
+af06ffc: DRC clean, LVS match, capacitance-only extraction, core_loop_phase_margin met, and its three
 faults caught.
 
 The project's own rows in signoff/girth.toml hold the design's own targets.
@@ -69,12 +76,18 @@ The project's own rows in signoff/girth.toml hold the design's own targets.
 | supply_dip_recovery | ≤ 100 µs | 74.9 µs | ss | supply_dip | met (68.3 tt, 49.2 ff) |
 | conversion_trim_word | 0 to 31 | 29 | ss | conversion | met (19 tt, 10 ff) |
 | temperature_window | ≤ 1 code | 0.33 | ss, ff | temperature | met |
+| model_ramp_capacitance | 1.2 to 1.7 pF | 1.283 pF, 1.620 pF | ff, ss | model | met (1.446 pF tt) |
 | logic_rtl_bench | 0 | 0 | RTL | logic | met |
 | comparator_delay_low_supply | ≤ 200 ns | 169.0 ns | ss, 70 °C | comparator | met (stretch) |
 | comparator_delay_high_supply | ≤ 200 ns | 167.9 ns | ss, 70 °C | comparator | met (stretch) |
 | comparator_delay_supply_change | ≤ 4 ns/V | 9.86 ns/V | tt, 70 °C | comparator | missed (stretch), 2.5 to 3.1 ns/V at ss and ff; below the deck's resolution, see the design notes |
 | ramp_start_low_supply | ≤ 0.1 mV | 0.136 mV | tt | line | missed (stretch), 0.116 and 0.117 mV at ff and ss; scatters by about 0.05 mV with the solver's steps |
 | ramp_start_high_supply | ≤ 0.1 mV | 0.107 mV | tt | line | missed (stretch), 0.051 and 0.068 mV at ss and ff; scatters as above |
+
+The planted faults of signoff/girth.toml, all caught in the run of af06ffc, are mi_lift_on_power_down (caught by powerdown_current),
+trip_count_fencepost in girth_ctrl (caught by logic_bench) and ramp_mim_short, a ramp MIM drawn
+16.1 µm long instead of 26.1 µm, which the model follows and model_ramp_capacitance catches.
+
 
 ### Temperature after trim
 
@@ -128,6 +141,70 @@ dip with a slow supply return recovered in 104.8 µs (the other dips took 36.9 t
 stands in signoff/pending. The comparator's delay change is a stretch row, missed at the slow
 corner's 70 °C and at fast and hot with a low supply. wake_time's stretch row (30 µs) is missed
 everywhere.
+
+## Real-number model
+
+model/girth_analog.sv is a real-number SystemVerilog model of girth_analog for Icarus, with the
+pins of the SPICE subcircuit. Its period is T = C_ramp·V_EB/((K0 + w)·I_u) + t_c + t_r, with
+temperature laws for each term, and doc/model.rst describes its parameters and how to use it. Its
+default parameter set (model/girth_analog_tt.svh) and the sets of the other corners
+(model/corners) are generated by `make model-parameters` from the same blocks deck that the model
+bench runs.
+
+In CI the model bench runs that blocks deck at the corner and temperature it is given, writes the
+parameters, runs the model in Icarus and compares its period with the transistor oscillator at
+word 16 over four periods after a cold enable. girth_core comes from its extraction in both.
+
+`make model-records` uses the model for what is too long for CI (run of 2026-12-25 on commit
+9c7761c, build/model-records.txt).
+
+| Record | tt | ss | ff |
+|---|---|---|---|
+| trim word from word 16 at 27 °C | 19 | 29 | 10 |
+| largest error after trim, 0 to 70 °C | 0.32 °C | 0.39 °C | 0.17 °C |
+| reading error at −40 °C | +2.29 °C | +0.99 °C | +2.17 °C |
+| reading error at 125 °C | −0.44 °C | −1.71 °C | outside the characteristic |
+| code falls with temperature (−40 to 125 °C) and with every word | yes | yes | yes |
+| code at 27 °C, word 0 and word 31, against word 16 | +34.9 %, −19.4 % | +34.8 %, −19.4 % | +35.0 %, −19.5 % |
+| 50 spread parts: trim words | 15 to 24 | 25 to 31 | 6 to 14 |
+| 50 spread parts: worst error after trim, 0 to 70 °C | 2.11 °C | 2.29 °C | 2.33 °C |
+| 50 spread parts refused by the trim procedure | 0 | 11 | 0 |
+
+Each spread part scales I_u by a normal factor of σ 3 % (sized from the trim words 17 to 24 of the
+mismatch samples), C_ramp by σ 1 % and t_c by σ 5 %, shifts V_EB by σ 2 mV and tilts I_u's
+temperature coefficient by σ 1e-4 /K, from a fixed seed. At ss 11 parts needed a word above 31,
+because the slow corner already trims to word 29; the item stands in signoff/pending
+(`trim_range_slow`). At ff a 125 °C code falls outside the characteristic's inversion window of −40
+to 125 °C. The slow set's −40 °C figures are an extrapolation of its laws, because the reference
+had not settled at −40 °C when its reads began.
+
+## Control logic
+
+girth_ctrl (rtl/girth_ctrl.sv) gates its clock with the kit's integrated clock-gate cell,
+sky130_fd_sc_hd__dlclkp_1, and simulations compile a behavioural model of that cell
+(rtl/sim). The logic bench runs three testbenches in Icarus:
+
+| Testbench | Figure | What it checks |
+|---|---|---|
+| tests/logic/girth_model_tb.sv | logic.failures (logic_bench) | girth_ctrl around three real-number models at 0, 27 and 70 °C: codes against the osc period the testbench measures, both watchdogs, the stale done, start while busy, reset in the wake and in the count, and a clock stopped at either level |
+| tests/logic/girth_ctrl_tb.sv | logic.rtl_failures (logic_rtl_bench) | girth_ctrl around a stand-in oscillator with exact periods: exact codes, the limits of the code window and of both watchdogs |
+| tests/logic/girth_ctrl_reset_tb.sv | logic.unknown_outputs (logic_reset) | no unknown output after reset |
+
+`make flow` (benches/flow.py, the flow bench of CI) takes girth_ctrl through the stock OpenROAD
+flow on sky130_fd_sc_hd from source, with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty
+corners, a 5 % derate and the 8 MHz clock, and then times the routed block with its parasitics one
+corner at a time.
+
+| Figure | Value |
+|---|---|
+| violations (detailed routing, antenna, KLayout DRC) | 0 |
+| cells, besides fill and taps | 355 |
+| design area | 4139 µm² (53 % of the core) |
+| setup slack, slow and fast | 11.221 ns, 11.964 ns |
+| hold slack, slow and fast | 0.627 ns, 0.156 ns |
+
+The worst setup path is the 12.5 ns bound on the asynchronous reset, and the worst hold path lies
+between the two stages of the start synchroniser.
 
 ## Layout
 
@@ -226,36 +303,43 @@ Other targets:
 
 ## Bench CPU time
 
-The CPU time of each bench comes from the CI run of the Results, on a clean clone of commit b4c44d7
-with an empty HOME, held to two cores with `taskset -c 0,1` (2026-12-25), so that signoff, which
-takes the cores it may use, ran two benches at a time. `python3
-tools/bench_cpu.py watch FILE PID` sampled every simulator and layout process every 2 s while
-`bash .ci/run` ran, and `sum FILE` added each process's last CPU time under its bench, over all
-corners and samples. The sampler also saw 30.2 CPU-minutes of development runs outside that CI run
-on the other cores; they are left out below.
+The CPU time of each bench comes from the two-core CI run of the Results, on a clean clone of commit 9c7761c
+with an empty HOME, held to two cores with `taskset -c 0,1` (2026-12-25), so that signoff ran two
+benches at a time. `python3 tools/bench_cpu.py watch FILE PID` sampled every simulator, layout and
+flow process every 2 s while `bash .ci/run` ran, and `sum FILE` added each process's last CPU time
+under its bench, over all corners and samples. Nothing else ran on the machine's other cores
+beyond short standalone checks.
 
-| Bench | CPU-minutes, all corners and samples |
-|---|---|
-| conversion (3 corners, a trim read and 3 whole-circuit conversions each) | 76.3 |
-| temperature (3 corners and 20 mismatch samples at tt) | 46.7 |
-| line (3 corners, 3 runs each) | 14.2 |
-| comparator (3 corners at 0 and 70 °C) | 9.2 |
-| supply_dip | 7.2 |
-| girth_core: core_loop, DRC, LVS, extraction and faults | 4.0 |
-| loop | 3.4 |
-| startup_slow | 3.2 |
-| startup_fast | 3.0 |
-| power (tt) | 1.6 |
-| powerdown (ff) | 1.0 |
-| faults of signoff/girth.toml | 0.9 |
-| wake | 0.8 |
-| logic | below 0.1 |
+| Bench | CPU-minutes, all corners and samples | Plan's share |
+|---|---|---|
+| conversion (3 corners, a trim read and 3 whole-circuit conversions each) | 59.4 | 30 |
+| temperature (3 corners and 20 mismatch samples at tt) | 55.3 | 60 |
+| model (9 runs for model_period and 3 for model_ramp_capacitance) | 13.5 | 10 |
+| line (3 corners; the slow and fast corners take their first run as an end of the range) | 11.8 | 30 for these decks |
+| comparator (3 corners at 0 and 70 °C, the same) | 9.7 | |
+| supply_dip | 7.5 | |
+| loop | 4.5 | |
+| startup_slow | 3.6 | |
+| startup_fast | 2.0 | |
+| power (tt) | 1.9 | |
+| powerdown (ff) | 1.4 | |
+| wake | 1.0 | |
+| faults of signoff/girth.toml | 4.4 | 5 |
+| flow (OpenROAD and Yosys) | 2.2 | 10 for flow, logic, pytest and netlists |
+| logic, pytest and the co-simulation image (Icarus) | 0.5 | |
+| girth_core: core_loop, DRC, LVS, extraction and faults | below 0.1 as sampled | 5 |
 
-The whole of `bash .ci/run` took 89.8 minutes of wall time and 176.0 CPU-minutes on the two cores
-(user 10 422 s and system 135 s, from `/usr/bin/time`), against 333 CPU-minutes on eight cores in
-the CI run of commit 8dea0a4 (2026-12-24). It finishes inside the 120 minutes of a 2-core machine,
-but it is over the 135 CPU-minutes that this stage of the plan allows and over the 150 of the
-whole, so the item stays in signoff/pending (`cpu_budget`). The conversions are the largest share,
-76 CPU-minutes against a planned 30: a whole-circuit conversion still needs about 30 000 time
-points and five Newton iterations a point, because girth_ctrl senses every clock edge through a
-bridge (see the design notes). The temperature bench came to 47 CPU-minutes against a planned 60.
+The two-core run of `bash .ci/run` took 92.4 minutes of wall time and 184.0 CPU-minutes (user
+10 872 s and system 167 s, from `/usr/bin/time`), and it stopped before signoff/girth_core.toml,
+which took 4.0 CPU-minutes in the run of b4c44d7. The eight-core run of commit af06ffc, which ran
+everything, took 22.5 minutes of wall time and 147.4 CPU-minutes (user 8 669 s and system 175 s).
+The first is over the 150 CPU-minutes of the plan and the second just inside it.
+
+The gap is the machine's speed, not the work. Over the 95 temperature reads that the two-core run
+and the run of b4c44d7 made with unchanged decks, each read took 1.25 times the CPU time of the
+earlier run on average, and a fixed 40 µs standalone deck took 23.2 s of analysis during the
+two-core run against 20.0 s earlier in the day. The conversions fell from 76.3 to 59.4 CPU-minutes
+even so, because the conversion deck now lifts XSPICE's step limit on code-model inputs, which had
+cost about ten Newton iterations for every sensed clock edge, and the line, comparator and fast
+start-up decks run less (see the design notes). Since the margin to 150 is smaller than that
+variation, the item stays in signoff/pending (`cpu_budget`).
