@@ -10,9 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from girth.spice import BenchError  # noqa: E402
+from girth.spice import CONTROL_SOURCES, BenchError  # noqa: E402
 
-RTL = [ROOT / "rtl" / "girth_ctrl.sv", ROOT / "rtl" / "sim" / "sky130_fd_sc_hd__dlclkp_1.sv"]
+RTL = CONTROL_SOURCES
 BENCH = ROOT / "tests" / "logic" / "girth_ctrl_tb.sv"
 RESET_BENCH = ROOT / "tests" / "logic" / "girth_ctrl_reset_tb.sv"
 MODEL = ROOT / "model" / "girth_analog.sv"

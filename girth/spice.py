@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "cells" / "girth_analog.spice"
 COSIM = ROOT / "benches" / "include" / "ctrl_cosim.sp"
 VVP = ROOT / "build" / "cosim" / "girth_ctrl.vvp"
+# girth_ctrl and the behavioural model of its clock-gate cell, as every simulation compiles them
+CONTROL_SOURCES = [ROOT / "rtl" / "girth_ctrl.sv", ROOT / "rtl" / "sim" / "sky130_fd_sc_hd__dlclkp_1.sv"]
 
 
 class BenchError(RuntimeError):

@@ -16,9 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from girth import model  # noqa: E402
+from girth.spice import CONTROL_SOURCES  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
 
-RTL = [ROOT / "rtl" / "girth_ctrl.sv", ROOT / "rtl" / "sim" / "sky130_fd_sc_hd__dlclkp_1.sv"]
+RTL = CONTROL_SOURCES
 SETS = ROOT / "model" / "corners"
 CHARACTERISTIC = ROOT / "girth" / "characteristic.json"
 CORNERS = ("tt_027C_1v80", "ss_000C_1v62", "ff_070C_1v98")

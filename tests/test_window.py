@@ -9,11 +9,12 @@ import numpy as np
 import pytest
 
 from girth.oscillator import read_edges
+from girth.spice import CONTROL_SOURCES
 from girth.window import (CLOCK_EDGE, CODE_FULL, CONVERSION_CLOCK, TRIPS, Clock, WindowError, clock_source,
                           conversion_sequence, count_window, crossings)
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / "girth_ctrl.sv", ROOT / "rtl" / "sim" / "sky130_fd_sc_hd__dlclkp_1.sv"]
+RTL = CONTROL_SOURCES
 BENCH = ROOT / "tests" / "logic" / "window_tb.sv"
 CASES = ROOT / "tests" / "cases"
 SEQUENCE = conversion_sequence()
