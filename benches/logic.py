@@ -35,7 +35,7 @@ def simulate(bench, workdir, plusargs=(), models=()):
     for model in models:
         if not Path(model).is_file():
             raise BenchError(f"{os.path.relpath(model, ROOT)} is missing, so {Path(bench).name} can't run")
-    includes = [f"-I{Path(model).parent}" for model in models]
+    includes = [f"-I{BENCH.parent}"] + [f"-I{Path(model).parent}" for model in models]
     built = subprocess.run(["iverilog", "-g2012", "-Wall", *includes, "-o", str(image), *map(str, RTL),
                             *map(str, models), str(bench)],
                            capture_output=True, text=True, cwd=ROOT)

@@ -101,19 +101,7 @@ module girth_ctrl_tb;
         if (rst_n === 1'b1 && dut.busy !== 1'b1 && dut.start_request !== 1'b1)
             idle_gated_edges++;
 
-    function automatic void check(input bit condition, input string name);
-        checks++;
-        if (condition) begin
-            $display("  check %s: ok", name);
-        end else begin
-            failures++;
-            $display("  check %s: FAILED", name);
-        end
-    endfunction
-
-    function automatic bit enabled(input string name);
-        return selected == "all" || selected == name;
-    endfunction
+    `include "checks.svh"
 
     // run one conversion as a host that waits for busy before done
     task automatic convert(input real period_ns, input real phase_ns, input bit stalled,

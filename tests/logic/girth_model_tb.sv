@@ -203,19 +203,7 @@ module girth_model_tb;
             clk = ~clk;
     end
 
-    function automatic void check(input bit condition, input string name);
-        checks++;
-        if (condition) begin
-            $display("  check %s: ok", name);
-        end else begin
-            failures++;
-            $display("  check %s: FAILED", name);
-        end
-    endfunction
-
-    function automatic bit enabled(input string name);
-        return selected == "all" || selected == name;
-    endfunction
+    `include "checks.svh"
 
     function automatic bit all_busy();
         return cold.busy === 1'b1 && room.busy === 1'b1 && hot.busy === 1'b1;
