@@ -143,3 +143,30 @@ model-parameters: all
 # the model's records over temperature, trim words and a spread of parts; outside CI
 model-records: cosim
 	$(PYTHON) model/records.py --out build/model-records.txt
+
+# trim records of the process and mismatch spread; outside CI
+RECORD_CORNERS := ss_000C_1v62 ff_070C_1v98
+PROCESS_CORNERS := $(shell sed -n 's/^name = "\(.*_cap[a-z]*\)"$$/\1/p' benches/process_corners.toml | paste -sd, -)
+RECORD_JOBS ?= 6
+
+.PHONY: trim-record tester-window process-readout
+
+# trim 20 mismatch samples at the slow and at the fast corner; a refused sample still leaves its record
+trim-record: all
+	@for corner in $(RECORD_CORNERS); do \
+	    signoff sim signoff/girth.toml temperature --corner $$corner --samples 20 -j $(RECORD_JOBS) \
+	        --out build/trim-record/$$corner > build/trim-record-$$corner.log 2>&1 || true; \
+	    $(PYTHON) tools/records.py trim build/trim-record/$$corner || exit 1; \
+	done
+
+# trim the 20 mismatch samples at typical from tester temperatures of 15 to 45 degC
+tester-window: all
+	-signoff sim benches/tester_window.toml temperature --corner tt_027C_1v80 --samples 20 -j $(RECORD_JOBS) \
+	    --out build/tester-window > build/tester-window.log 2>&1
+	$(PYTHON) tools/records.py testers build/tester-window
+
+# MIM index of a word-16 read at 27 degC for each process with each MIM corner
+process-readout: all
+	-signoff sim benches/process_corners.toml process_readout --corner $(PROCESS_CORNERS) -j $(RECORD_JOBS) \
+	    --out build/process-readout > build/process-readout.log 2>&1
+	$(PYTHON) tools/records.py process build/process-readout

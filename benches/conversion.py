@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from girth.figures import FigureError, period_code, read_figures, summarise_conversions  # noqa: E402
 from girth.oscillator import first_period_prediction, oscillator_body  # noqa: E402
+from girth.process import load_typical_code  # noqa: E402
 from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
 from girth.window import clock_source  # noqa: E402
@@ -71,7 +72,8 @@ echo "error = $&error"
 
 
 def oscillator_period(workdir, word, characteristic):
-    first_period_us, guard = first_period_prediction(characteristic, TESTER_C)
+    typical_27 = load_typical_code(CHARACTERISTIC)
+    first_period_us, guard = first_period_prediction(characteristic, typical_27, TESTER_C, word)
     body = oscillator_body(trim_sources(word), vdd=float(environment("SIGNOFF_VDD")),
                            periods=TRIM_PERIODS, delay=False, first_period_us=first_period_us,
                            prediction_guard=guard)

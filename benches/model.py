@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from girth import model  # noqa: E402
 from girth.figures import FigureError  # noqa: E402
+from girth.process import load_typical_code  # noqa: E402
 from girth.oscillator import (first_period_prediction, oscillator_body, plain_body,  # noqa: E402
                               read_edges, simulate_read)
 from girth.spice import BenchError, environment, trim_sources, write_deck  # noqa: E402
@@ -28,7 +29,8 @@ PERIODS = 4
 def oscillator_deck(workdir, temperature, vdd, characteristic, word):
     workdir.mkdir(exist_ok=True)
     name = f"oscillator_{temperature:g}c_w{word}"
-    prediction_us, guard = first_period_prediction(characteristic, temperature)
+    typical_27 = load_typical_code(CHARACTERISTIC)
+    prediction_us, guard = first_period_prediction(characteristic, typical_27, temperature, word)
     body = oscillator_body(trim_sources(word), vdd=vdd, periods=PERIODS - 2, edges=PERIODS + 1,
                            edge_file=f"{name}.dat", delay=False, first_period_us=prediction_us,
                            prediction_guard=guard)

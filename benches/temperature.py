@@ -15,8 +15,10 @@ sys.path.insert(0, str(ROOT))
 from girth.figures import FigureError  # noqa: E402
 from girth.oscillator import (SEQUENCE, first_period_prediction, oscillator_body,  # noqa: E402
                               plain_body, read_edges, simulate_read)
+from girth.process import load_typical_code, read_process  # noqa: E402
 from girth.spice import BenchError, environment, trim_sources, write_deck  # noqa: E402
-from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
+from girth.trim import (RATED_C, Characteristic, TrimError, find_trim, ideal_word,  # noqa: E402
+                        read_temperature)
 from girth.window import TRIPS, WindowError, count_window  # noqa: E402
 
 CHARACTERISTIC = ROOT / "girth" / "characteristic.json"
@@ -95,63 +97,150 @@ def window_change(reads):
     return max(abs(r.short_exact - r.exact) for r in whole)
 
 
+def temperature_list(text):
+    try:
+        values = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of temperatures: {text!r}") from None
+    return [int(v) if v == int(v) else v for v in values]
+
+
+class Reads:
+    """Transistor reads of one part, each (temperature, word, periods) simulated once."""
+
+    def __init__(self, workdir, vdd, characteristic, typical_27, sample):
+        self.workdir = workdir
+        self.vdd = vdd
+        self.characteristic = characteristic
+        self.typical_27 = typical_27
+        self.sample = sample
+        self.runs = {}
+        # two runs at a time at a corner and one at a time in a sample, because signoff runs two
+        # samples side by side
+        self.pool = ThreadPoolExecutor(1 if sample else PARALLEL_RUNS)
+
+    def start(self, temperature, word, tester=False, trim=None, label="read"):
+        key = (temperature, word, periods_for(temperature, self.sample, tester))
+        if key not in self.runs:
+            prediction = first_period_prediction(self.characteristic, self.typical_27, temperature, word, trim)
+            self.runs[key] = self.pool.submit(read, self.workdir, temperature, word, key[2], self.vdd,
+                                              prediction, label)
+        return self.runs[key]
+
+
+def trim_part(reads, tester_c, characteristic, tester_window=None):
+    """Read at the tester temperature with the middle word and trim; None where trim refuses."""
+    tester = reads.start(tester_c, START_WORD, tester=True, label="trim").result()
+    ideal = ideal_word(tester.code, START_WORD, tester_c, characteristic, tester.error, tester_window)
+    untrimmed = characteristic.temperature(tester.code)
+    print(f"temperature: tester at {tester_c} degC, word {START_WORD} reads {tester.code} "
+          f"({untrimmed:.2f} degC untrimmed), ideal word {ideal:.2f}", flush=True)
+    try:
+        trim = find_trim(tester.code, START_WORD, tester_c, characteristic, tester.error, tester_window)
+    except TrimError as refusal:
+        print(f"temperature: trim refused at {tester_c} degC: {refusal}", flush=True)
+        return tester, ideal, untrimmed, None
+    print(f"temperature: trim word {trim.word}, residual {trim.residual:.2f}", flush=True)
+    return tester, ideal, untrimmed, trim
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", action="store_true",
                         help="read 0 to 70 degC in 10 degC steps and print a table")
-    sweep = parser.parse_args().sweep
+    parser.add_argument("--tester", type=float, default=TESTER_C,
+                        help="tester temperature of the trim read, degC")
+    parser.add_argument("--testers", type=temperature_list,
+                        help="trim at each of these tester temperatures in turn, sharing reads")
+    parser.add_argument("--trim-only", action="store_true",
+                        help="only the trim read and its MIM index")
+    args = parser.parse_args()
     workdir = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     characteristic = Characteristic.load(CHARACTERISTIC)
+    typical_27 = load_typical_code(CHARACTERISTIC)
     where = f"sample seed {os.environ['SIGNOFF_SEED']}" if sample else environment("SIGNOFF_CORNER")
     print(f"temperature: {where}, supply {vdd} V", flush=True)
-
-    # read at the tester temperature with the middle word and trim
-    prediction = first_period_prediction(characteristic, TESTER_C)
-    tester = read(workdir, TESTER_C, START_WORD, periods_for(TESTER_C, sample, tester=True), vdd,
-                  prediction, label="trim")
-    trim = find_trim(tester.code, START_WORD, TESTER_C, characteristic, error=tester.error)
-    untrimmed = characteristic.temperature(tester.code)
-    print(f"temperature: word {START_WORD} reads {tester.code} ({untrimmed:.2f} degC untrimmed), "
-          f"trim word {trim.word}, residual {trim.residual:.2f}", flush=True)
-
-    # read each temperature at the new word, two runs at a time at a corner and one at a time in
-    # a sample, because signoff runs two samples side by side
-    if sweep:
+    reads = Reads(workdir, vdd, characteristic, typical_27, sample)
+    testers = args.testers or [int(args.tester) if args.tester == int(args.tester) else args.tester]
+    if args.sweep:
         temperatures = SWEEP_TEMPERATURES
     else:
         temperatures = SAMPLE_TEMPERATURES if sample else CORNER_TEMPERATURES
-    with ThreadPoolExecutor(1 if sample else PARALLEL_RUNS) as pool:
-        runs = {t: pool.submit(read, workdir, t, trim.word, periods_for(t, sample), vdd,
-                               first_period_prediction(characteristic, t, trim))
-                for t in temperatures}
-        reads = {t: run.result() for t, run in runs.items()}
+
+    # Trim at each tester temperature and start the reads that the trims need. A sweep of the
+    # tester temperature characterises the tester window, so it trims over the whole rated range.
+    sweep_window = (RATED_C[0], RATED_C[-1]) if len(testers) > 1 else None
+    trims = {}
+    for tester_c in testers:
+        trims[tester_c] = trim_part(reads, tester_c, characteristic, sweep_window)
+        trim = trims[tester_c][3]
+        if args.trim_only or trim is None:
+            continue
+        for t in temperatures:
+            reads.start(t, trim.word, trim=trim)
+
+    # print the trim read's figures
+    tester, ideal, untrimmed, trim = trims[testers[0]]
+    print(f"code_{testers[0]}c_word16 = {tester.code}")
+    print(f"untrimmed_reading_c = {untrimmed:.3f}")
+    print(f"ideal_word = {ideal:.3f}")
+    if len(testers) > 1:
+        tester_window(testers, trims, temperatures, reads, characteristic)
+        return
+    readout = read_process(tester.code, testers[0], characteristic, typical_27, error=tester.error)
+    print(f"temperature: MIM index {readout.mim_index:+.2f} % ({readout.mim_class})", flush=True)
+    print(f"mim_index_pct = {readout.mim_index:.3f}")
+    if args.trim_only:
+        return
+    if trim is None:
+        raise TrimError(f"no trim word at {testers[0]} degC")
 
     # convert each code through the characteristic
-    readings = {t: read_temperature(r.code, trim, characteristic, error=r.error)
-                for t, r in reads.items()}
+    runs = {t: reads.start(t, trim.word, trim=trim).result() for t in temperatures}
+    readings = {t: read_temperature(r.code, trim, characteristic, error=r.error) for t, r in runs.items()}
     worst, worst_error = largest_error(readings)
 
-    if sweep:
+    if args.sweep:
         print(f"temperature: sweep at {where}, trim word {trim.word}")
         print("temperature:   degC   code   reading   error")
         for t in temperatures:
-            print(f"temperature: {t:6d} {reads[t].code:6d} {readings[t]:9.2f} {readings[t] - t:+7.2f}")
+            print(f"temperature: {t:6d} {runs[t].code:6d} {readings[t]:9.2f} {readings[t] - t:+7.2f}")
         print(f"temperature: largest error {worst_error:+.2f} degC at {worst} degC")
 
     # print the figures
     print(f"word = {trim.word}")
-    print(f"code_27c_word16 = {tester.code}")
-    print(f"untrimmed_reading_c = {untrimmed:.3f}")
     for t in temperatures:
-        print(f"code_{t}c = {reads[t].code}")
+        print(f"code_{t}c = {runs[t].code}")
         print(f"reading_{t}c = {readings[t]:.3f}")
     if not sample:
-        change = window_change([tester, *reads.values()])
+        change = window_change([tester, *runs.values()])
         print(f"window_change_codes = {change:.3f}")
     print(f"worst_temperature_c = {worst}")
     print(f"error_c = {abs(worst_error):.3f}")
+
+
+def tester_window(testers, trims, temperatures, reads, characteristic):
+    """Largest error over the readings after a trim at each tester temperature."""
+    errors = {}
+    for tester_c in testers:
+        trim = trims[tester_c][3]
+        if trim is None:
+            print(f"temperature: tester {tester_c} degC refused")
+            print(f"refused_tester_{tester_c}c = 1")
+            continue
+        runs = {t: reads.start(t, trim.word, trim=trim).result() for t in temperatures}
+        readings = {t: read_temperature(r.code, trim, characteristic, error=r.error) for t, r in runs.items()}
+        worst, worst_error = largest_error(readings)
+        errors[tester_c] = abs(worst_error)
+        print(f"temperature: tester {tester_c} degC, word {trim.word}, largest error {worst_error:+.2f} "
+              f"degC at {worst} degC", flush=True)
+        print(f"word_tester_{tester_c}c = {trim.word}")
+        print(f"error_c_tester_{tester_c}c = {abs(worst_error):.3f}")
+    if not errors:
+        raise TrimError("every tester temperature was refused")
+    print(f"error_c = {max(errors.values()):.3f}")
 
 
 if __name__ == "__main__":

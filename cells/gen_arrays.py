@@ -32,7 +32,7 @@ NOR_PULLDOWN = (0.42, 16.0)
 START_CAP = 10
 
 # counts on the bias line
-K0 = 46
+K0 = 32
 FIXED_SEGMENTS = 4
 TRIM_BITS = 5
 SENSE_CHAINS = 12
@@ -210,7 +210,8 @@ def pmirror():
     # fixed ramp block of K0 units
     sheet.note(0, 1450, "trim unit: %d segments W 0.45 L 19 in series, 1.6 nA, sigma 0.9 %% by a 120-unit Monte Carlo" % TRIM_SEGMENTS)
     sheet.note(0, 1500, "fixed block: %d stacks of %d segments, two units each, since only its sum "
-               "sets K0" % (K0 // 2, FIXED_SEGMENTS))
+               "sets K0; K0 of %d puts the tt word near the middle and leaves the slow and fast words "
+               "room for the mismatch spread" % (K0 // 2, FIXED_SEGMENTS, K0))
     for k in range(K0 // 2):
         trim_stack(sheet, 200 * k, 1600, "VDDA", "fixed_s", "f%d" % k, FIXED_SEGMENTS)
     sheet.fet("pfet", 200 * (K0 // 2), 1600, CASCODE, "iramp", "pcas", "fixed_s", "VDDA", name="Mfixed_out")

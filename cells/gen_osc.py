@@ -11,7 +11,7 @@ LOGIC_P = (1.0, 0.35)
 BIAS_UNIT = (1.0, 2.0)
 CASCODE = (2.0, 0.5)
 TRICKLE = (0.42, 16.0)
-RAMP_CAP = (26.6, 26.1)
+RAMP_CAP = (22.2, 22.1)
 TIMING_CAP = (2.0, 2.0)
 
 # reasons shared by many devices
@@ -113,7 +113,7 @@ def ramp():
         sheet.pin(net, direction)
 
     # ramp and reset switch
-    sheet.cap("1", "ramp", "VSSA", RAMP_CAP, "1.39 pF, with the wiring the tt period is 8.0 us at 109 nA")
+    sheet.cap("1", "ramp", "VSSA", RAMP_CAP, "1.00 pF, with the core tap and the wiring about 1.04 pF, so the tt period is 8.0 us at 76 nA")
     sheet.fet("n", "sw", "ramp", "rst", "VSSA", "VSSA", (2.0, 0.15),
               "R_on C near 0.5 ns at ss 0 C 1.62 V, so the 36 ns reset there spans some 70 time constants")
     sheet.fet("n", "dum", "ramp", "rstb", "ramp", "VSSA", (1.0, 0.15), "half-width dummy takes back the switch's channel charge")

@@ -4,6 +4,8 @@ import numpy as np
 
 from girth.figures import code_period, read_figures
 from girth.spice import BenchError, simulate
+from girth.process import READ_WORD, typical_code
+from girth.trim import code_at_word
 from girth.window import WindowError, conversion_sequence, crossings
 
 # The enables rise on the clock edges at which girth_ctrl raises them in the conversion deck,
@@ -175,10 +177,11 @@ PERIODS = 16
 # before. A trip earlier than the guard fails the run.
 FIRST_GUARD = 0.2
 GUARD = 0.05
-# A bench may predict the first edge after osc_en from the characteristic. The untrimmed read at
-# word 16 steps freely to 0.65 of the trimmed part's period at 27 degC, below the fast corner's
-# period at word 16 (about 0.9 of it); a trimmed read steps freely to 0.8 of its predicted period.
-UNTRIMMED_GUARD = 0.35
+# A bench may predict the first edge after osc_en from the typical part at the read's word. The
+# untrimmed read steps freely to 0.6 of that period, below the fast corner's period under mismatch
+# (about 0.8 of it at any word); a trimmed read, whose own code is known, steps freely to 0.8 of
+# its predicted period.
+UNTRIMMED_GUARD = 0.4
 TRIMMED_GUARD = 0.2
 # time after an edge for the reset one-shot and the comparator to recover
 SETTLE_NS = 500
@@ -195,14 +198,18 @@ def _timing(edges):
                 stop_us=release_ns * 1e-3 + (edges + 2) * LONGEST_PERIOD_US)
 
 
-def first_period_prediction(characteristic, temperature, trim=None):
-    """(first period in us, guard) for a read at temperature: without trim, the untrimmed read at
-    word 16, predicted from a trimmed part's code; with trim, that part's code scaled as
-    read_temperature scales it."""
-    code = characteristic.code(temperature)
+def first_period_prediction(characteristic, typical_27, temperature, word, trim=None):
+    """(first period in us, guard) for a read at temperature and word: without trim, the typical
+    part's code, whose word-16 code at 27 degC is typical_27, through the trim law; with trim, that
+    part's own code, scaled as read_temperature scales it and moved from its trim word through the
+    trim law."""
+    offset = characteristic.offset_codes
     if trim is None:
+        code = code_at_word(typical_code(temperature, characteristic, typical_27), READ_WORD, word, offset)
         return code_period(code) * 1e6, UNTRIMMED_GUARD
-    return code_period(code * (trim.target + trim.residual) / trim.target) * 1e6, TRIMMED_GUARD
+    code = characteristic.code(temperature) * (trim.target + trim.residual) / trim.target
+    code = code_at_word(code, trim.word, word, offset)
+    return code_period(code) * 1e6, TRIMMED_GUARD
 
 
 def oscillator_body(trim, vdd=1.8, periods=PERIODS, edges=None, edge_file=None, delay=True,
@@ -246,20 +253,32 @@ def plain_body(trim, vdd=1.8, periods=PERIODS, edge_file=None):
 
 # what the stepped deck prints when an edge comes inside a free step
 EARLY_EDGE = "of a period early, inside a free step"
+MISSED_EDGE = "the osc period moved by more than half, so an edge was missed"
+# ngspice's note when a step has already passed a stop time, so that a free step may have
+# crossed a trip
+PAST_STOP = "would set breakpoint in the past"
 
 
 def simulate_read(deck, bench, plain_deck):
     """Run a stepped read and return the deck that gave its edges. A read whose trip came inside
     a free step is rerun on the deck that plain_deck() writes, which caps the step at 20 ns
-    throughout, because the stepped deck can't tell such an edge from a numerical one."""
+    throughout, because the stepped deck can't tell such an edge from a numerical one. So is a
+    read that missed an edge after a step had passed one of its stop times, because such a step
+    can cross a trip unseen."""
     try:
         read_figures(simulate(deck, bench), ["period_us"])
         return deck
     except BenchError:
-        log = deck.with_suffix(".log")
-        if not (log.exists() and EARLY_EDGE in log.read_text()):
+        log, notes = deck.with_suffix(".log"), deck.with_suffix(".err")
+        text = log.read_text() if log.exists() else ""
+        passed_stop = notes.exists() and PAST_STOP in notes.read_text()
+        if EARLY_EDGE in text:
+            why = "tripped early inside a free step"
+        elif MISSED_EDGE in text and passed_stop:
+            why = "missed an edge after a step passed a stop time"
+        else:
             raise
-    print(f"{bench}: {deck.stem} tripped early inside a free step, rerunning on the plain deck", flush=True)
+    print(f"{bench}: {deck.stem} {why}, rerunning on the plain deck", flush=True)
     plain = plain_deck()
     read_figures(simulate(plain, bench), ["period_us"])
     return plain

@@ -9,14 +9,26 @@ import numpy as np
 from scipy.optimize import brentq
 
 # The fixed block of the ramp mirror is built from half-length stacks that carry two units each,
-# so it is worth 45.1 units at tt rather than 46 (44.8 to 45.3 over the corners).
-K0 = 45.1
+# so it is worth 31.4 units at tt rather than 32.
+K0 = 31.4
 WORD_MIN = 0
 WORD_MAX = 31
 CODE_MIN = 1024
 CODE_MAX = 8190
-TESTER_MIN_C = 0.0
-TESTER_MAX_C = 70.0
+
+# Tester window: over the 20 mismatch samples at tt the worst error after a trim at 15, 27, 35
+# and 45 degC was 2.49, 2.53, 2.37 and 2.96 degC against the 3.0 degC limit (make tester-window,
+# 2026-12-25). No tester temperature outside 15 to 45 degC was run, so none is accepted.
+TESTER_MIN_C = 15.0
+TESTER_MAX_C = 45.0
+
+# end word reach, judged over the rated range in 1 degC steps
+END_WORD_LIMIT_C = 0.2
+RATED_C = np.linspace(0.0, 70.0, 71)
+
+# An end word must also keep a conversion within 0.5 ms, which is 4000 cycles of 8 MHz: about 806
+# for start, wake and done, and 33 periods of code/32 cycles each.
+CONVERSION_CODE_MAX = (4000 - 806) * 32 // 33
 
 # inversion window of the characteristic, wider than the rated range so that a
 # slightly warm or cold reading still converts
@@ -53,10 +65,12 @@ def check_word(word):
     return int(value)
 
 
-def check_temperature(temperature_c):
+def check_temperature(temperature_c, window=(TESTER_MIN_C, TESTER_MAX_C)):
     value = _number(temperature_c, "tester temperature")
-    if not TESTER_MIN_C <= value <= TESTER_MAX_C:
-        raise TrimError(f"tester temperature {temperature_c!r} degC outside {TESTER_MIN_C} to {TESTER_MAX_C}")
+    low, high = window
+    if not low <= value <= high:
+        raise TrimError(f"tester temperature {temperature_c!r} degC lies outside the tester window of "
+                        f"{low:g} to {high:g} degC")
     return value
 
 
@@ -101,27 +115,56 @@ def code_at_word(code, word, new_word, offset_codes):
     return scale / (K0 + new_word) + offset_codes
 
 
-def find_trim(code, word, tester_c, characteristic, error=False):
+def end_word_error(ideal, trim, characteristic):
+    # predict the codes of a part that follows the characteristic at the ideal word
+    offset = characteristic.offset_codes
+    ratio = (K0 + ideal) / (K0 + trim.word)
+    codes = [(characteristic.code(t) - offset) * ratio + offset for t in RATED_C]
+    if min(codes) < CODE_MIN or max(codes) > min(CODE_MAX, CONVERSION_CODE_MAX):
+        raise TrimError(f"word {trim.word} would give codes of {min(codes):.0f} to {max(codes):.0f} over "
+                        f"{RATED_C[0]:g} to {RATED_C[-1]:g} degC, outside {CODE_MIN} to "
+                        f"{min(CODE_MAX, CONVERSION_CODE_MAX)}")
+
+    # convert them as read_temperature does, without rounding to whole counts
+    gain = trim.target / (trim.target + trim.residual)
+    return max(abs(characteristic.temperature(c * gain) - t) for c, t in zip(codes, RATED_C))
+
+
+def ideal_word(code, word, tester_c, characteristic, error=False, tester_window=None):
+    """Fractional word that solves a/(K0 + w) + b = target for a read of code at word."""
     if error:
         raise TrimError("the read ended with error set")
     code = check_code(code)
     word = check_word(word)
-    tester_c = check_temperature(tester_c)
+    tester_c = check_temperature(tester_c, tester_window or (TESTER_MIN_C, TESTER_MAX_C))
     offset = characteristic.offset_codes
     target = characteristic.code(tester_c)
     if code <= offset or target <= offset:
         raise TrimError(f"code {code} or target {target:.1f} is not above the delay term {offset:.1f}")
+    return (code - offset) * (K0 + word) / (target - offset) - K0
 
-    # solve a/(K0 + w) + b = target, then take the nearer whole word
-    scale = (code - offset) * (K0 + word)
-    ideal = scale / (target - offset) - K0
-    candidates = (math.floor(ideal), math.ceil(ideal))
-    best = min(candidates, key=lambda w: abs(code_at_word(code, word, w, offset) - target))
-    if not WORD_MIN <= best <= WORD_MAX:
-        raise TrimError(f"the needed trim word {ideal:.2f} leaves {WORD_MIN} to {WORD_MAX}")
 
-    residual = code_at_word(code, word, best, offset) - target
-    return Trim(best, residual, target)
+def find_trim(code, word, tester_c, characteristic, error=False, tester_window=None):
+    """Trim word and residual for a read of code at word; tester_window widens or narrows the
+    tester temperatures that are accepted, for characterisation runs only."""
+    ideal = ideal_word(code, word, tester_c, characteristic, error, tester_window)
+    offset = characteristic.offset_codes
+    target = characteristic.code(tester_c)
+
+    # take the nearer whole word
+    if WORD_MIN <= ideal <= WORD_MAX:
+        candidates = (math.floor(ideal), math.ceil(ideal))
+        best = min(candidates, key=lambda w: abs(code_at_word(code, word, w, offset) - target))
+        return Trim(best, code_at_word(code, word, best, offset) - target, target)
+
+    # fall back on the end word while its residual still corrects the reading
+    end = WORD_MIN if ideal < WORD_MIN else WORD_MAX
+    trim = Trim(end, code_at_word(code, word, end, offset) - target, target)
+    error_c = end_word_error(ideal, trim, characteristic)
+    if error_c > END_WORD_LIMIT_C:
+        raise TrimError(f"the needed trim word {ideal:.2f} leaves {WORD_MIN} to {WORD_MAX}, and word {end} "
+                        f"would read up to {error_c:.2f} degC off, more than {END_WORD_LIMIT_C:g}")
+    return trim
 
 
 def read_temperature(code, trim, characteristic, error=False):

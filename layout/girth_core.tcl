@@ -23,7 +23,7 @@ set mim_size {38 39.5}
 set count {
     wi_m1_chains 2  wi_m1_series 2  wi_m2 63
     mi_m4_chains 1  mi_m4_series 3  mi_m3_series 21  scm_rows 5
-    unit_segments 8  fixed_segments 4  fixed_stacks 23  trim_bits 5
+    unit_segments 8  fixed_segments 4  fixed_stacks 16  trim_bits 5
     diode_segments 23  tap_segments 8  cascode_bias_series 3
     nmirror_diode 4  bias_sink 12  cascode_sink 1
 }

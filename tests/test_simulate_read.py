@@ -59,3 +59,24 @@ def test_shared_include_written_once(tmp_path):
     write_shared(path, "* two\n")
     assert path.read_text() == "* two\n"
     assert sorted(p.name for p in tmp_path.iterdir()) == ["girth_analog.spice"]
+
+
+def test_missed_edge_after_past_stop_reruns_plain(tmp_path, monkeypatch, capsys):
+    text = f"error: {oscillator.MISSED_EDGE}\n"
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate({"read": text}))
+    (tmp_path / "read.err").write_text(f"Warning: command 'stop' {oscillator.PAST_STOP}, ignored!\n")
+    plain = tmp_path / "read_plain.sp"
+    assert oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: plain) == plain
+    assert "missed an edge after a step passed a stop time" in capsys.readouterr().out
+
+
+def test_missed_edge_without_past_stop_raises(tmp_path, monkeypatch):
+    text = f"error: {oscillator.MISSED_EDGE}\n"
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate({"read": text}))
+    (tmp_path / "read.err").write_text("")
+    with pytest.raises(BenchError):
+        oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: tmp_path / "read_plain.sp")
+
+
+def test_missed_edge_text_matches_deck():
+    assert oscillator.MISSED_EDGE in oscillator.STEPPED

@@ -10,7 +10,8 @@ from girth import oscillator
 from girth.figures import FigureError
 from girth.oscillator import (SEQUENCE, TRIMMED_GUARD, UNTRIMMED_GUARD, first_period_prediction,
                               oscillator_body, plain_body)
-from girth.trim import Characteristic, Trim
+from girth.process import load_typical_code
+from girth.trim import K0, Characteristic, Trim
 from girth.figures import code_period, period_code
 from girth.window import CLOCK_PERIOD, START_EDGE, START_TIME, TRIPS, clock_source
 
@@ -223,19 +224,41 @@ def test_predictions_follow_the_characteristic():
     # a code of 2048 is 32 periods of 64 clock cycles, 8 us each, and the two conversions invert
     assert code_period(2048) == pytest.approx(8e-6)
     assert period_code(code_period(2153.5)) == pytest.approx(2153.5)
-    characteristic = Characteristic.load(ROOT / "girth" / "characteristic.json")
-    # the untrimmed read is predicted from a trimmed part at the tester temperature
-    period, guard = first_period_prediction(characteristic, 27)
-    assert period == pytest.approx(code_period(characteristic.code(27)) * 1e6)
+    path = ROOT / "girth" / "characteristic.json"
+    characteristic = Characteristic.load(path)
+    typical_27 = load_typical_code(path)
+    offset = characteristic.offset_codes
+
+    # the untrimmed read is the typical part at word 16, and other words follow the trim law
+    period, guard = first_period_prediction(characteristic, typical_27, 27, 16)
+    assert period == pytest.approx(code_period(typical_27) * 1e6)
     assert guard == UNTRIMMED_GUARD
+    period_4, _ = first_period_prediction(characteristic, typical_27, 27, 4)
+    expected = (typical_27 - offset) * (K0 + 16) / (K0 + 4) + offset
+    assert period_4 == pytest.approx(code_period(expected) * 1e6)
+    assert period_4 / period > 1.2
+
+    # a trimmed read is that part's code at its word
     trim = Trim(19, 0.0, characteristic.code(27))
-    period, guard = first_period_prediction(characteristic, 70, trim)
+    period, guard = first_period_prediction(characteristic, typical_27, 70, 19, trim)
     assert period == pytest.approx(code_period(characteristic.code(70)) * 1e6)
     assert guard == TRIMMED_GUARD
+
     # a residual scales the prediction as read_temperature scales the code
     high = Trim(19, 20.0, trim.target)
-    period_high, _ = first_period_prediction(characteristic, 70, high)
+    period_high, _ = first_period_prediction(characteristic, typical_27, 70, 19, high)
     assert period_high / period == pytest.approx((trim.target + 20) / trim.target)
+
+
+def test_prediction_covers_the_slow_read_far_from_its_trim():
+    # a slow part read at 10 degC and word 4 ran about 13 us, against 8.6 us predicted from a
+    # trimmed part; through the trim law the prediction is within half a period of it
+    path = ROOT / "girth" / "characteristic.json"
+    characteristic = Characteristic.load(path)
+    period, guard = first_period_prediction(characteristic, load_typical_code(path), 10, 4)
+    slow = 1.16 * period
+    assert abs(slow - period) < 0.5 * period
+    assert (1 - guard) * period < 0.8 * period
 
 
 @pytest.mark.parametrize("code", [0, -5, float("nan"), float("inf")])
