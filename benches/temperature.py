@@ -186,12 +186,12 @@ def main():
     print(f"code_{testers[0]}c_word16 = {tester.code}")
     print(f"untrimmed_reading_c = {untrimmed:.3f}")
     print(f"ideal_word = {ideal:.3f}")
-    if len(testers) > 1:
-        tester_window(testers, trims, temperatures, reads, characteristic)
-        return
     readout = read_process(tester.code, testers[0], characteristic, typical_27, error=tester.error)
     print(f"temperature: MIM index {readout.mim_index:+.2f} % ({readout.mim_class})", flush=True)
     print(f"mim_index_pct = {readout.mim_index:.3f}")
+    if len(testers) > 1:
+        tester_window(testers, trims, temperatures, reads, characteristic)
+        return
     if args.trim_only:
         return
     if trim is None:

@@ -635,3 +635,48 @@ A model fault that the model follows
    plain deck, as the temperature bench does, through one helper in girth/oscillator.py, and the
    patched copy then read 0.808 pF at ff, 27 and 70 °C, with model_period met at 0.025 and 0.110 %.
    The capacitance row is judged on model_period's 27 °C runs, so it adds no run of its own.
+
+Trim range, tester window and MIM index
+---------------------------------------
+
+The runs below simulate girth_core from its extraction and the other blocks from their schematics,
+on the circuit that commit e972c0e holds. The trim and tester records are make targets outside CI.
+
+A trim range off centre
+   The ramp mirror's fixed block of 23 half-length stacks (K0 = 45.2 units at tt) and a 1.45 pF
+   ramp put the typical part at word 19 and the slow corner at word 29 of 31. Mismatch spreads the
+   needed word by about 1.6 words at tt and more at ss, because a current error of δ moves the word
+   by δ·(K0 + w), and at ss some samples needed words of 32 to 35, which find_trim refuses; the
+   model's 50 spread parts at ss put 11 beyond word 31. The fixed block now has 16 stacks (K0 31.4
+   units at tt, 31.53 at ss and 31.36 at ff, ``make model-parameters``) and the ramp MIM is 22.2 by
+   22.1 µm (1.037, 1.161 and 0.919 pF at tt, ss and ff). A word now moves the period by about 2.2 %
+   rather than 1.6 %, so the same process spread takes fewer words, and the residual that
+   read_temperature applies takes out the coarser step. The temperature bench at each corner
+   (``signoff sim signoff/girth.toml temperature --samples 0``) then needed words of 14.71 (tt),
+   22.03 (ss) and 7.95 (ff), and read within 0.30 °C. ``make trim-record`` trimmed all 20 samples at
+   ss (ideal words 18.50 to 26.02, mean 21.88, σ 1.87) and all 20 at ff (5.41 to 10.94, mean 7.87,
+   σ 1.39), so the 4σ bands of 14.40 to 29.37 and 2.33 to 13.41 lie inside the range and no sample
+   took an end word. A smaller K0 alone would have moved the typical word down as well, so the
+   capacitance fell with it to keep the typical part near the middle.
+
+A missed edge after a step passed a stop time
+   In ``make tester-window`` sample 16 at tt stopped its read at 27 °C with word 12 with "the osc
+   period moved by more than half". ngspice's notes said 106 times that a stop "would set
+   breakpoint in the past": from 9 µs on, steps had passed their stop times, which the stepped deck
+   assumes no step does, and its first edge had not come 11.9 µs after osc_en, while the plain deck
+   puts it 7.89 µs after. The same deck, run by hand three times in a shell (once with a longer
+   error message), took no such step and read a period of 8.296 µs; inside the bench it took them
+   in all three runs of the record. The cause in the simulator was not found. A stepped read that
+   misses an edge after such a note now reruns on the plain deck, which caps the step at 20 ns
+   throughout, as a read whose trip comes inside a free step already did, and sample 16 then read
+   code 2031. A read that misses an edge without that note still fails.
+
+A process index that follows the MIM
+   ``make process-readout`` read the word-16 code at 27 °C and 1.8 V for tt, ss, ff, sf and fs, each
+   with the MIM nominal, high and low. With the MIM nominal the index lay between −2.98 % (ff) and
+   +2.89 % (ss), with the MIM high between +9.37 % (ff) and +15.91 % (ss), and with it low between
+   −14.62 % (ff) and −9.41 % (ss). The MIM corner moves the index four times as far as the MOS
+   corner, so the index and its classes are named after the MIM (mim_low, mim_nominal, mim_high),
+   and the bounds of −6.2 % and +6.1 % lie midway between the groups. Mismatch moves the index too,
+   through the reference current, with a σ of 3.0 to 4.1 % over the 20 samples at each corner, so a
+   part near a bound is often classed on the other side of it; the datasheet says so.

@@ -212,3 +212,56 @@ circuit or its benches, PR a fault in the plan of the work that followed.
      - The comparator rows run at 0 and 70 °C at each corner.
      - The comparator rows (8.39 ns/V at ss, 70 °C in the CI run of 2026-12-24 on commit 78cbcb8,
        a missed stretch row).
+
+Review of the built specification
+---------------------------------
+
+The circuit that met every binding row was read again with runs that the project's benches did not
+have: mismatch samples at the slow and fast corners, the tester away from 27 °C, and the untrimmed
+code at each process and MIM corner. RB marks a fault found in the built circuit, PB a fault in the
+plan of the work that followed. This table holds the cases that the trim range, the tester window
+and the MIM index answer; the review's cases on the start-up after a dip (RB-3), the supply-dip
+deck's memory (RB-4), CI's time on two cores (RB-5), the slow-corner model bins (RB-6), and the
+plan for drawing the other blocks (PB-1, PB-2, PB-5) are not in it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RB-1
+     - The trim range was off centre: tt trimmed to word 19, ss to 29 and ff to 10 of 0 to 31, and
+       mismatch samples at ss needed words up to 35, which find_trim refuses.
+     - Slow parts scrapped at the tester; no row saw it, because the mismatch rows sample only tt.
+     - A smaller fixed block and ramp MIM put tt at word 15, ss at 22 and ff at 8. find_trim takes
+       an end word only while the reading stays within 0.2 °C of an in-range trim.
+     - conversion_trim_word, held to 6 to 23 so that each end keeps 4σ of its own samples;
+       ``make trim-record`` (20 samples at ss and at ff, none refused); pytest cases on both sides
+       of the end-word edge.
+   * - RB-2
+     - The datasheet let the tester trim anywhere from 0 to 70 °C, while mismatch tilts the code
+       through the trim point, so the error grows with the distance from it.
+     - Parts outside the specification for a user who trims on a warm tester.
+     - The tester window is 15 to 45 °C, where the 20 samples at tt stayed within 3.0 °C after a
+       trim at 15, 27, 35 and 45 °C; find_trim refuses a tester temperature outside it.
+     - ``make tester-window`` and its record in the README and the datasheet; pytest cases at the
+       window's edges.
+   * - PB-3
+     - A 4σ band set from the nominal word and the typical σ misses the slow samples' own shift and
+       their wider spread, since a current error is more words where K0 + w is larger.
+     - A band that looks met while slow parts fall outside the range.
+     - The band of each end comes from that end's own 20 samples, run on the design before it was
+       settled.
+     - ``make trim-record``; conversion_trim_word.
+   * - PB-4
+     - The untrimmed code at a known temperature follows the MIM corner more than MOS speed, and one
+       row can't hold three classes.
+     - A process readout that names the wrong cause.
+     - The index and its classes are named after the MIM, with bounds midway between the MIM
+       groups of ``make process-readout``, and three rows each hold it on their own corners.
+     - mim_index_tt (20 samples), mim_index_ss and mim_index_ff; ``make process-readout``;
+       tests/test_process.py.

@@ -32,9 +32,10 @@ SEED = 2026
 
 # Spread of parts: each part scales the unit ramp current, the ramp capacitance and the
 # comparator delay by independent normal factors, shifts V_EB, and tilts the unit current's
-# temperature coefficient, which the one-point trim can't remove. The 3 % of the unit current
-# stands for the 20 mismatch samples of the temperature row, whose trim words ran from 17 to 24.
-SPREAD = {"UNIT_NA": 0.03, "CRAMP_PF": 0.01, "COMPARATOR_NS": 0.05}
+# temperature coefficient, which the one-point trim can't remove. The 3.5 % of the unit current
+# stands for the 20 mismatch samples of the temperature row, whose MIM index had a sigma of 3.63 %
+# in their word-16 reads at 15 degC (make tester-window, 2026-12-25).
+SPREAD = {"UNIT_NA": 0.035, "CRAMP_PF": 0.01, "COMPARATOR_NS": 0.05}
 VEB_SIGMA_V = 0.002
 UNIT_TILT_SIGMA_PER_K = 1e-4
 

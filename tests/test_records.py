@@ -18,27 +18,31 @@ def write_run(folder, bench, name, text):
     return path
 
 
-def trimmed(ideal, word, error):
+def trimmed(ideal, word, error, index=1.0):
     return (f"temperature: trim word {word}, residual 1.00\nideal_word = {ideal}\nword = {word}\n"
-            f"error_c = {error}\n")
+            f"error_c = {error}\nmim_index_pct = {index}\n")
 
 
-def refused(ideal):
+def refused(ideal, index=1.0):
     return (f"ideal_word = {ideal}\ntemperature: trim refused at 27 degC: the needed trim word "
-            f"{ideal} leaves 0 to 31\n")
+            f"{ideal} leaves 0 to 31\nmim_index_pct = {index}\n")
 
 
 # trim record
 def test_trim_record_known_spread(tmp_path):
     # ideal words 20, 22 and 24 have a mean of 22 and a sample sigma of 2
+    # and MIM indices of 10, 13 and 16 % a mean of 13 % and a sigma of 3 %
     for sample, (ideal, word, error) in enumerate([(20.0, 20, 1.5), (22.0, 22, 2.75), (24.0, 24, 0.5)], 1):
-        write_run(tmp_path, "temperature", f"ss_000C_1v62_sample_{sample}", trimmed(ideal, word, error))
+        write_run(tmp_path, "temperature", f"ss_000C_1v62_sample_{sample}",
+                  trimmed(ideal, word, error, 7.0 + 3 * sample))
     write_run(tmp_path, "temperature", "ss_000C_1v62", trimmed(21.0, 21, 0.3))
     lines = records.trim_record(tmp_path)
     print("\n".join(lines))
     assert "3 samples, ideal word mean 22.00, sigma 2.00, 4 sigma band 14.00 to 30.00" in lines[0]
     assert "trim words 20 to 24, worst error 2.75 degC (sample 2)" in lines[2]
     assert lines[3].endswith("refused 0")
+    assert lines[4] == ("ss_000C_1v62: MIM index of the word-16 read, mean +13.00 %, sigma 3.00 %, "
+                        "+10.00 to +16.00 %")
 
 
 def test_trim_record_worst_in_either_order(tmp_path):
@@ -69,12 +73,16 @@ def test_trim_record_fails_on_a_garbled_or_missing_log(tmp_path):
     write_run(tmp_path, "temperature", "ss_000C_1v62_sample_2", trimmed("thirty", 30, 1.0))
     with pytest.raises(records.RecordError):
         records.trim_record(tmp_path)
+    write_run(tmp_path, "temperature", "ss_000C_1v62_sample_2",
+              trimmed(30.0, 30, 1.0).replace("mim_index_pct = 1.0\n", ""))
+    with pytest.raises(records.RecordError, match="mim_index_pct"):
+        records.trim_record(tmp_path)
 
 
 # tester record
-def logged_testers(errors, refusals=()):
+def logged_testers(errors, refusals=(), index=-2.0):
     text = "".join(f"error_c_tester_{tester}c = {error}\n" for tester, error in errors.items())
-    return text + "".join(f"refused_tester_{tester}c = 1\n" for tester in refusals)
+    return text + "".join(f"refused_tester_{tester}c = 1\n" for tester in refusals) + f"mim_index_pct = {index}\n"
 
 
 def test_tester_record_worst_by_tester(tmp_path):
@@ -87,6 +95,8 @@ def test_tester_record_worst_by_tester(tmp_path):
                         "0 above 3, refused 0")
     assert lines[1] == ("tt_027C_1v80: tester 45 degC, 2 samples, worst error 3.50 degC (sample 1), "
                         "1 above 3, refused 1")
+    assert lines[2] == ("tt_027C_1v80: MIM index of the word-16 read, mean -2.00 %, sigma 0.00 %, "
+                        "-2.00 to -2.00 %")
 
 
 def test_tester_record_fails_without_a_tester_read(tmp_path):
@@ -95,6 +105,9 @@ def test_tester_record_fails_without_a_tester_read(tmp_path):
         records.tester_record(tmp_path)
     write_run(tmp_path, "temperature", "tt_027C_1v80_sample_1", "error_c_tester_15c = garbled\n")
     with pytest.raises(records.RecordError):
+        records.tester_record(tmp_path)
+    write_run(tmp_path, "temperature", "tt_027C_1v80_sample_1", "error_c_tester_15c = 1.0\n")
+    with pytest.raises(records.RecordError, match="mim_index_pct"):
         records.tester_record(tmp_path)
 
 

@@ -69,13 +69,21 @@ def spread(values):
     return statistics.mean(values), statistics.stdev(values)
 
 
+def index_spread(corner, indices):
+    """Mean and sigma of the samples' MIM index."""
+    mean, sigma = spread(list(indices.values()))
+    return (f"{corner}: MIM index of the word-16 read, mean {mean:+.2f} %, sigma {sigma:.2f} %, "
+            f"{min(indices.values()):+.2f} to {max(indices.values()):+.2f} %")
+
+
 def trim_record(folder):
-    """Words, refusals and worst error of the mismatch samples at each corner."""
+    """Words, refusals, worst error and MIM index spread of the mismatch samples at each corner."""
     lines = []
     for corner, samples in sorted(sample_runs(folder).items()):
-        ideal, words, refused, errors = {}, {}, {}, {}
+        ideal, words, refused, errors, indices = {}, {}, {}, {}, {}
         for sample, log in sorted(samples.items()):
-            ideal[sample] = figures(log, ["ideal_word"])["ideal_word"]
+            found = figures(log, ["ideal_word", "mim_index_pct"])
+            ideal[sample], indices[sample] = found["ideal_word"], found["mim_index_pct"]
             reason = refusal(log)
             if reason:
                 refused[sample] = reason
@@ -96,6 +104,7 @@ def trim_record(folder):
         lines.append(f"{corner}: refused {len(refused)}")
         for sample, reason in sorted(refused.items()):
             lines.append(f"{corner}:   sample {sample}: {reason}")
+        lines.append(index_spread(corner, indices))
     return lines
 
 
@@ -103,8 +112,9 @@ def tester_record(folder):
     """Worst error over the mismatch samples for each tester temperature."""
     lines = []
     for corner, samples in sorted(sample_runs(folder).items()):
-        errors, refused = {}, {}
+        errors, refused, indices = {}, {}, {}
         for sample, log in sorted(samples.items()):
+            indices[sample] = figures(log, ["mim_index_pct"])["mim_index_pct"]
             lines_of_log = log.read_text(errors="replace").splitlines()
             names = {match.group(0)[:-3]: float(match["tester"])
                      for match in map(TESTER_ERROR.match, lines_of_log) if match}
@@ -124,6 +134,7 @@ def tester_record(folder):
                              f"refused {len(refused.get(tester, []))}")
             else:
                 lines.append(f"{corner}: tester {tester:g} degC, every sample refused")
+        lines.append(index_spread(corner, indices))
     return lines
 
 

@@ -94,24 +94,23 @@ trip_count_fencepost in girth_ctrl (caught by logic_bench) and ramp_mim_short, a
 The temperature bench trims each corner at 27 °C from a read with word 16 and then reads the
 transistor oscillator at the new word. Its periods come from a conversion's counting window after a
 cold enable, counted as girth_ctrl counts them. `make temperature-sweep` reads the same trimmed parts
-in 10 °C steps (run of 2026-12-24 on commit c0cdec5, drawn core).
+in 10 °C steps with the whole counting window (run of 2026-12-25 on the circuit of commit e972c0e,
+drawn core).
 
 | Temperature | tt code | tt reading (°C) | ss code | ss reading (°C) | ff code | ff reading (°C) |
 |---|---|---|---|---|---|---|
-| 0 °C | 2319 | 0.23 | 2326 | −0.04 | 2307 | −0.13 |
-| 10 °C | 2220 | 10.02 | 2225 | 9.92 | 2206 | 9.91 |
-| 20 °C | 2121 | 20.05 | 2126 | 19.93 | 2109 | 19.80 |
-| 30 °C | 2025 | 30.03 | 2029 | 29.99 | 2013 | 29.84 |
-| 40 °C | 1931 | 40.06 | 1935 | 40.00 | 1919 | 39.94 |
-| 50 °C | 1839 | 50.15 | 1845 | 49.85 | 1828 | 49.98 |
-| 60 °C | 1750 | 60.19 | 1757 | 59.75 | 1739 | 60.09 |
-| 70 °C | 1665 | 70.05 | 1672 | 69.58 | 1654 | 70.02 |
+| 0 °C | 2298 | 0.20 | 2316 | −0.05 | 2314 | −0.22 |
+| 10 °C | 2198 | 10.19 | 2216 | 9.87 | 2213 | 9.81 |
+| 20 °C | 2100 | 20.23 | 2117 | 19.93 | 2115 | 19.78 |
+| 30 °C | 2005 | 30.20 | 2021 | 29.93 | 2019 | 29.80 |
+| 40 °C | 1912 | 40.22 | 1928 | 39.88 | 1926 | 39.76 |
+| 50 °C | 1822 | 50.18 | 1837 | 49.87 | 1835 | 49.76 |
+| 60 °C | 1735 | 60.06 | 1749 | 59.79 | 1745 | 59.93 |
+| 70 °C | 1649 | 70.11 | 1665 | 69.53 | 1659 | 69.92 |
 
-The trim words were 19 (tt), 29 (ss) and 10 (ff), from codes of 2153, 2488 and 1843 at 27 °C with
-word 16, which read 16.1, −16.6 and 49.1 °C untrimmed. The largest error between the CI points
-is 0.42 °C (ss, 70 °C). The sweep ran on the decks of that day; the CI run of commit b4c44d7, on
-the faster decks, gave the same trim words and the same codes at 0, 50 and 70 °C, except tt at
-0 °C (2320) and ff at 50 °C (1829), one count higher.
+The trim words were 15 (tt), 22 (ss) and 8 (ff), from codes of 1993, 2304 and 1706 at 27 °C with
+word 16, which read 32.8, 1.0 and 64.7 °C untrimmed. The largest error between the CI points is
+0.47 °C (ss, 70 °C).
 
 Over the 20 mismatch samples of temp_error_mismatch at tt the CI run of commit b4c44d7 gave a worst
 error of 2.43 °C (sample 18), a mean of 1.24 °C and a σ of 0.62 °C, with trim words of 17 to 24.
@@ -255,7 +254,15 @@ the code as c(w) = a/(K0 + w) + b, where b = 32·f_clk·t_d is the part of the p
 does not scale. `girth.trim.read_temperature` converts a later reading r through the characteristic
 as r·c*(T0)/(c*(T0) + residual). The characteristic and b are fitted at tt from the transistor
 oscillator by `make characteristic` and committed in girth/characteristic.json. Error reads, codes
-outside 1024 to 8190, words outside 0 to 31 and tester temperatures outside 0 to 70 °C are refused.
+outside 1024 to 8190, words outside 0 to 31 and tester temperatures outside the tester window of 15
+to 45 °C are refused. When the needed word lies just outside 0 to 31, find_trim takes the end word
+with its larger residual only while the reading stays within 0.2 °C of an in-range trim over 0 to
+70 °C, and refuses beyond that.
+
+`girth.process.read_process` takes the code of a word-16 read at a known temperature from 0 to
+70 °C and returns the MIM index, the part's charging time against the typical part's in percent with
+the delay term b taken out, and its class: mim_low below −6.2 %, mim_high above +6.1 % and
+mim_nominal between. The index follows the ramp MIM's corner more than MOS speed (see Trim records).
 
 ## Getting started
 
@@ -283,6 +290,9 @@ Other targets:
 | `make crossings` | each block's shortest bench at the corner crossings |
 | `make flow` | girth_ctrl through the stock OpenROAD flow, with its violations and slack at the slow and fast Liberty corners |
 | `make model-parameters`, `make model-records` | the real-number model's parameter sets from block decks at each corner, and its records that are too long for CI |
+| `make trim-record` | trims the 20 mismatch samples at ss and at ff with the temperature bench, and prints their words, refusals, worst error and MIM index spread |
+| `make tester-window` | trims the 20 mismatch samples at tt from tester temperatures of 15, 27, 35 and 45 °C, and prints the worst error after each |
+| `make process-readout` | reads the MIM index of tt, ss, ff, sf and fs, each with the MIM nominal, high and low |
 | `make datasheet-plots` | the datasheet's plots from the last sign-off run of signoff/girth.toml |
 
 ## Repository
