@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from girth.figures import FigureError, period_code, read_figures, summarise_conversions  # noqa: E402
-from girth.oscillator import first_period_prediction, oscillator_body  # noqa: E402
+from girth.oscillator import (first_period_prediction, oscillator_body, plain_body,  # noqa: E402
+                              simulate_read)
 from girth.process import load_typical_code  # noqa: E402
 from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
@@ -78,7 +79,14 @@ def oscillator_period(workdir, word, characteristic):
                            periods=TRIM_PERIODS, delay=False, first_period_us=first_period_us,
                            prediction_guard=guard)
     deck = write_deck(workdir, f"oscillator_w{word}", TESTER_C, body)
-    return read_figures(simulate(deck, "conversion"), ["period_us"])["period_us"] * 1e-6
+
+    # write the plain deck only if the stepped read can't be trusted
+    def plain_deck():
+        body = plain_body(trim_sources(word), vdd=float(environment("SIGNOFF_VDD")), periods=TRIM_PERIODS)
+        return write_deck(workdir, f"oscillator_w{word}_plain", TESTER_C, body)
+
+    deck = simulate_read(deck, "conversion", plain_deck)
+    return read_figures(deck.with_suffix(".log").read_text(), ["period_us"])["period_us"] * 1e-6
 
 
 def convert(workdir, word, temperature):

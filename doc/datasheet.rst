@@ -113,7 +113,7 @@ edges, or 4000 cycles after osc_en. The counter saturates at 8191.
 Trim and temperature reading
 ----------------------------
 
-Trim each part once, at a known tester temperature T0 between 0 and 70 °C.
+Trim each part once, at a known tester temperature T0 between 15 and 45 °C (the tester window).
 
 1. Convert with trim word 16 and read the code c.
 2. Call ``girth.trim.find_trim(c, 16, T0, characteristic)``. It returns the word w1 and the residual
@@ -126,22 +126,30 @@ Trim each part once, at a known tester temperature T0 between 0 and 70 °C.
 The procedure models the code as c(w) = a/(K0 + w) + b, where b is the part of the period that the
 trim does not scale. One characteristic, fitted at tt and kept in girth/characteristic.json, maps
 codes to temperature. Codes with error set, codes outside 1024 to 8190, words outside 0 to 31 and
-tester temperatures outside 0 to 70 °C are refused.
+tester temperatures outside the tester window are refused. When the needed word lies just outside
+0 to 31, find_trim takes the end word with its larger residual only while the reading stays within
+0.2 °C over 0 to 70 °C of an in-range trim, and refuses beyond that.
 
-An example, from the temperature bench at tt in the sign-off run of commit af06ffc (2026-12-25), run on all eight cores:
+Mismatch tilts a part's code through its trim point, so the error after trim grows with the distance
+from the tester temperature. ``make tester-window`` trimmed the 20 mismatch samples at tt from
+tester temperatures of 15, 27, 35 and 45 °C and read each at 0, 27 and 70 °C (run of 2026-12-25 on
+the circuit of commit e972c0e). The worst errors were 2.49, 2.53, 2.37 and 2.96 °C, none above the
+3.0 °C limit. No tester temperature outside 15 to 45 °C was run, so find_trim refuses one.
+
+An example, from the temperature bench at tt in the sign-off run of the eight-core clean-clone CI run of commit dcb44f4 (2026-12-25):
 
 .. code-block:: python
 
    from girth.trim import Characteristic, find_trim, read_temperature
 
    characteristic = Characteristic.load("girth/characteristic.json")
-   trim = find_trim(2153, 16, 27.0, characteristic)   # word 16 reads 2153 at 27.0 °C
-   trim.word                                          # 19, with a residual of 5.98 codes
-   read_temperature(1665, trim, characteristic)     # 70.05 °C, read at 70 °C
+   trim = find_trim(1993, 16, 27.0, characteristic)   # word 16 reads 1993 at 27.0 °C
+   trim.word                                          # 15, with a residual of −12.73 codes
+   read_temperature(1649, trim, characteristic)     # 70.11 °C, read at 70 °C
 
 The untrimmed spread is large, because the reference current, the ramp capacitor and V_EB all move
 with process. With word 16 at 27 °C the three corners read as follows (temperature bench, sign-off
-run of commit af06ffc (2026-12-25), run on all eight cores).
+run of the eight-core clean-clone CI run of commit dcb44f4 (2026-12-25)).
 
 .. list-table::
    :header-rows: 1
@@ -150,28 +158,73 @@ run of commit af06ffc (2026-12-25), run on all eight cores).
      - Code at 27 °C, word 16
      - Untrimmed reading
      - Trim word
+     - MIM index
    * - tt, 1.8 V
-     - 2153
-     - 16.1 °C
-     - 19
-   * - ss, 1.62 V
-     - 2488
-     - −16.6 °C
-     - 29
-   * - ff, 1.98 V
-     - 1843
-     - 49.1 °C
-     - 10
+     - 1993
+     - 32.8 °C
+     - 15
+     - +0.03 % (mim_nominal)
+   * - ss, 1.62 V, high capacitors
+     - 2304
+     - 1.0 °C
+     - 22
+     - +15.91 % (mim_high)
+   * - ff, 1.98 V, low capacitors
+     - 1706
+     - 64.7 °C
+     - 8
+     - −14.62 % (mim_low)
 
-Over the 20 mismatch samples at tt the trim words were 17 to 24. The real-number model with a
-spread of 50 parts at each corner (described under Real-number model) needed words 15 to 24 at tt,
-25 to 31 at ss and 6 to 14 at ff, and 11 of the 50 slow parts needed a word above 31, which the
-procedure refuses. The slow corner has little trim range left upward.
+Over the 20 mismatch samples at tt the trim words were 12 to 18. ``make trim-record`` trimmed the
+20 samples at each end corner (run of 2026-12-25 on the circuit of commit e972c0e): at ss they
+needed words of 18.50 to 26.02 (mean 21.88, σ 1.87) and took 19 to 26, at ff 5.41 to 10.94 (mean
+7.87, σ 1.39) and took 5 to 11. Every sample trimmed, none took an end word, and the worst errors
+after trim were 2.29 °C at ss and 2.23 °C at ff. Each end keeps more than 4σ of its samples'
+spread inside 0 to 31. The real-number model with a spread of 50 parts at each corner (described
+under Real-number model) needed words 11 to 18 at tt, 18 to 26 at ss and 5 to 11 at ff, and trimmed
+every part.
+
+MIM index
+---------
+
+The untrimmed code also tells the part's process. ``girth.process.read_process(c, T0, characteristic,
+typical_27)`` takes the code c of a word-16 read at a known temperature T0 from 0 to 70 °C (the
+trim read serves) and returns the MIM index and its class. The index is the part's charging time
+C_ramp·V_EB/I_ramp against the typical part's at the same temperature, in percent, with the delay
+term b taken out as find_trim takes it out; typical_27 is the typical part's word-16 code at 27 °C,
+kept with the characteristic (``girth.process.load_typical_code``).
+
+The index mixes three things: the ramp MIM's corner, MOS speed and mismatch of the reference
+current. ``make process-readout`` read tt, ss, ff, sf and fs with each MIM corner at 27 °C and 1.8 V
+(run of 2026-12-25 on the circuit of commit e972c0e): the MIM corner moved the index by about
+±12 %, the MOS corner by about ±3 % (−2.98 to +2.89 % with the MIM nominal), and mismatch gave a σ
+of 3.0 to 4.1 % over the 20 samples at tt, ss and ff. The index therefore follows the MIM, and its
+classes are named after it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - MIM index
+     - Read at the kit's corners (27 °C, 1.8 V)
+   * - mim_high
+     - above +6.1 %
+     - +9.37 to +15.91 % with the MIM high
+   * - mim_nominal
+     - −6.2 to +6.1 %
+     - −2.98 to +2.89 % with the MIM nominal
+   * - mim_low
+     - below −6.2 %
+     - −14.62 to −9.41 % with the MIM low
+
+Each bound lies midway between two MIM groups. With a mismatch σ of about 3.6 %, a part within
+about one σ of a bound is often classed on the other side of it, so take the class as a guide to
+the MIM corner, not as a screen.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run inside the clean-clone CI run of commit af06ffc (2026-12-25), run on all eight cores. The corners
+Every figure below comes from the sign-off run of the eight-core clean-clone CI run of commit dcb44f4 (2026-12-25), except the conversion time at ff, which comes from the conversion bench run on its own on the repaired bench (see the README). The corners
 are tt at 27 °C and 1.8 V, ss at 0 °C and 1.62 V with high resistors and capacitors, and ff at
 70 °C and 1.98 V with low resistors and capacitors. The reference core is simulated from its
 extracted layout and every other block from its schematic with estimated wire loads, so the figures
@@ -188,22 +241,22 @@ marked "extracted core" hold the drawn core.
      - From
    * - Temperature error after trim, 0 to 70 °C
      - each corner
-     - 0.42 °C (ss)
+     - 0.47 °C (ss)
      - ±3.0 °C
      - transistor periods, extracted core
    * - Temperature error after trim, 0 to 70 °C
      - 20 mismatch samples at tt
-     - 2.43 °C (sample 18), mean 1.24 °C
+     - 2.53 °C (sample 16), mean 1.03 °C
      - ±3.0 °C
      - transistor periods, extracted core
    * - Conversion time, wake included
      - 0, 27 and 70 °C, each corner
-     - 397.9 to 400.6 µs
+     - 396.9 to 399.2 µs
      - 500 µs
      - whole circuit with co-simulated logic, extracted core
    * - Code at 27 °C after trim
      - tt
-     - 2054
+     - 2034
      - 2007 to 2089
      - whole circuit, extracted core
    * - Code monotonic in temperature
@@ -213,17 +266,17 @@ marked "extracted core" hold the drawn core.
      - whole circuit, extracted core
    * - Wake-up, enable to reference within 1 %
      - each corner
-     - 38.2 to 53.2 µs
+     - 37.8 to 52.8 µs
      - 100 µs
      - extracted core
    * - Period line sensitivity, 1.62 to 1.98 V
      - each corner
-     - 0.015 to 0.080 %/V
+     - 0.007 to 0.049 %/V
      - 0.5 %/V
      - extracted core
    * - Analog active power
      - tt, 1.8 V, 27 °C
-     - 3.12 µW
+     - 3.08 µW
      - 5 µW
      - extracted core
    * - Analog power-down current
@@ -238,22 +291,22 @@ marked "extracted core" hold the drawn core.
      - extracted core
    * - Start-up settling, 10 µs supply ramp
      - each corner
-     - 48.7 to 67.8 µs
+     - 49.3 to 66.5 µs
      - 100 µs
      - extracted core
    * - Start-up settling, 1 ms supply ramp
      - each corner
-     - 0 to 25.5 µs
+     - 0 to 23.5 µs
      - 100 µs
      - extracted core
    * - Recovery from a supply dip
      - each corner
-     - 49.2 to 74.9 µs
+     - 52.3 to 73.3 µs
      - 100 µs (the project's own row)
      - extracted core
    * - Model period against transistors
      - 0, 27 and 70 °C, each corner
-     - 0.092 % worst
+     - 0.108 % worst
      - 0.5 %
      - model against extracted core
    * - Logic: setup slack
@@ -292,7 +345,7 @@ of the same sign-off run.
 Layout
 ------
 
-The reference core measures 226.2 µm by 235.6 µm (53 471 µm²). It is drawn by
+The reference core measures 226.2 µm by 231.6 µm (52 565 µm²). It is drawn by
 layout/girth_core.tcl in Magic as one common-centroid array, with dummies at its edges and guard
 rings, and every port is labelled on metal. It passes the kit's DRC with no error and matches its
 schematic in LVS.
@@ -333,20 +386,19 @@ Real-number model
 model/girth_analog.sv models girth_analog for system simulation in Icarus. It has the same pins,
 and you set only TEMPERATURE_C to get a typical part at that temperature. doc/model.rst gives its
 equations and parameters. Against the transistor oscillator at word 16 its period is within
-0.092 % at 0, 27 and 70 °C at every corner (limit 0.5 %).
+0.108 % at 0, 27 and 70 °C at every corner (limit 0.5 %).
 
 Limitations
 -----------
 
 These figures of the same sign-off run miss the project's stretch goals, which gate nothing.
 
-- Wake-up takes 53.2 µs at ss against a 30 µs goal.
-- Three of the 20 mismatch samples read more than 2.0 °C off after trim (worst 2.43 °C).
-- The comparator delay changes by up to 9.86 ns/V over the supply at tt, 70 °C, against a 4 ns/V
-  goal, and the ramp starts up to 0.136 mV above ground against 0.1 mV. The benches resolve a delay
+- Wake-up takes 52.8 µs at ss against a 30 µs goal.
+- One of the 20 mismatch samples reads more than 2.0 °C off after trim (2.53 °C).
+- The comparator delay changes by up to 10.81 ns/V over the supply at tt, 70 °C, against a 4 ns/V
+  goal, and the ramp starts up to 0.125 mV above ground against 0.1 mV. The benches resolve a delay
   change to about 5 ns/V and a ramp start to about 0.05 mV, so these figures scatter.
 
 At the crossing of the fast corner, 70 °C and 1.62 V, a supply dip to 0.6 V that returns over 50 µs
-recovered in 104.8 µs (``make crossings``, 2026-12-24). After such a dip, allow 110 µs before you
-start a conversion. At the slow corner the trim has little range left upward, and a part whose
-reference runs more than about 2 % below the slow corner can't be trimmed.
+recovered in 104.8 µs (``make crossings``, 2026-12-24, on the circuit before the trim range was
+centred). After such a dip, allow 110 µs before you start a conversion.

@@ -666,10 +666,16 @@ A missed edge after a step passed a stop time
    assumes no step does, and its first edge had not come 11.9 µs after osc_en, while the plain deck
    puts it 7.89 µs after. The same deck, run by hand three times in a shell (once with a longer
    error message), took no such step and read a period of 8.296 µs; inside the bench it took them
-   in all three runs of the record. The cause in the simulator was not found. A stepped read that
-   misses an edge after such a note now reruns on the plain deck, which caps the step at 20 ns
-   throughout, as a read whose trip comes inside a free step already did, and sample 16 then read
-   code 2031. A read that misses an edge without that note still fails.
+   in all three runs of the record. The stepped read then fell back to the plain deck only on that
+   message. In the eight-core clean-clone CI run of commit dcb44f4 the conversion bench's trim read
+   at ff, which had no fallback at all, failed the same way after 83 such notes, so conversion_time,
+   conversion_monotonic and conversion_trim_word had no value at ff. Run by hand from a shell, with
+   OMP_NUM_THREADS of 1 and 2, with stdin closed, in a new session, and from a Python subprocess as
+   the benches start it, the same deck took no such step; under ``signoff sim`` it did again. The
+   cause was not found. Every stepped read, the conversion bench's trim read included, now reruns on
+   the plain deck, which caps the step at 20 ns throughout, when it fails after such a note, as a
+   read whose trip comes inside a free step already did. Sample 16 then read code 2031 and the trim
+   read at ff 1707. A read that fails without that note still fails.
 
 A process index that follows the MIM
    ``make process-readout`` read the word-16 code at 27 °C and 1.8 V for tt, ss, ff, sf and fs, each

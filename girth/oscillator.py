@@ -253,7 +253,6 @@ def plain_body(trim, vdd=1.8, periods=PERIODS, edge_file=None):
 
 # what the stepped deck prints when an edge comes inside a free step
 EARLY_EDGE = "of a period early, inside a free step"
-MISSED_EDGE = "the osc period moved by more than half, so an edge was missed"
 # ngspice's note when a step has already passed a stop time, so that a free step may have
 # crossed a trip
 PAST_STOP = "would set breakpoint in the past"
@@ -263,8 +262,8 @@ def simulate_read(deck, bench, plain_deck):
     """Run a stepped read and return the deck that gave its edges. A read whose trip came inside
     a free step is rerun on the deck that plain_deck() writes, which caps the step at 20 ns
     throughout, because the stepped deck can't tell such an edge from a numerical one. So is a
-    read that missed an edge after a step had passed one of its stop times, because such a step
-    can cross a trip unseen."""
+    read that failed after a step had passed one of its stop times, which the stepped deck assumes
+    no step does."""
     try:
         read_figures(simulate(deck, bench), ["period_us"])
         return deck
@@ -274,8 +273,8 @@ def simulate_read(deck, bench, plain_deck):
         passed_stop = notes.exists() and PAST_STOP in notes.read_text()
         if EARLY_EDGE in text:
             why = "tripped early inside a free step"
-        elif MISSED_EDGE in text and passed_stop:
-            why = "missed an edge after a step passed a stop time"
+        elif passed_stop:
+            why = "failed after a step passed a stop time"
         else:
             raise
     print(f"{bench}: {deck.stem} {why}, rerunning on the plain deck", flush=True)

@@ -61,22 +61,27 @@ def test_shared_include_written_once(tmp_path):
     assert sorted(p.name for p in tmp_path.iterdir()) == ["girth_analog.spice"]
 
 
-def test_missed_edge_after_past_stop_reruns_plain(tmp_path, monkeypatch, capsys):
-    text = f"error: {oscillator.MISSED_EDGE}\n"
-    monkeypatch.setattr(oscillator, "simulate", fake_simulate({"read": text}))
+@pytest.mark.parametrize("failure", ["error: the osc period moved by more than half, so an edge was missed",
+                                     "error: osc stopped after 3 edges"])
+def test_failure_after_past_stop_reruns_plain(tmp_path, monkeypatch, capsys, failure):
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate({"read": failure + "\n"}))
     (tmp_path / "read.err").write_text(f"Warning: command 'stop' {oscillator.PAST_STOP}, ignored!\n")
     plain = tmp_path / "read_plain.sp"
     assert oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: plain) == plain
-    assert "missed an edge after a step passed a stop time" in capsys.readouterr().out
+    assert "failed after a step passed a stop time" in capsys.readouterr().out
 
 
 def test_missed_edge_without_past_stop_raises(tmp_path, monkeypatch):
-    text = f"error: {oscillator.MISSED_EDGE}\n"
+    text = "error: the osc period moved by more than half, so an edge was missed\n"
     monkeypatch.setattr(oscillator, "simulate", fake_simulate({"read": text}))
-    (tmp_path / "read.err").write_text("")
+    (tmp_path / "read.err").write_text("Warning: some other note\n")
     with pytest.raises(BenchError):
         oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: tmp_path / "read_plain.sp")
 
 
-def test_missed_edge_text_matches_deck():
-    assert oscillator.MISSED_EDGE in oscillator.STEPPED
+def test_plain_failure_after_past_stop_raises(tmp_path, monkeypatch):
+    text = "error: osc stopped after 3 edges\n"
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate({"read": text, "read_plain": "error\n"}))
+    (tmp_path / "read.err").write_text(f"{oscillator.PAST_STOP}\n")
+    with pytest.raises(BenchError):
+        oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: tmp_path / "read_plain.sp")

@@ -27,66 +27,70 @@ ramp trim word, and one fixed characteristic maps codes to temperature.
 
 ## Results
 
-The figures come from the sign-off runs inside the clean-clone CI run of commit af06ffc on
-2026-12-25: `bash .ci/run` with an empty HOME on all eight cores of the development machine. It
-passed, and both signoff/girth.toml and signoff/girth_core.toml ended in SIGNOFF PASS. A CI run of
-commit 9c7761c held to two cores with `taskset -c 0,1`, as on a 2-core CI machine, gave the same
-figure for every row, and its bench CPU times are in the last section. That run failed its faults
-check, and an eight-core run of commit ccafcbf failed temp_error at ff; the design notes give both
-causes and fixes. girth_core is simulated from its extraction and every other block from its
+The figures come from the sign-off run of signoff/girth.toml inside the clean-clone CI run of
+commit dcb44f4 on 2026-12-25: `bash .ci/run` with an empty HOME on all eight cores of the development
+machine. That run failed: the conversion bench's trim read at ff stopped on a step that ngspice took
+past its stop times (see the design notes), so conversion_time, conversion_monotonic and
+conversion_trim_word had no value at ff, and CI stopped before signoff/girth_core.toml. Every other
+row was met. The conversion figures at ff come from `signoff sim signoff/girth.toml conversion
+--corner ff_070C_1v98` on the repaired bench (2026-12-25), and signoff/girth_core.toml was run on its
+own in the same clone. girth_core is simulated from its extraction and every other block from its
 schematic with estimated wire loads, although signoff labels each row "schematic" because the other
 blocks are. Corners are tt_027C_1v80, ss_000C_1v62 (high res and cap) and ff_070C_1v98 (low res and
 cap). doc/datasheet.rst gives the same figures as a user guide.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| temp_error | ≤ 3.0 °C | 0.42 °C | ss | temperature | met (0.13 to 0.42) |
-| temp_error_mismatch | ≤ 3.0 °C | 2.43 °C | tt, sample 18 | temperature | met over 20 samples |
-| temp_error_stretch | ≤ 2.0 °C | 0.42 °C | ss | temperature | met |
-| temp_error_mismatch_stretch | ≤ 2.0 °C | 2.43 °C | tt, sample 18 | temperature | missed, 3 of 20 samples above |
-| conversion_code_typical | 2007 to 2089 | 2054 | tt | conversion | met |
-| conversion_time | ≤ 500 µs | 400.6 µs | ss | conversion | met (397.9 to 400.6) |
+| temp_error | ≤ 3.0 °C | 0.47 °C | ss | temperature | met (0.20 tt, 0.25 ff) |
+| temp_error_mismatch | ≤ 3.0 °C | 2.53 °C | tt, sample 16 | temperature | met over 20 samples |
+| temp_error_stretch | ≤ 2.0 °C | 0.47 °C | ss | temperature | met |
+| temp_error_mismatch_stretch | ≤ 2.0 °C | 2.53 °C | tt, sample 16 | temperature | missed, 1 of 20 samples above |
+| conversion_code_typical | 2007 to 2089 | 2034 | tt | conversion | met |
+| conversion_time | ≤ 500 µs | 399.2 µs | ss | conversion | met (396.9 to 399.2) |
 | conversion_monotonic | 1 | 1 | all three | conversion | met |
-| wake_time | ≤ 100 µs | 53.2 µs | ss | wake | met |
-| wake_time_stretch | ≤ 30 µs | 53.2 µs | ss | wake | missed (38.2 µs is the least) |
-| line_sensitivity | ≤ 0.5 %/V | 0.080 %/V | ff | line | met (0.061 tt, 0.015 ss) |
-| active_power | ≤ 5 µW | 3.12 µW | tt | power | met |
+| wake_time | ≤ 100 µs | 52.8 µs | ss | wake | met |
+| wake_time_stretch | ≤ 30 µs | 52.8 µs | ss | wake | missed (37.8 µs is the least) |
+| line_sensitivity | ≤ 0.5 %/V | 0.049 %/V | tt | line | met (0.008 ss, 0.007 ff) |
+| active_power | ≤ 5 µW | 3.08 µW | tt | power | met |
 | powerdown_current | ≤ 50 nA | 1.29 nA | ff | powerdown | met, after a conversion |
 | ota_loop_phase_margin | ≥ 45° | 54.3° | ff | loop | met (59.4° tt, 62.9° ss) |
-| startup_fast_ramp | ≤ 100 µs | 67.8 µs | ss | startup_fast | met |
-| startup_slow_ramp | ≤ 100 µs | 25.5 µs | ss | startup_slow | met |
-| model_period | ≤ 0.5 % | 0.092 % | ff, 27 °C | model | met at 0, 27 and 70 °C at every corner (model against transistors) |
+| startup_fast_ramp | ≤ 100 µs | 66.5 µs | ss | startup_fast | met |
+| startup_slow_ramp | ≤ 100 µs | 23.5 µs | ss | startup_slow | met |
+| model_period | ≤ 0.5 % | 0.108 % | ff, 0 °C | model | met at 0, 27 and 70 °C at every corner (model against transistors) |
 | logic_bench | 0 | 0 | RTL | logic | met, around the real-number model |
 | logic_reset | 0 | 0 | RTL | logic | met |
 | flow_violations | 0 | 0 | flow | flow | met |
 | flow_setup_slow, flow_setup_fast | ≥ 0 ns | 11.221 ns, 11.964 ns | flow | flow | met |
 | flow_hold_slow, flow_hold_fast | ≥ 0 ns | 0.627 ns, 0.156 ns | flow | flow | met |
 
-The drawn core's own configuration (signoff/girth_core.toml) ended in SIGNOFF PASS in the run of
-af06ffc: DRC clean, LVS match, capacitance-only extraction, core_loop_phase_margin met, and its three
-faults caught.
+The drawn core's own configuration (signoff/girth_core.toml) ended in SIGNOFF PASS when run on its own in
+the clone of commit dcb44f4: DRC clean, LVS match, capacitance-only extraction, core_loop_phase_margin met, and its
+three faults caught.
 
 The project's own rows in signoff/girth.toml hold the design's own targets.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| wake_ramp | ≤ 100 µs | 58.2 µs | ss | wake | met |
-| wake_pnp | ≤ 100 µs | 53.2 µs | ss | wake | met |
+| wake_ramp | ≤ 100 µs | 58.3 µs | ss | wake | met |
+| wake_pnp | ≤ 100 µs | 52.8 µs | ss | wake | met |
 | wake_reference_current | 50 to 250 nA | 105.6 nA | ss | wake | met (119.6 nA at ff) |
-| supply_dip_recovery | ≤ 100 µs | 74.9 µs | ss | supply_dip | met (68.3 tt, 49.2 ff) |
-| conversion_trim_word | 0 to 31 | 29 | ss | conversion | met (19 tt, 10 ff) |
-| temperature_window | ≤ 1 code | 0.33 | ss, ff | temperature | met |
-| model_ramp_capacitance | 1.2 to 1.7 pF | 1.283 pF, 1.620 pF | ff, ss | model | met (1.446 pF tt) |
+| supply_dip_recovery | ≤ 100 µs | 73.3 µs | ss | supply_dip | met (66.3 tt, 52.3 ff) |
+| conversion_trim_word | 6 to 23 | 22 | ss | conversion | met (15 tt, 8 ff) |
+| mim_index_tt | −14 to +14 % | +7.49 % | tt, sample 15 | temperature | met over 20 samples (−6.25 to +7.49) |
+| mim_index_ss | +6.1 to +35 % | +15.91 % | ss | temperature | met, mim_high |
+| mim_index_ff | −31 to −6.2 % | −14.62 % | ff | temperature | met, mim_low |
+| temperature_window | ≤ 1 code | 0.20 | tt | temperature | met |
+| model_ramp_capacitance | 0.86 to 1.22 pF | 0.919 pF, 1.161 pF | ff, ss | model | met (1.037 pF tt) |
 | logic_rtl_bench | 0 | 0 | RTL | logic | met |
-| comparator_delay_low_supply | ≤ 200 ns | 169.0 ns | ss, 70 °C | comparator | met (stretch) |
-| comparator_delay_high_supply | ≤ 200 ns | 167.9 ns | ss, 70 °C | comparator | met (stretch) |
-| comparator_delay_supply_change | ≤ 4 ns/V | 9.86 ns/V | tt, 70 °C | comparator | missed (stretch), 2.5 to 3.1 ns/V at ss and ff; below the deck's resolution, see the design notes |
-| ramp_start_low_supply | ≤ 0.1 mV | 0.136 mV | tt | line | missed (stretch), 0.116 and 0.117 mV at ff and ss; scatters by about 0.05 mV with the solver's steps |
-| ramp_start_high_supply | ≤ 0.1 mV | 0.107 mV | tt | line | missed (stretch), 0.051 and 0.068 mV at ss and ff; scatters as above |
+| comparator_delay_low_supply | ≤ 200 ns | 167.0 ns | ss, 70 °C | comparator | met (stretch) |
+| comparator_delay_high_supply | ≤ 200 ns | 167.4 ns | ss, 70 °C | comparator | met (stretch) |
+| comparator_delay_supply_change | ≤ 4 ns/V | 10.81 ns/V | tt, 70 °C | comparator | missed (stretch), 8.86 ns/V at ff, 70 °C and at most 2.03 ns/V elsewhere; below the deck's resolution, see the design notes |
+| ramp_start_low_supply | ≤ 0.1 mV | 0.090 mV | ff | line | met (stretch); scatters by about 0.05 mV with the solver's steps |
+| ramp_start_high_supply | ≤ 0.1 mV | 0.125 mV | ff | line | missed (stretch), 0.046 and 0.048 mV at tt and ss; scatters as above |
 
-The planted faults of signoff/girth.toml, all caught in the run of af06ffc, are mi_lift_on_power_down (caught by powerdown_current),
+The planted faults of signoff/girth.toml, all caught in the run of dcb44f4, are mi_lift_on_power_down (caught by powerdown_current),
 trip_count_fencepost in girth_ctrl (caught by logic_bench) and ramp_mim_short, a ramp MIM drawn
-16.1 µm long instead of 26.1 µm, which the model follows and model_ramp_capacitance catches.
+12.1 µm long instead of 22.1 µm, which the model follows and model_ramp_capacitance catches.
 
 
 ### Temperature after trim
@@ -112,17 +116,65 @@ The trim words were 15 (tt), 22 (ss) and 8 (ff), from codes of 1993, 2304 and 17
 word 16, which read 32.8, 1.0 and 64.7 °C untrimmed. The largest error between the CI points is
 0.47 °C (ss, 70 °C).
 
-Over the 20 mismatch samples of temp_error_mismatch at tt the CI run of commit b4c44d7 gave a worst
-error of 2.43 °C (sample 18), a mean of 1.24 °C and a σ of 0.62 °C, with trim words of 17 to 24.
-The row is met and its 2.0 °C stretch row is missed by three samples. Those reads measure 4 periods
-after the discarded edge; the corners' whole-window reads show that this moves the code by 0.23 to
-0.33 counts (temperature_window). The run of 2026-12-24 on commit c0cdec5, with 8-period reads,
-gave 2.41 °C at the same sample, a mean of 1.28 °C and a σ of 0.61 °C.
+Over the 20 mismatch samples of temp_error_mismatch at tt the run of dcb44f4 gave a worst error
+of 2.53 °C (sample 16), a mean of 1.03 °C and a σ of 0.72 °C, with trim words of 12 to 18. The row
+is met and its 2.0 °C stretch row is missed by one sample. Those reads measure 4 periods after the
+discarded edge; the corners' whole-window reads show that this moves the code by 0.07 to 0.20
+counts (temperature_window).
+
+### Trim records
+
+These make targets run outside CI on the circuit of commit e972c0e (runs of 2026-12-25; their
+commands are in the Getting started tables). Each trims at 27 °C unless it says otherwise, through
+find_trim as a tester would.
+
+`make trim-record` runs the temperature bench over the 20 mismatch samples of each end corner:
+
+| Corner | Nominal word (ideal) | Samples' ideal words | Mean, σ | 4σ band | Trim words | Refused | Worst error 0 to 70 °C |
+|---|---|---|---|---|---|---|---|
+| ss_000C_1v62 | 22 (22.03) | 18.50 to 26.02 | 21.88, 1.87 | 14.40 to 29.37 | 19 to 26 | 0 | 2.29 °C (sample 19) |
+| ff_070C_1v98 | 8 (7.95) | 5.41 to 10.94 | 7.87, 1.39 | 2.33 to 13.41 | 5 to 11 | 0 | 2.23 °C (sample 10) |
+
+Both bands lie inside 0 to 31, every sample trimmed, and none took an end word. The slow end keeps
+9.1 words (4.9σ) above its mean and the fast end 7.9 words (5.7σ) below it. conversion_trim_word
+holds each corner's nominal word to 6 to 23, the words for which a corner's own samples keep 4σ to
+each end with their mean shift.
+
+`make tester-window` runs the 20 samples at tt with the tester at 15, 27, 35 and 45 °C and reads
+each trimmed sample at 0, 27 and 70 °C:
+
+| Tester temperature | Worst error over the 20 samples | Samples above 3.0 °C |
+|---|---|---|
+| 15 °C | 2.49 °C (sample 19) | 0 |
+| 27 °C | 2.53 °C (sample 16) | 0 |
+| 35 °C | 2.37 °C (sample 10) | 0 |
+| 45 °C | 2.96 °C (sample 19) | 0 |
+
+The limit held at each tester temperature that was run, so find_trim's tester window is 15 to
+45 °C; no tester temperature outside it was run. The binding rows keep the 27 °C trim.
+
+`make process-readout` reads the MIM index of a word-16 read at 27 °C and 1.8 V:
+
+| Process | MIM nominal | MIM high | MIM low |
+|---|---|---|---|
+| tt | +0.03 % | +12.69 % | −11.96 % |
+| ss | +2.89 % | +15.91 % | −9.41 % |
+| ff | −2.98 % | +9.37 % | −14.62 % |
+| sf | −0.73 % | +11.82 % | −12.63 % |
+| fs | +0.59 % | +13.30 % | −11.40 % |
+
+The index follows the ramp MIM's corner (about ±12 %) more than the MOS corner (about ±3 %), so it
+is named after the MIM: mim_high above +6.1 %, mim_low below −6.2 %, each bound midway between two
+MIM groups. Mismatch moves it through the reference current, with a σ of 3.63 % over the 20 samples
+at tt (15 °C reads of `make tester-window`), 4.06 % at ss and 3.01 % at ff (`make trim-record`), so
+a part within about one σ of a bound can be classed on the other side. The locked slow corner
+carries the high MIM and the fast corner the low MIM; the rows mim_index_ss and mim_index_ff hold
+them in their classes, and mim_index_tt holds the 20 samples at tt within ±14 %, about 4σ, of the typical part.
 
 ### Crossings
 
 `make crossings` ran each block's shortest bench once on the drawn core with the repaired start-up
-(run of 2026-12-24 started on commit cc714c8, outside CI, with the circuit of the CI run below; the supply-dip deck took up KLU during the run). The comparator bench runs at 0 and 70 °C
+(run of 2026-12-24 started on commit cc714c8, outside CI, on the circuit before the trim range was centred, and not run again since; the supply-dip deck took up KLU during the run). The comparator bench runs at 0 and 70 °C
 and at 1.62 and 1.98 V at every crossing, so its figures do not follow the crossing's own
 temperature and supply.
 
@@ -154,28 +206,28 @@ In CI the model bench runs that blocks deck at the corner and temperature it is 
 parameters, runs the model in Icarus and compares its period with the transistor oscillator at
 word 16 over four periods after a cold enable. girth_core comes from its extraction in both.
 
-`make model-records` uses the model for what is too long for CI (run of 2026-12-25 on commit
-9c7761c, build/model-records.txt).
+`make model-records` uses the model for what is too long for CI (run of 2026-12-25 on the circuit
+and parameter sets of commit e972c0e with the spread of commit dcb44f4, build/model-records.txt).
 
 | Record | tt | ss | ff |
 |---|---|---|---|
-| trim word from word 16 at 27 °C | 19 | 29 | 10 |
-| largest error after trim, 0 to 70 °C | 0.32 °C | 0.39 °C | 0.17 °C |
-| reading error at −40 °C | +2.29 °C | +0.99 °C | +2.17 °C |
-| reading error at 125 °C | −0.44 °C | −1.71 °C | outside the characteristic |
+| trim word from word 16 at 27 °C | 15 | 22 | 8 |
+| largest error after trim, 0 to 70 °C | 0.26 °C | 0.67 °C | 0.24 °C |
+| reading error at −40 °C | +2.15 °C | +0.17 °C | +2.13 °C |
+| reading error at 125 °C | −0.34 °C | −1.80 °C | outside the characteristic |
 | code falls with temperature (−40 to 125 °C) and with every word | yes | yes | yes |
-| code at 27 °C, word 0 and word 31, against word 16 | +34.9 %, −19.4 % | +34.8 %, −19.4 % | +35.0 %, −19.5 % |
-| 50 spread parts: trim words | 15 to 24 | 25 to 31 | 6 to 14 |
-| 50 spread parts: worst error after trim, 0 to 70 °C | 2.11 °C | 2.29 °C | 2.33 °C |
-| 50 spread parts refused by the trim procedure | 0 | 11 | 0 |
+| code at 27 °C, word 0 and word 31, against word 16 | +50.2 %, −23.7 % | +49.9 %, −23.6 % | +50.2 %, −23.7 % |
+| 50 spread parts: trim words | 11 to 18 | 18 to 26 | 5 to 11 |
+| 50 spread parts: worst error after trim, 0 to 70 °C | 2.10 °C | 2.36 °C | 2.13 °C |
+| 50 spread parts refused by the trim procedure | 0 | 0 | 0 |
 
-Each spread part scales I_u by a normal factor of σ 3 % (sized from the trim words 17 to 24 of the
-mismatch samples), C_ramp by σ 1 % and t_c by σ 5 %, shifts V_EB by σ 2 mV and tilts I_u's
-temperature coefficient by σ 1e-4 /K, from a fixed seed. At ss 11 parts needed a word above 31,
-because the slow corner already trims to word 29; the item stands in signoff/pending
-(`trim_range_slow`). At ff a 125 °C code falls outside the characteristic's inversion window of −40
-to 125 °C. The slow set's −40 °C figures are an extrapolation of its laws, because the reference
-had not settled at −40 °C when its reads began.
+Each spread part scales I_u by a normal factor of σ 3.5 % (sized from the MIM index spread of the
+mismatch samples at tt, 3.63 % in `make tester-window`), C_ramp by σ 1 % and t_c by σ 5 %, shifts
+V_EB by σ 2 mV and tilts I_u's temperature coefficient by σ 1e-4 /K, from a fixed seed. Every part
+trims at each corner, where 11 of 50 slow parts were refused before the trim range was centred. At
+ff a 125 °C code falls outside the characteristic's inversion window of −40 to 125 °C. The slow
+set's −40 °C figures are an extrapolation of its laws, because the reference had not settled at
+−40 °C when its reads began.
 
 ## Control logic
 
@@ -219,7 +271,7 @@ schematic with estimated wire loads.
 ![girth_core layout](doc/girth_core_layout.png)
 
 The picture is drawn by `make layout-png` (layout/render.py). The core measures 226.2 µm by
-235.6 µm (53 471 µm²).
+231.6 µm (52 565 µm²).
 
 ## Ports
 
