@@ -113,7 +113,7 @@ def ramp():
         sheet.pin(net, direction)
 
     # ramp and reset switch
-    sheet.cap("1", "ramp", "VSSA", RAMP_CAP, "1.00 pF, with the core tap and the wiring about 1.04 pF, so the tt period is 8.0 us at 76 nA")
+    sheet.cap("1", "ramp", "VSSA", RAMP_CAP, "1.00 pF, with the core tap and the wiring about 1.04 pF, so the tt period is 7.9 us at word 15, 83 nA")
     sheet.fet("n", "sw", "ramp", "rst", "VSSA", "VSSA", (2.0, 0.15),
               "R_on C near 0.5 ns at ss 0 C 1.62 V, so the 36 ns reset there spans some 70 time constants")
     sheet.fet("n", "dum", "ramp", "rstb", "ramp", "VSSA", (1.0, 0.15), "half-width dummy takes back the switch's channel charge")

@@ -17,7 +17,7 @@ C {devices/opin.sym} 980 -300 0 0 {name=p8 lab=shot_gate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=22.2 L=22.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=VSSA}
-T {1.00 pF, with the core tap and the wiring about 1.04 pF, so the tt period is 8.0 us at 76 nA} -60 60 0 0 0.2 0.2 {}
+T {1.00 pF, with the core tap and the wiring about 1.04 pF, so the tt period is 7.9 us at word 15, 83 nA} -60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=Msw
 L=0.15
 W=2

@@ -656,8 +656,15 @@ A trim range off centre
    22.03 (ss) and 7.95 (ff), and read within 0.30 °C. ``make trim-record`` trimmed all 20 samples at
    ss (ideal words 18.50 to 26.02, mean 21.88, σ 1.87) and all 20 at ff (5.41 to 10.94, mean 7.87,
    σ 1.39), so the 4σ bands of 14.40 to 29.37 and 2.33 to 13.41 lie inside the range and no sample
-   took an end word. A smaller K0 alone would have moved the typical word down as well, so the
-   capacitance fell with it to keep the typical part near the middle.
+   took an end word. A smaller K0 alone would have moved every word up by about 14, so the
+   capacitance fell with it, by the ratio of the total units (K0 + w) of the typical part, to bring
+   that part near the middle. The project's row
+   model_ramp_capacitance moved with the MIM from 1.2 to 1.7 pF to 0.86 to 1.22 pF, which keeps
+   about the old margins (5 to 8 %) to the slow and fast values, and the planted fault
+   ramp_mim_short now draws the MIM 12.1 µm long instead of 22.1 µm. The characteristic was
+   refitted at tt (``make characteristic``) on the new ramp: the delay term fell from 34.5 to 33.5
+   codes, the typical word-16 code at 27 °C from 2127.5 to 1992.4, and the trimmed curve moved by
+   −0.32 to +0.09 codes over 0 to 70 °C.
 
 A missed edge after a step passed a stop time
    In ``make tester-window`` sample 16 at tt stopped its read at 27 °C with word 12 with "the osc
