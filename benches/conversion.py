@@ -14,7 +14,7 @@ from girth.figures import FigureError, period_code, read_figures, summarise_conv
 from girth.oscillator import (first_period_prediction, oscillator_body, plain_body,  # noqa: E402
                               simulate_read)
 from girth.process import load_typical_code  # noqa: E402
-from girth.spice import BenchError, environment, simulate, trim_sources, write_deck  # noqa: E402
+from girth.spice import BenchError, environment, say, simulate, trim_sources, write_deck  # noqa: E402
 from girth.trim import Characteristic, TrimError, find_trim, read_temperature  # noqa: E402
 from girth.window import clock_source  # noqa: E402
 
@@ -93,8 +93,8 @@ def convert(workdir, word, temperature):
     body = CONVERSION.format(trim=trim_sources(word), clock=clock_source(), stop=CONVERSION_STOP_US)
     deck = write_deck(workdir, f"conversion_{temperature}c", temperature, body)
     figures = read_figures(simulate(deck, "conversion"), ["code", "time_us", "error"])
-    print(f"conversion: {temperature} degC code {figures['code']:.0f}, {figures['time_us']:.1f} us, "
-          f"error {figures['error']:.0f}", flush=True)
+    say(f"conversion: {temperature} degC code {figures['code']:.0f}, {figures['time_us']:.1f} us, "
+        f"error {figures['error']:.0f}")
     return figures
 
 
@@ -109,31 +109,31 @@ def main():
     period = oscillator_period(workdir, START_WORD, characteristic)
     read = round(period_code(period))
     trim = find_trim(read, START_WORD, TESTER_C, characteristic)
-    print(f"conversion: word {START_WORD} reads {read}, trim word {trim.word}, "
-          f"residual {trim.residual:.1f}", flush=True)
+    say(f"conversion: word {START_WORD} reads {read}, trim word {trim.word}, "
+        f"residual {trim.residual:.1f}")
 
     # convert at each temperature, two runs at a time
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         runs = {t: pool.submit(convert, workdir, trim.word, t) for t in temperatures}
         results = {t: run.result() for t, run in runs.items()}
-    print(f"word = {trim.word}")
-    print(f"read_27c_word16 = {read}")
+    say(f"word = {trim.word}")
+    say(f"read_27c_word16 = {read}")
 
     # convert each clean code to a temperature
     for t, figures in results.items():
         if figures["error"]:
-            print(f"conversion: error set at {t} degC, so that code gives no reading", flush=True)
+            say(f"conversion: error set at {t} degC, so that code gives no reading")
             continue
         reading = read_temperature(figures["code"], trim, characteristic)
-        print(f"reading_{t}c = {reading:.2f}")
+        say(f"reading_{t}c = {reading:.2f}")
     if set(temperatures) != set(TEMPERATURES):
         for t, figures in results.items():
-            print(f"code_{t}c = {figures['code']:g}")
+            say(f"code_{t}c = {figures['code']:g}")
         return
 
     summary = summarise_conversions(results)
     for name, value in summary.items():
-        print(f"{name} = {value:g}")
+        say(f"{name} = {value:g}")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ from girth.figures import FigureError  # noqa: E402
 from girth.oscillator import (SEQUENCE, first_period_prediction, oscillator_body,  # noqa: E402
                               plain_body, read_edges, simulate_read)
 from girth.process import load_typical_code, read_process  # noqa: E402
-from girth.spice import BenchError, environment, trim_sources, write_deck  # noqa: E402
+from girth.spice import BenchError, environment, say, trim_sources, write_deck  # noqa: E402
 from girth.trim import (RATED_C, Characteristic, TrimError, find_trim, ideal_word,  # noqa: E402
                         read_temperature)
 from girth.window import TRIPS, WindowError, count_window  # noqa: E402
@@ -65,9 +65,9 @@ def read(workdir, temperature, word, measured, vdd, prediction, label="read"):
     # count the window as girth_ctrl would, and the short window from the same run
     count = count_window(edges, SEQUENCE, measured)
     short = count_window(edges, SEQUENCE, min(SHORT_PERIODS, measured))
-    print(f"temperature: {temperature} degC word {word}, {measured} periods: code {count.code}"
-          f"{' with error' if count.error else ''} ({count.exact:.2f} unrounded, "
-          f"{short.exact:.2f} from {SHORT_PERIODS} periods)", flush=True)
+    say(f"temperature: {temperature} degC word {word}, {measured} periods: code {count.code}"
+        f"{' with error' if count.error else ''} ({count.exact:.2f} unrounded, "
+        f"{short.exact:.2f} from {SHORT_PERIODS} periods)")
     return Read(temperature, word, measured, count.code, count.error, count.exact, short.exact)
 
 
@@ -133,14 +133,14 @@ def trim_part(reads, tester_c, characteristic, tester_window=None):
     tester = reads.start(tester_c, START_WORD, tester=True, label="trim").result()
     ideal = ideal_word(tester.code, START_WORD, tester_c, characteristic, tester.error, tester_window)
     untrimmed = characteristic.temperature(tester.code)
-    print(f"temperature: tester at {tester_c} degC, word {START_WORD} reads {tester.code} "
-          f"({untrimmed:.2f} degC untrimmed), ideal word {ideal:.2f}", flush=True)
+    say(f"temperature: tester at {tester_c} degC, word {START_WORD} reads {tester.code} "
+        f"({untrimmed:.2f} degC untrimmed), ideal word {ideal:.2f}")
     try:
         trim = find_trim(tester.code, START_WORD, tester_c, characteristic, tester.error, tester_window)
     except TrimError as refusal:
-        print(f"temperature: trim refused at {tester_c} degC: {refusal}", flush=True)
+        say(f"temperature: trim refused at {tester_c} degC: {refusal}")
         return tester, ideal, untrimmed, None
-    print(f"temperature: trim word {trim.word}, residual {trim.residual:.2f}", flush=True)
+    say(f"temperature: trim word {trim.word}, residual {trim.residual:.2f}")
     return tester, ideal, untrimmed, trim
 
 
@@ -161,7 +161,7 @@ def main():
     characteristic = Characteristic.load(CHARACTERISTIC)
     typical_27 = load_typical_code(CHARACTERISTIC)
     where = f"sample seed {os.environ['SIGNOFF_SEED']}" if sample else environment("SIGNOFF_CORNER")
-    print(f"temperature: {where}, supply {vdd} V", flush=True)
+    say(f"temperature: {where}, supply {vdd} V")
     reads = Reads(workdir, vdd, characteristic, typical_27, sample)
     testers = args.testers or [int(args.tester) if args.tester == int(args.tester) else args.tester]
     if args.sweep:
@@ -183,12 +183,12 @@ def main():
 
     # print the trim read's figures
     tester, ideal, untrimmed, trim = trims[testers[0]]
-    print(f"code_{testers[0]}c_word16 = {tester.code}")
-    print(f"untrimmed_reading_c = {untrimmed:.3f}")
-    print(f"ideal_word = {ideal:.3f}")
+    say(f"code_{testers[0]}c_word16 = {tester.code}")
+    say(f"untrimmed_reading_c = {untrimmed:.3f}")
+    say(f"ideal_word = {ideal:.3f}")
     readout = read_process(tester.code, testers[0], characteristic, typical_27, error=tester.error)
-    print(f"temperature: MIM index {readout.mim_index:+.2f} % ({readout.mim_class})", flush=True)
-    print(f"mim_index_pct = {readout.mim_index:.3f}")
+    say(f"temperature: MIM index {readout.mim_index:+.2f} % ({readout.mim_class})")
+    say(f"mim_index_pct = {readout.mim_index:.3f}")
     if len(testers) > 1:
         tester_window(testers, trims, temperatures, reads, characteristic)
         return
@@ -203,22 +203,22 @@ def main():
     worst, worst_error = largest_error(readings)
 
     if args.sweep:
-        print(f"temperature: sweep at {where}, trim word {trim.word}")
-        print("temperature:   degC   code   reading   error")
+        say(f"temperature: sweep at {where}, trim word {trim.word}")
+        say("temperature:   degC   code   reading   error")
         for t in temperatures:
-            print(f"temperature: {t:6d} {runs[t].code:6d} {readings[t]:9.2f} {readings[t] - t:+7.2f}")
-        print(f"temperature: largest error {worst_error:+.2f} degC at {worst} degC")
+            say(f"temperature: {t:6d} {runs[t].code:6d} {readings[t]:9.2f} {readings[t] - t:+7.2f}")
+        say(f"temperature: largest error {worst_error:+.2f} degC at {worst} degC")
 
     # print the figures
-    print(f"word = {trim.word}")
+    say(f"word = {trim.word}")
     for t in temperatures:
-        print(f"code_{t}c = {runs[t].code}")
-        print(f"reading_{t}c = {readings[t]:.3f}")
+        say(f"code_{t}c = {runs[t].code}")
+        say(f"reading_{t}c = {readings[t]:.3f}")
     if not sample:
         change = window_change([tester, *runs.values()])
-        print(f"window_change_codes = {change:.3f}")
-    print(f"worst_temperature_c = {worst}")
-    print(f"error_c = {abs(worst_error):.3f}")
+        say(f"window_change_codes = {change:.3f}")
+    say(f"worst_temperature_c = {worst}")
+    say(f"error_c = {abs(worst_error):.3f}")
 
 
 def tester_window(testers, trims, temperatures, reads, characteristic):
@@ -227,20 +227,20 @@ def tester_window(testers, trims, temperatures, reads, characteristic):
     for tester_c in testers:
         trim = trims[tester_c][3]
         if trim is None:
-            print(f"temperature: tester {tester_c} degC refused")
-            print(f"refused_tester_{tester_c}c = 1")
+            say(f"temperature: tester {tester_c} degC refused")
+            say(f"refused_tester_{tester_c}c = 1")
             continue
         runs = {t: reads.start(t, trim.word, trim=trim).result() for t in temperatures}
         readings = {t: read_temperature(r.code, trim, characteristic, error=r.error) for t, r in runs.items()}
         worst, worst_error = largest_error(readings)
         errors[tester_c] = abs(worst_error)
-        print(f"temperature: tester {tester_c} degC, word {trim.word}, largest error {worst_error:+.2f} "
-              f"degC at {worst} degC", flush=True)
-        print(f"word_tester_{tester_c}c = {trim.word}")
-        print(f"error_c_tester_{tester_c}c = {abs(worst_error):.3f}")
+        say(f"temperature: tester {tester_c} degC, word {trim.word}, largest error {worst_error:+.2f} "
+            f"degC at {worst} degC")
+        say(f"word_tester_{tester_c}c = {trim.word}")
+        say(f"error_c_tester_{tester_c}c = {abs(worst_error):.3f}")
     if not errors:
         raise TrimError("every tester temperature was refused")
-    print(f"error_c = {max(errors.values()):.3f}")
+    say(f"error_c = {max(errors.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -684,6 +684,14 @@ A missed edge after a step passed a stop time
    read whose trip comes inside a free step already did. Sample 16 then read code 2031 and the trim
    read at ff 1707. A read that fails without that note still fails.
 
+A figure split by a line from another run
+   In the two-core clean-clone CI run of commit bea587d, mim_index_tt had no value for sample 2 at
+   tt: its log read "mim_index_pct = 1.921temperature: running read_0c_w16_4p.sp", because the
+   temperature bench printed its trim read's figures while its reads ran in other threads, and
+   print writes a line and its end apart. The benches that run reads side by side (temperature and
+   conversion) and the simulation helpers now print each line whole under one lock
+   (girth.spice.say), with a pytest case of eight threads.
+
 A process index that follows the MIM
    ``make process-readout`` read the word-16 code at 27 °C and 1.8 V for tt, ss, ff, sf and fs, each
    with the MIM nominal, high and low. With the MIM nominal the index lay between −2.98 % (ff) and

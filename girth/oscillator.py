@@ -3,7 +3,7 @@
 import numpy as np
 
 from girth.figures import code_period, read_figures
-from girth.spice import BenchError, simulate
+from girth.spice import BenchError, say, simulate
 from girth.process import READ_WORD, typical_code
 from girth.trim import code_at_word
 from girth.window import WindowError, conversion_sequence, crossings
@@ -277,7 +277,7 @@ def simulate_read(deck, bench, plain_deck):
             why = "failed after a step passed a stop time"
         else:
             raise
-    print(f"{bench}: {deck.stem} {why}, rerunning on the plain deck", flush=True)
+    say(f"{bench}: {deck.stem} {why}, rerunning on the plain deck")
     plain = plain_deck()
     read_figures(simulate(plain, bench), ["period_us"])
     return plain

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -87,8 +88,20 @@ def write_deck(workdir, name, temperature, body):
     return deck
 
 
+# one lock for every line a bench prints, so that lines from parallel runs never run into each
+# other and split a figure
+_SAY = threading.Lock()
+
+
+def say(text):
+    """Print one whole line."""
+    with _SAY:
+        sys.stdout.write(f"{text}\n")
+        sys.stdout.flush()
+
+
 def simulate(deck, label):
-    print(f"{label}: running {deck.name}", flush=True)
+    say(f"{label}: running {deck.name}")
     log = deck.with_suffix(".log")
 
     # Keep ngspice's notes out of the printed figures, because a gmin note on stderr can land
