@@ -2,8 +2,9 @@ GIRTH temperature and process monitor
 =====================================
 
 GIRTH is a die temperature monitor for SKY130, delivered as a hard macro with its control logic.
-After a one-point trim at 27 °C it reads the die temperature within ±3.0 °C from 0 to 70 °C, and
-a conversion, wake-up included, takes about 0.4 ms. The analog part draws about 1.7 µA from a
+After a one-point trim at 27 °C (or anywhere from 15 to 45 °C) it reads the die temperature within
+±3.0 °C from 0 to 70 °C, and a conversion, wake-up included, takes about 0.4 ms. Its untrimmed code
+also gives a MIM index, which tells the corner of the part's MIM capacitors. The analog part draws about 1.7 µA from a
 1.62 to 1.98 V supply while it converts and about 1 nA in power-down.
 
 Design
@@ -136,7 +137,7 @@ tester temperatures of 15, 27, 35 and 45 °C and read each at 0, 27 and 70 °C (
 the circuit of commit e972c0e). The worst errors were 2.49, 2.53, 2.37 and 2.96 °C, none above the
 3.0 °C limit. No tester temperature outside 15 to 45 °C was run, so find_trim refuses one.
 
-An example, from the temperature bench at tt in the sign-off run of the eight-core clean-clone CI run of commit dcb44f4 (2026-12-25):
+An example, from the temperature bench at tt in the sign-off run inside the two-core clean-clone CI run of commit 8acb785 (2026-12-25):
 
 .. code-block:: python
 
@@ -149,7 +150,7 @@ An example, from the temperature bench at tt in the sign-off run of the eight-co
 
 The untrimmed spread is large, because the reference current, the ramp capacitor and V_EB all move
 with process. With word 16 at 27 °C the three corners read as follows (temperature bench, sign-off
-run of the eight-core clean-clone CI run of commit dcb44f4 (2026-12-25)).
+run inside the two-core clean-clone CI run of commit 8acb785 (2026-12-25)).
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +225,7 @@ the MIM corner, not as a screen.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run of the eight-core clean-clone CI run of commit dcb44f4 (2026-12-25), except the conversion time at ff, which comes from the conversion bench run on its own on the repaired bench (see the README). The corners
+Every figure below comes from the sign-off run inside the two-core clean-clone CI run of commit 8acb785 (2026-12-25). The corners
 are tt at 27 °C and 1.8 V, ss at 0 °C and 1.62 V with high resistors and capacitors, and ff at
 70 °C and 1.98 V with low resistors and capacitors. The reference core is simulated from its
 extracted layout and every other block from its schematic with estimated wire loads, so the figures

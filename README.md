@@ -27,17 +27,18 @@ ramp trim word, and one fixed characteristic maps codes to temperature.
 
 ## Results
 
-The figures come from the sign-off run of signoff/girth.toml inside the clean-clone CI run of
-commit dcb44f4 on 2026-12-25: `bash .ci/run` with an empty HOME on all eight cores of the development
-machine. That run failed: the conversion bench's trim read at ff stopped on a step that ngspice took
-past its stop times (see the design notes), so conversion_time, conversion_monotonic and
-conversion_trim_word had no value at ff, and CI stopped before signoff/girth_core.toml. Every other
-row was met. The conversion figures at ff come from `signoff sim signoff/girth.toml conversion
---corner ff_070C_1v98` on the repaired bench (2026-12-25), and signoff/girth_core.toml was run on its
-own in the same clone. girth_core is simulated from its extraction and every other block from its
-schematic with estimated wire loads, although signoff labels each row "schematic" because the other
-blocks are. Corners are tt_027C_1v80, ss_000C_1v62 (high res and cap) and ff_070C_1v98 (low res and
-cap). doc/datasheet.rst gives the same figures as a user guide.
+The figures come from the sign-off runs inside the clean-clone CI run of commit 8acb785 on
+2026-12-25: `bash .ci/run` with an empty HOME, held to two cores with `taskset -c 0,1` as on a 2-core
+CI machine. It passed in 59.4 minutes of wall time and 114.4 CPU-minutes, and both signoff/girth.toml
+and signoff/girth_core.toml ended in SIGNOFF PASS; the missed stretch rows, which gate nothing,
+stand in signoff/pending. Two earlier clean-clone runs of this circuit failed, and gave the same
+figure for every row that they measured: the eight-core run of commit dcb44f4, where the conversion bench's trim read
+at ff stopped on steps that ngspice took past their stop times, and the two-core run of commit
+bea587d, where a line from another thread split one mismatch sample's MIM index; the design notes
+give both causes and fixes. girth_core is simulated from its extraction and every other block from
+its schematic with estimated wire loads, although signoff labels each row "schematic" because the
+other blocks are. Corners are tt_027C_1v80, ss_000C_1v62 (high res and cap) and ff_070C_1v98 (low
+res and cap). doc/datasheet.rst gives the same figures as a user guide.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -63,8 +64,8 @@ cap). doc/datasheet.rst gives the same figures as a user guide.
 | flow_setup_slow, flow_setup_fast | ≥ 0 ns | 11.221 ns, 11.964 ns | flow | flow | met |
 | flow_hold_slow, flow_hold_fast | ≥ 0 ns | 0.627 ns, 0.156 ns | flow | flow | met |
 
-The drawn core's own configuration (signoff/girth_core.toml) ended in SIGNOFF PASS when run on its own in
-the clone of commit dcb44f4: DRC clean, LVS match, capacitance-only extraction, core_loop_phase_margin met, and its
+The drawn core's own configuration (signoff/girth_core.toml) ended in SIGNOFF PASS in the run of
+8acb785: DRC clean, LVS match, capacitance-only extraction, core_loop_phase_margin met, and its
 three faults caught.
 
 The project's own rows in signoff/girth.toml hold the design's own targets.
@@ -88,7 +89,7 @@ The project's own rows in signoff/girth.toml hold the design's own targets.
 | ramp_start_low_supply | ≤ 0.1 mV | 0.090 mV | ff | line | met (stretch); scatters by about 0.05 mV with the solver's steps |
 | ramp_start_high_supply | ≤ 0.1 mV | 0.125 mV | ff | line | missed (stretch), 0.046 and 0.048 mV at tt and ss; scatters as above |
 
-The planted faults of signoff/girth.toml, all caught in the run of dcb44f4, are mi_lift_on_power_down (caught by powerdown_current),
+The planted faults of signoff/girth.toml, all caught in the run of 8acb785, are mi_lift_on_power_down (caught by powerdown_current),
 trip_count_fencepost in girth_ctrl (caught by logic_bench) and ramp_mim_short, a ramp MIM drawn
 12.1 µm long instead of 22.1 µm, which the model follows and model_ramp_capacitance catches.
 
@@ -116,7 +117,7 @@ The trim words were 15 (tt), 22 (ss) and 8 (ff), from codes of 1993, 2304 and 17
 word 16, which read 32.8, 1.0 and 64.7 °C untrimmed. The largest error between the CI points is
 0.47 °C (ss, 70 °C).
 
-Over the 20 mismatch samples of temp_error_mismatch at tt the run of dcb44f4 gave a worst error
+Over the 20 mismatch samples of temp_error_mismatch at tt the run of 8acb785 gave a worst error
 of 2.53 °C (sample 16), a mean of 1.03 °C and a σ of 0.72 °C, with trim words of 12 to 18. The row
 is met and its 2.0 °C stretch row is missed by one sample. Those reads measure 4 periods after the
 discarded edge; the corners' whole-window reads show that this moves the code by 0.07 to 0.20
@@ -405,3 +406,9 @@ even so, because the conversion deck now lifts XSPICE's step limit on code-model
 cost about ten Newton iterations for every sensed clock edge, and the line, comparator and fast
 start-up decks run less (see the design notes). Since the margin to 150 is smaller than that
 variation, the item stays in signoff/pending (`cpu_budget`).
+
+The two-core clean-clone run of commit 8acb785 (2026-12-25), with the centred trim range, took 59.4
+minutes of wall time and 114.4 CPU-minutes (user 6 727 s and system 138 s, from `/usr/bin/time`)
+and ran everything, both configurations included; its largest process held 3.6 GB (maximum
+resident set size). Its bench shares were not sampled, so the table above is still that of 9c7761c,
+and why the run took so much less than that one was not profiled.
