@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from girth.window import CLOCK_PERIOD, TRIPS, WAKE_CYCLES
+
 # The fixed block of the ramp mirror is built from half-length stacks that carry two units each,
 # so it is worth 31.4 units at tt rather than 32.
 K0 = 31.4
@@ -26,9 +28,11 @@ TESTER_MAX_C = 45.0
 END_WORD_LIMIT_C = 0.2
 RATED_C = np.linspace(0.0, 70.0, 71)
 
-# An end word must also keep a conversion within 0.5 ms, which is 4000 cycles of 8 MHz: about 806
-# for start, wake and done, and 33 periods of code/32 cycles each.
-CONVERSION_CODE_MAX = (4000 - 806) * 32 // 33
+# An end word must also keep a conversion within 0.5 ms of the 8 MHz clock: the wake, about 6
+# cycles for start and done, and the discarded period and the TRIPS counted ones of code/TRIPS
+# cycles each.
+CONVERSION_CYCLES = round(500e-6 / CLOCK_PERIOD)
+CONVERSION_CODE_MAX = (CONVERSION_CYCLES - WAKE_CYCLES - 6) * TRIPS // (TRIPS + 1)
 
 # inversion window of the characteristic, wider than the rated range so that a
 # slightly warm or cold reading still converts

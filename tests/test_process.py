@@ -71,12 +71,17 @@ def test_longer_charging_reads_plus_ten(line):
     assert result.mim_class == process.MIM_LOW
 
 
-def test_delay_term_is_not_scaled(tmp_path):
-    # with b = 600 a part 9 percent slow reads 2889; scaling the whole code would give 7.0 percent
+@pytest.fixture
+def delayed(tmp_path):
+    # the same line with a delay term of 600 codes, whose typical part reads 2700 at word 16
     path = write_characteristic(tmp_path, coefficients=[-9.0, 2291.0 + 560.0], offset_codes=600.0,
                                 codes_word16=[2954.1, 2700.0, 2295.3])
-    characteristic = Characteristic.load(path)
-    typical_27 = load_typical_code(path)
+    return Characteristic.load(path), load_typical_code(path)
+
+
+def test_delay_term_is_not_scaled(delayed):
+    # with b = 600 a part 9 percent slow reads 2889; scaling the whole code would give 7.0 percent
+    characteristic, typical_27 = delayed
     result = read_process(2889, 27.0, characteristic, typical_27)
     whole = 100.0 * (2889 / typical_27 - 1.0)
     assert result.mim_index == pytest.approx(9.0, abs=1e-9)
@@ -84,12 +89,9 @@ def test_delay_term_is_not_scaled(tmp_path):
     assert result.mim_class == process.MIM_HIGH
 
 
-def test_typical_code_scales_charging_term_only(tmp_path):
+def test_typical_code_scales_charging_term_only(delayed):
     # at 0 and 70 degC the charging terms are 2251 and 1621 codes, times 2100/2008
-    path = write_characteristic(tmp_path, coefficients=[-9.0, 2291.0 + 560.0], offset_codes=600.0,
-                                codes_word16=[2954.1, 2700.0, 2295.3])
-    characteristic = Characteristic.load(path)
-    typical_27 = load_typical_code(path)
+    characteristic, typical_27 = delayed
     for tester_c, charging in ((0.0, 2251.0), (70.0, 1621.0)):
         expected = 600.0 + charging * 2100.0 / 2008.0
         assert typical_code(tester_c, characteristic, typical_27) == pytest.approx(expected, abs=1e-6)
