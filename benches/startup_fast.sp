@@ -2,45 +2,45 @@ GIRTH start-up on a 10 us supply ramp
 
 .include $ROOT/cells/girth_analog.spice
 .options num_threads=1 klu
-.param rise=10u
 .param start=5u
-.param stop=200u
+.param rise=10u
+.param off=200u
+.param step={off + 20u}
+.param stop=370u
 
-* copy A: supply on, enable step at 5 us, gives the final current
-vdda supply_a 0 {vdd}
-vena en_source_a 0 pwl(0 0 5u 0 5.1u {vdd})
-rena en_source_a en_a 10k
-rosc_ena 0 osc_en_a 1k
-rtrim4a supply_a trim4_a 10k
-xduta supply_a 0 en_a osc_en_a 0 0 0 0 trim4_a osc_a girth_analog
-xloada osc_a 0 0 supply_a supply_a osc_load_a sky130_fd_sc_hd__buf_1
+* Ramp the supply with the enable following it through 10 kOhm, then power down and step the
+* enable, so that one copy gives both the ramp's current and the value an enable step settles to.
+vdda supply 0 pwl(0 0 {start} 0 {start+rise} {vdd})
+ven en_source 0 pwl(0 0 {start} 0 {start+rise} {vdd} {off} {vdd} {off+0.1u} 0 {step} 0 {step+0.1u} {vdd})
+ren en_source en 10k
+rosc_en 0 osc_en 1k
+rtrim4 supply trim4 10k
+xdut supply 0 en osc_en 0 0 0 0 trim4 osc girth_analog
+xload osc 0 0 supply supply osc_load sky130_fd_sc_hd__buf_1
 
-* copy B: supply ramp with the enable tied high, trim word 16 as in copy A
-vddb supply_b 0 pwl(0 0 {start} 0 {start+rise} {vdd})
-renb supply_b en_b 10k
-rosc_enb 0 osc_en_b 1k
-rtrim4b supply_b trim4_b 10k
-xdutb supply_b 0 en_b osc_en_b 0 0 0 0 trim4_b osc_b girth_analog
-xloadb osc_b 0 0 supply_b supply_b osc_load_b sky130_fd_sc_hd__buf_1
+* carry the supply's arrival and the power-down time into the control block as voltages
+vsupply_mark supply_mark 0 {start+rise}
+voff_mark off_mark 0 {off}
 
-* Read the reference as the emitter current of pnp_ref, the untrimmed bias-line copy that the
-* core's ipnp port feeds. pnp_ref stays a schematic cell when girth_core is extracted.
-.save @q.xduta.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] @q.xdutb.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+* read the reference as the current into pnp_ref, the untrimmed copy that the core's ipnp port feeds
+.save i(v.xdut.vpnp) v(supply_mark) v(off_mark)
 .tran 0.1u {stop} 0 0.5u
 
 .control
 run
-let ia = @q.xduta.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
-let ib = @q.xdutb.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let iref = i(v.xdut.vpnp)
 let tstop = time[length(time) - 1]
 let tfrom = tstop - 10u
-meas tran iref_final avg ia from=tfrom to=tstop
-meas tran iref_ramp_end avg ib from=tfrom to=tstop
+meas tran iref_final avg iref from=tfrom to=tstop
 
-* take the last sample outside 1 % of final; a copy that never settles gives the window's end
-let late = time * (abs(ib / iref_final - 1) gt 0.01)
+let supply_at_final = v(supply_mark)[0]
+let enable_fall = v(off_mark)[0]
+let ramp_from = enable_fall - 10u
+meas tran iref_ramp_end avg iref from=ramp_from to=enable_fall
+
+* take the last sample before power-down outside 1 % of final; a current that never settles gives the power-down time
+let late = time * (abs(iref / iref_final - 1) gt 0.01) * (time lt enable_fall)
 meas tran t_settle max late
-let supply_at_final = 5u + 10u
 let settle_us = (t_settle - supply_at_final) * 1e6
 
 * report zero when the current settled while the supply was still rising

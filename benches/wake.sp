@@ -22,21 +22,18 @@ ren en_source en 10k
 xdut vdda 0 en osc_en trim0 trim1 trim2 trim3 trim4 osc girth_analog
 xload osc 0 0 vdda vdda osc_load sky130_fd_sc_hd__buf_1
 
-* Read every current in the next stages, which stay schematic when girth_core is extracted.
-* The reference is read at its two untrimmed bias-line copies, the pnp_ref emitter (ipnp) and
-* the comparator's bias diode (icomp), and counts as settled once both are. The ramp current
-* is read at the reset switch, its only path to VSSA while osc_en is low.
-.save @q.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
-.save @m.xdut.xcomp.xmbias.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xramp.xmsw.msky130_fd_pr__nfet_01v8[id]
+* Read the reference at its two untrimmed bias-line copies, into pnp_ref (ipnp) and into the
+* comparator's bias diode (icomp), through the port sources of girth_analog. It counts as settled
+* once both are. The ramp current runs into the reset switch while osc_en is low.
+.save i(v.xdut.vpnp) i(v.xdut.vcomp) i(v.xdut.vramp)
 .save v(xdut.xstart.kick)
 .tran 0.1u 310u 0 0.5u
 
 .control
 run
-let ipnp = @q.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
-let icomp = @m.xdut.xcomp.xmbias.msky130_fd_pr__nfet_01v8[id]
-let iramp = @m.xdut.xramp.xmsw.msky130_fd_pr__nfet_01v8[id]
+let ipnp = i(v.xdut.vpnp)
+let icomp = i(v.xdut.vcomp)
+let iramp = i(v.xdut.vramp)
 meas tran ipnp_final avg ipnp from=290u to=310u
 meas tran icomp_final avg icomp from=290u to=310u
 meas tran iramp_final avg iramp from=290u to=310u

@@ -145,24 +145,19 @@ def blocks_subcircuit(analog=ANALOG):
     if not match:
         raise BenchError(f"{analog} holds no girth_analog subcircuit")
     ports, body = match.group(1).split(), match.group(2)
-    if "ramp" in ports:
+    if "ramp" in ports or "ramp_tap" in ports:
         raise BenchError("girth_analog already brings the ramp out")
 
-    # join continuation lines so that the core's instance is one statement
-    lines = []
-    for line in body.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    core = [i for i, line in enumerate(lines) if re.match(r"^xcore\s", line)]
-    if len(core) != 1:
-        raise BenchError(f"expected one xcore instance in girth_analog, found {len(core)}")
-    tokens = lines[core[0]].split()
-    if tokens.count("ramp") != 1 or tokens[-1] != "girth_core":
-        raise BenchError("the core's instance does not drive the ramp node once")
-    tokens[tokens.index("ramp")] = "ramp_tap"
-    lines[core[0]] = " ".join(tokens)
+    # move the ramp's port source from the ramp to the tap
+    lines = body.splitlines()
+    port = [i for i, line in enumerate(lines) if re.match(r"^vramp\s", line)]
+    if len(port) != 1:
+        raise BenchError(f"expected one vramp port source in girth_analog, found {len(port)}")
+    tokens = lines[port[0]].split()
+    if len(tokens) != 4 or tokens[2] != "ramp" or tokens[3] != "0":
+        raise BenchError(f"the ramp's port source is not a 0 V source into the ramp: {lines[port[0]]!r}")
+    tokens[2] = "ramp_tap"
+    lines[port[0]] = " ".join(tokens)
     return (f".subckt girth_blocks {' '.join(ports)} ramp_tap ramp\n" + "\n".join(lines).strip("\n")
             + "\n.ends girth_blocks\n")
 
@@ -192,7 +187,7 @@ xload osc 0 0 vdda vdda osc_logic sky130_fd_sc_hd__buf_1
 
 {blocks}
 .options num_threads=1 method=gear klu
-.save i(vtap) v(xdut.veb) @q.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] v(ramp_node) v(osc_logic)
+.save i(vtap) v(xdut.veb) i(v.xdut.vpnp) v(ramp_node) v(osc_logic)
 
 .control
 set numdgt=12
@@ -270,7 +265,7 @@ while edge_count < {edges}
   delete all
   let edge_count = edge_count + 1
 end
-let ipnp = @q.xdut.xpnp.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let ipnp = i(v.xdut.vpnp)
 wrdata {data_file} ipnp v(xdut.veb) i(vtap) v(ramp_node) v(osc_logic)
 let block_points = length(time)
 echo "block_points = $&block_points"

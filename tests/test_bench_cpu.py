@@ -20,10 +20,18 @@ def test_known_sums():
 
 
 def test_latest_sample_wins_in_either_order():
-    lines = ["7 10 ngspice -b build/signoff/girth/spec/wake/tt/run.sp",
-             "7 40 ngspice -b build/signoff/girth/spec/wake/tt/run.sp"]
+    lines = ["7 10 700000 ngspice -b build/signoff/girth/spec/wake/tt/run.sp",
+             "7 40 650000 ngspice -b build/signoff/girth/spec/wake/tt/run.sp"]
     for order in (lines, lines[::-1]):
-        assert bench_cpu.totals(bench_cpu.read_samples(order)) == {"girth wake": 40.0}
+        latest = bench_cpu.read_samples(order)
+        assert bench_cpu.totals(latest) == {"girth wake": 40.0}
+        assert bench_cpu.peaks(latest) == {"girth wake": 700000}
+
+
+def test_known_peaks():
+    latest = bench_cpu.read_samples(CASE.read_text().splitlines())
+    assert bench_cpu.peaks(latest) == {"girth line": 760000, "girth conversion": 900000, "girth faults": 710000,
+                                       "girth_core core_loop": 730000, "other magic": 120000}
 
 
 def test_largest_first():
@@ -31,7 +39,8 @@ def test_largest_first():
     assert list(sums)[0] == "girth line"
 
 
-@pytest.mark.parametrize("lines", [[], ["garbage"], ["12 x ngspice -b run.sp"], ["x 3 ngspice"]])
+@pytest.mark.parametrize("lines", [[], ["garbage"], ["12 x 5 ngspice -b run.sp"], ["12 3 x ngspice -b run.sp"],
+                                   ["12 3 ngspice"], ["x 3 5 ngspice"]])
 def test_garbled_samples_fail(lines):
     with pytest.raises(bench_cpu.SampleError):
         bench_cpu.read_samples(lines)
@@ -43,8 +52,8 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_defunct_process_counts_once_under_its_command():
-    lines = ["9 30 ngspice -b build/signoff/girth/spec/line/tt/run.sp",
-             "9 31 [ngspice] <defunct>"]
+    lines = ["9 30 740000 ngspice -b build/signoff/girth/spec/line/tt/run.sp",
+             "9 31 0 [ngspice] <defunct>"]
     for order in (lines, lines[::-1]):
         sums = bench_cpu.totals(bench_cpu.read_samples(order))
         assert sums == {"girth line": 31.0}

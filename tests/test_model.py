@@ -206,14 +206,13 @@ def test_edge_period_known_answer():
 def test_blocks_bring_the_ramp_tap_out():
     text = model.blocks_subcircuit()
     assert text.startswith(".subckt girth_blocks VDDA VSSA en osc_en trim0 trim1 trim2 trim3 trim4 osc ramp_tap ramp\n")
-    core = [line for line in text.splitlines() if line.startswith("xcore ")][0].split()
-    assert core[15] == "ramp_tap" and core[-1] == "girth_core"
+    assert "\nvramp ramp_port ramp_tap 0\n" in text
     assert "xramp VDDA VSSA en osc_en ramp ishot trip shot_gate ramp" in text
 
 
-def test_blocks_refuse_an_analog_level_without_a_core():
+def test_blocks_refuse_an_analog_level_without_the_ramp_port():
     with pytest.raises(BenchError):
-        model.blocks_subcircuit(CASES / "model_analog_no_core.spice")
+        model.blocks_subcircuit(CASES / "model_analog_no_port.spice")
 
 
 # parameter include

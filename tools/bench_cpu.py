@@ -27,41 +27,53 @@ def bench_of(command):
 
 
 def read_samples(lines):
-    # each line: pid, cpu seconds, command; an exited process that is not reaped yet shows as
-    # "[name] <defunct>" and keeps its pid, so it counts under the command sampled before
+    # each line: pid, cpu seconds, resident kB, command; an exited process that is not reaped yet
+    # shows as "[name] <defunct>" and keeps its pid, so it counts under the command sampled before
     seconds_of = {}
+    resident_of = {}
     command_of = {}
     for number, line in enumerate(lines, 1):
         if not line.strip():
             continue
-        parts = line.split(None, 2)
-        if len(parts) < 3 or not parts[0].isdigit():
-            raise SampleError(f"line {number} is not 'pid seconds command': {line.strip()!r}")
+        parts = line.split(None, 3)
+        if len(parts) < 4 or not parts[0].isdigit():
+            raise SampleError(f"line {number} is not 'pid seconds kB command': {line.strip()!r}")
         try:
             seconds = float(parts[1])
+            resident = int(parts[2])
         except ValueError:
-            raise SampleError(f"line {number} has no CPU seconds: {line.strip()!r}") from None
-        pid, command = parts[0], parts[2].strip()
+            raise SampleError(f"line {number} has no CPU seconds or resident size: {line.strip()!r}") from None
+        pid, command = parts[0], parts[3].strip()
         seconds_of[pid] = max(seconds_of.get(pid, 0.0), seconds)
+        resident_of[pid] = max(resident_of.get(pid, 0), resident)
         if not command.startswith("[") or pid not in command_of:
             command_of[pid] = command
     if not seconds_of:
         raise SampleError("no samples")
-    return {(pid, command_of[pid]): seconds for pid, seconds in seconds_of.items()}
+    return {(pid, command_of[pid]): (seconds, resident_of[pid]) for pid, seconds in seconds_of.items()}
 
 
 def totals(latest):
     sums = defaultdict(float)
-    for (_, command), seconds in latest.items():
+    for (_, command), (seconds, _) in latest.items():
         sums[bench_of(command)] += seconds
     return dict(sorted(sums.items(), key=lambda item: -item[1]))
+
+
+def peaks(latest):
+    # largest resident size of one process of each bench, in kB
+    largest = defaultdict(int)
+    for (_, command), (_, resident) in latest.items():
+        bench = bench_of(command)
+        largest[bench] = max(largest[bench], resident)
+    return dict(largest)
 
 
 def watch(path, pid):
     # sample every simulator, layout and flow tool while the watched process lives
     with open(path, "a") as output:
         while subprocess.run(["kill", "-0", str(pid)], capture_output=True).returncode == 0:
-            listing = subprocess.run(["ps", "-eo", "pid=,times=,args="], capture_output=True, text=True).stdout
+            listing = subprocess.run(["ps", "-eo", "pid=,times=,rss=,args="], capture_output=True, text=True).stdout
             for line in listing.splitlines():
                 if re.search(r"\b(ngspice|magic|netgen|klayout|iverilog|vvp|openroad|yosys)\b", line):
                     output.write(line.strip() + "\n")
@@ -75,10 +87,11 @@ def main(argv):
         return 0
     if len(argv) == 2 and argv[0] == "sum":
         with open(argv[1]) as samples:
-            sums = totals(read_samples(samples))
+            latest = read_samples(samples)
+        sums, largest = totals(latest), peaks(latest)
         for bench, seconds in sums.items():
-            print(f"{bench:40s} {seconds / 60:7.1f} CPU-min")
-        print(f"{'total':40s} {sum(sums.values()) / 60:7.1f} CPU-min")
+            print(f"{bench:40s} {seconds / 60:7.1f} CPU-min {largest[bench] / 1e6:6.2f} GB")
+        print(f"{'total':40s} {sum(sums.values()) / 60:7.1f} CPU-min {max(largest.values()) / 1e6:6.2f} GB")
         return 0
     print("usage: bench_cpu.py watch FILE PID | sum FILE", file=sys.stderr)
     return 2

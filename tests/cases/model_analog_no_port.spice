@@ -1,4 +1,4 @@
-* GIRTH analog level without a core instance, for the model's netlist test
+* GIRTH analog level without the ramp's port source, for the model's netlist test
 
 .subckt girth_analog VDDA VSSA en osc_en trim0 trim1 trim2 trim3 trim4 osc
 xpnp veb VSSA pnp_ref
