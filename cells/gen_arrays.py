@@ -18,12 +18,18 @@ NMIRROR_UNIT = (1.5, 10.0)
 TRIM_SEGMENT = (0.45, 19.0)
 TRIM_SEGMENTS = 8
 CASCODE = (4.0, 1.0)
-CASCODE_BIAS = (0.42, 20.0)
-CASCODE_BIAS_SERIES = 3
+CASCODE_BIAS = (0.42, 15.0)
+CASCODE_BIAS_SERIES = 4
 SINK_CASCODE = (16.0, 4.0)
 SWITCH_P = (1.0, 0.5)
 INVERTER_N = (0.5, 0.5)
-STARTUP_SENSE = (1.0, 10.0)
+STARTUP_SENSE = (1.0, 5.0)
+STARTUP_SENSE_SERIES = 2
+FLOOR_SEGMENTS = 8
+FLOOR_DIODE_UNITS = 3
+FLOOR_PULL_UNITS = 16
+FLOOR_GATE = (0.42, 1.0)
+FLOOR_SWITCH = (0.42, 0.5)
 KICK_LIMIT = (20.0, 1.0)
 DEAD_SENSE = (1.0, 1.0)
 NOR_PULLUP = (0.42, 1.0)
@@ -189,8 +195,10 @@ def pmirror():
 
     # bias line diode and cascode bias, all bias line devices are the trim segment
     sheet.note(0, 650, "bias line diode: %d trim segments W 0.45 L 19 at 13 nA each, so that the taps and the "
-               "trim stacks track it over process and temperature; cascode bias: three W 0.42 L 20 in series "
+               "trim stacks track it over process and temperature; cascode bias: four W 0.42 L 15 in series "
                "at 25 nA, 0.4 V over the units" % BIAS_DIODE_SEGMENTS)
+    sheet.note(0, 700, "cascode bias units are L 15, not L 20: at W 0.42 the slow models' Pclm falls through zero "
+               "near L 20, which the model check refuses; four L 15 keep the area and W/L of three L 20")
     for k in range(BIAS_DIODE_SEGMENTS):
         sheet.fet("pfet", 200 * k, 800, TRIM_SEGMENT, "pbias", "pbias", "VDDA", "VDDA")
     nodes = ["VDDA"] + ["pcas_%d" % k for k in range(1, CASCODE_BIAS_SERIES)] + ["pcas"]
@@ -256,8 +264,12 @@ def startup():
     sheet.fet("nfet", 1200, 200, NBIAS_CLEAR, "nbias", "enb", "VSSA", "VSSA")
 
     # core kick, released by a copy of the core current charging a MIM node
-    sheet.note(0, 390, "start-up sense: W 1 L 10 copies the core line into the MIM node, no current once charged")
-    sheet.fet("pfet", 0, 500, STARTUP_SENSE, "st", "pgate", "VDDA", "VDDA")
+    sheet.note(0, 390, "start-up sense: two W 1 L 5 in series copy the core line into the MIM node, no current once "
+               "charged; a single W 1 L 10 carries the same 60 nA but sits in a bin whose ss model has a negative "
+               "Pclm, which ngspice's model check refuses")
+    nodes = ["VDDA"] + ["st_%d" % k for k in range(1, STARTUP_SENSE_SERIES)] + ["st"]
+    for k in range(STARTUP_SENSE_SERIES):
+        sheet.fet("pfet", -300 * k, 500, STARTUP_SENSE, nodes[k + 1], "pgate", nodes[k], "VDDA")
     sheet.note(300, 590, "clears the start-up cap in power-down")
     sheet.fet("nfet", 300, 700, (1.0, 0.5), "st", "enb", "VSSA", "VSSA")
     sheet.note(600, 390, "kick gate: NOR of st and the power-down level, skewed by a W 0.42 L 1 lvt pull-up and a "
@@ -288,6 +300,50 @@ def startup():
                        "MF=1 spiceprefix=X}" % (START_CAP, START_CAP))
     sheet.label(1800, 470, "st")
     sheet.label(1800, 530, "VSSA")
+
+    # current floor on the core line
+    y = 2300
+    sheet.note(0, y - 110, "current floor: a core that a supply dip leaves at a few percent keeps the MIM node "
+               "charged and looks alive to the ratio senses, so it is never kicked, and its OTA tail is as starved as "
+               "the core. The floor pulls pgate down while a core tap carries less than a fixed current, and leaves "
+               "the core to the OTA above it")
+    sheet.note(0, y - 60, "fixed current: %d trim segments at full gate drive, off in power-down, 40 to 55 nA at "
+               "1.62 V and 95 to 125 nA at 1.98 V, most of the spread from the supply; a diode of %d n mirror units, so "
+               "the sink carries a third" % (FLOOR_SEGMENTS, FLOOR_DIODE_UNITS))
+    nodes = ["VDDA"] + ["floor_%d" % k for k in range(1, FLOOR_SEGMENTS)] + ["floor_bias"]
+    for k in range(FLOOR_SEGMENTS):
+        sheet.fet("pfet", 200 * k, y, TRIM_SEGMENT, nodes[k + 1], "enb", nodes[k], "VDDA")
+    x = 200 * FLOOR_SEGMENTS
+    for k in range(FLOOR_DIODE_UNITS):
+        sheet.fet("nfet", x, y + 200, NMIRROR_UNIT, "floor_bias", "floor_bias", "VSSA", "VSSA")
+        x += 200
+
+    # compare a core tap with the fixed sink
+    sheet.note(x, y - 60, "floor sense: a copy of the start-up sense, 60 nA when running, against one n mirror unit; "
+               "it trips at 16 nA of a 100 nA core unit at ss, 0 degC, 1.62 V and at no more than 58 nA at ff, 0 degC, "
+               "1.98 V. A W 4 L 20 finger of a core unit tracked the core better but its gate on pgate slowed wake at "
+               "ss by 5 us")
+    nodes = ["VDDA"] + ["alive_%d" % k for k in range(1, STARTUP_SENSE_SERIES)] + ["alive"]
+    for k in range(STARTUP_SENSE_SERIES):
+        sheet.fet("pfet", x, y - 300 * k, STARTUP_SENSE, nodes[k + 1], "pgate", nodes[k], "VDDA")
+    sheet.fet("nfet", x, y + 200, NMIRROR_UNIT, "alive", "floor_bias", "VSSA", "VSSA")
+
+    # NOR of the sense and the power-down level
+    sheet.fet("pfet", x + 300, y, FLOOR_GATE, "starved_p", "alive", "VDDA", "VDDA")
+    sheet.fet("pfet", x + 300, y + 200, SWITCH_P, "starved", "enb", "starved_p", "VDDA")
+    sheet.fet("nfet", x + 600, y + 200, FLOOR_GATE, "starved", "alive", "VSSA", "VSSA")
+    sheet.fet("nfet", x + 900, y + 200, INVERTER_N, "starved", "enb", "VSSA", "VSSA")
+
+    # pull pgate down through a mirror limit
+    sheet.note(x + 1200, y - 60, "floor pull: %d n mirror units on the fixed diode, about 5 times the fixed current, so "
+               "pgate moves by a few mV in the sense's delay and the core does not overshoot" % FLOOR_PULL_UNITS)
+    sheet.note(x + 1200, y - 10, "pull switch: minimum width, because its drain junction clamps pgate when a dip to 0 V "
+               "couples it below VSSA, and the charge that the MIM loses there leaves the core starved after the "
+               "dip; at W 1 the 0 V dip at ss, 0 degC, 1.62 V recovered in 59 us, at W 0.42 in 39 us, against 29 us "
+               "without the floor")
+    sheet.fet("nfet", x + 1200, y + 200, FLOOR_SWITCH, "pgate", "starved", "pull_s", "VSSA")
+    for k in range(FLOOR_PULL_UNITS):
+        sheet.fet("nfet", x + 1500 + 200 * k, y + 200, NMIRROR_UNIT, "pull_s", "floor_bias", "VSSA", "VSSA")
 
     # bias line kick, a latch that opens its own sense path once released
     sheet.note(0, 1290, "bias line sense: one tap of %d segments against %d sinks of half an n mirror unit, "

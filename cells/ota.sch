@@ -22,9 +22,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M5A W=0.75 L=16 nf=1 mult=1 ad=
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M5B W=0.75 L=16 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M6A W=0.75 L=16 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M6B W=0.75 L=16 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {pfet mirror: W 1 L 20, strong inversion at 56 nA (gm/I near 10 /V), fold pole near 300 kHz} 1200 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7 W=1 L=20 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M8 W=1 L=20 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pfet mirror: two W 0.5 L 19 in series a side, gm/I near 5 /V at 56 nA, so that a threshold step refers to the input at a fifth, with the gate area of the single W 0.95 L 20 it replaces and a fold pole near 170 kHz} 1200 -120 0 0 0.2 0.2 {}
+T {L 19, not 20: at W 0.42 to 0.55 the slow models' Pclm falls through zero near L 20, which the model check refuses; W 1 and up is refused from L 6 by the same parameter} 1200 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7A W=0.5 L=19 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M7B W=0.5 L=19 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M8A W=0.5 L=19 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M8B W=0.5 L=19 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=left}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=tail}
@@ -65,11 +68,19 @@ C {devices/lab_pin.sym} 920 570 0 0 {name=l37 lab=m6_mid}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l38 lab=right}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l39 lab=VSSA}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l40 lab=VSSA}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l41 lab=out}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l41 lab=m7_a}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l42 lab=fold}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l44 lab=VDDA}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l45 lab=fold}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l45 lab=m8_a}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l46 lab=fold}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l47 lab=VDDA}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l48 lab=VDDA}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l49 lab=out}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l50 lab=fold}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l51 lab=m7_a}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l52 lab=VDDA}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l53 lab=fold}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l54 lab=fold}
+C {devices/lab_pin.sym} 1520 270 0 0 {name=l55 lab=m8_a}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l56 lab=VDDA}

@@ -701,3 +701,93 @@ A process index that follows the MIM
    and the bounds of −6.2 % and +6.1 % lie midway between the groups. Mismatch moves the index too,
    through the reference current, with a σ of 3.0 to 4.1 % over the 20 samples at each corner, so a
    part near a bound is often classed on the other side of it; the datasheet says so.
+
+Block ports, one circuit a run, dips and model bins
+---------------------------------------------------
+
+Device probes inside blocks that will be drawn
+   The wake, start-up and supply-dip decks and the model's blocks deck read the reference as the
+   emitter current of the pnp inside pnp_ref (``@q.xdut.xpnp.xq1…[ie]``), and the wake deck read the
+   comparator's bias and the ramp current at a device inside each block. An extraction renumbers
+   its devices, so these vectors would vanish once pnp_ref, the comparator and the ramp are drawn,
+   and wake_time, both start-up rows, model_period and the dip rows would get no value.
+   girth_analog now holds a 0 V source on each of those ports (vpnp, vcomp, vramp), and every bench
+   reads ``i(v.xdut.vpnp)`` and its like. The model's blocks deck moves the ramp's port source from
+   the ramp to the tap, instead of renaming a port of the core's instance. At tt the wake deck then
+   read 111.6 nA and a wake of 38.1 µs, and the model's periods were within 0.085 % of the
+   transistors' (``signoff sim`` of the wake and model benches, 2026-12-25).
+
+A supply-dip deck that held five circuits
+   The supply-dip deck simulated one copy of girth_analog for the final current and four more for
+   the dips, 3.6 GB in one ngspice process (largest process of the two-core clean-clone CI run of
+   commit 8acb785). Eight such runs beside each other exhaust a 24 GB machine. The deck now holds
+   one copy, the dip is a swept parameter (dip_case 1 to 5 in the row's ``at``), and each run is
+   judged against its own current in the 10 µs before the dip, after a check that the current
+   moved less than 0.2 % over the 10 µs before that. A run took 15 s and 0.73 GB at ss, and the
+   twenty runs of both dip rows 113 s on two threads (``signoff sim`` of 2026-12-25). The start-up
+   decks held two copies, one stepped by the enable for the final current and one on the supply
+   ramp. One copy now ramps, settles, powers down for 20 µs and then steps its enable, so it gives
+   both values. startup_fast_ramp at ss and startup_slow_ramp at ss read 66.5 and 23.5 µs as before.
+
+A starved core after a dip
+   A dip pulls the start-up cap node st down with the supply but leaves it charged. After a 20 µs
+   dip of the supply and enable to 0.9 V at ss, 0 °C, 1.62 V it sat at 0.93 V, just above the kick
+   gate's trip, so the kick never fired. Both senses of the start-up compare a copy of the core with
+   sinks that scale with it (st charging, and the bias-line tap against its sinks), so a core at a
+   few percent looks alive, and the OTA tail, which hangs on the same line, slewed pgate down from
+   0.19 V above its running level with 5 to 13 nA. The pnp_ref current came back within 1 % only
+   219 µs after the supply did, and the dip to 0.6 V with a 50 µs return at ff, 70 °C, 1.62 V took
+   102 µs (one-copy scratch decks and ``signoff sim`` of the supply-dip bench, 2026-12-25). A
+   current floor now pulls pgate down through a mirror limit while a copy of the core carries less
+   than a fixed current. The fixed current comes from eight trim segments at full gate drive, off
+   in power-down, and the floor trips between 16 % (ss, 0 °C, 1.62 V) and 58 % (ff, 0 °C, 1.98 V) of
+   a core unit. Its pull switch is of minimum width, because the switch's drain junction clamps
+   pgate when a dip to 0 V couples it below ground: at W 1 that dip at ss took 59 µs, at W 0.42
+   39 µs, against 29 µs without the floor. A level-triggered kick from the same sense was dropped,
+   because the tied core at ss carries about 15 % and sits near the floor. No running core tripped
+   the floor at 11 corners or in 5 mismatch samples each at tt, ss and ff at 0 and 70 °C (largest
+   floor output 69 nV, ``signoff sim`` of a scratch probe bench). The floor adds about 100 nA of
+   active current at tt.
+
+Model bins that the slow corner refuses
+   With ngspice's model parameter check on, the kit's combined models, which the sign-off's
+   simulations load, stop at ss on a negative Pclm for the OTA's pfet mirror (W = 1 µm, L = 20 µm),
+   the start-up sense (W = 1 µm, L = 10 µm) and the cascode-bias units (W = 0.42 µm, L = 20 µm). The
+   long pfet bin from W = 1 µm up sets Pclm from the effective width, and the slow corner's narrower
+   active area takes a 1 µm device to about 0.94 µm, where that Pclm is −0.009. In the narrowest bin
+   Pclm reaches zero near L = 20 µm. The ngspice model set passes every size, and the sign-off's
+   simulations run with the check off, so nothing reported it. The mirror is now W = 0.95 µm,
+   L = 20 µm, in the bin below, whose fixed Pclm is what W = 1 µm gives at tt. The cascode bias is
+   four W = 0.42 µm, L = 15 µm units, with the area and W/L of the three it replaces, and the
+   start-up sense is two W = 1 µm, L = 5 µm in series. girth_core was redrawn (52 554 µm²) and its
+   configuration passed DRC, LVS and its row. Loop, wake and start-up figures moved by less than
+   0.4 µs and 0.12°, and the breakdown's σ of the 70 °C reading went from 1.316 to 1.302 °C
+   (``signoff sim`` of the loop, wake, start-up and breakdown benches before and after, 2026-12-25).
+   tests/test_model_bins.py now runs every MOSFET size of the netlists with the check on, at tt,
+   ss, ff, sf and fs, in both model sets.
+
+A new mismatch draw over the 3.0 °C limit
+   The start-up floor and the four-unit cascode bias add devices, which changes every mismatch
+   draw that follows them, and the 20 samples of temp_error_mismatch on the extracted core then read
+   a worst error of 3.053 °C (sample 7) and 3.006 °C (sample 19) against 3.0 °C, where the circuit
+   before had read 2.53 °C (``signoff sim`` of the temperature bench with 20 samples at tt,
+   2026-12-25). The breakdown's σ of the 70 °C reading had not grown (1.302 °C against 1.316 °C),
+   so the row was met before by a kind draw, with about one chance in three that a worst of 20
+   lies above 3.0 °C at that σ. The OTA mirrors lead the breakdown. Two trials on the schematic
+   core were dropped because the loop bench found the latched high-current point: nfet mirrors of
+   three W = 0.5 µm, L = 16 µm units with the pfet change below (at tt, ss and ff), and of three
+   W = 0.75 µm, L = 16 µm units with it (at ff, 70 °C, 1.98 V, 1344 nA). Each pfet mirror device
+   is now two W = 0.5 µm, L = 19 µm in series, with the gate area of the W = 0.95 µm, L = 20 µm
+   device it replaces and about a third of its W/L, so its g_m/I_D and the share of the input
+   offset it causes fall by about half. The breakdown's σ fell to 1.112 °C (M7 and M8 from 0.57
+   to 0.31 °C each), the loop's phase margin on the extracted core to 55.5°, 58.6° and 50.4° at
+   tt, ss and ff, and the 20 samples read a worst of 2.939 °C (sample 1), inside the limit by
+   only 0.06 °C (``make breakdown`` on the schematic, ``signoff sim`` of the loop and temperature
+   benches, 2026-12-25). The nfet mirrors, at 0.43 to 0.45 °C each, are now the largest share, and
+   a larger area for them lowers their pole toward the loop's unity gain.
+
+A stepped read that lost its last edge under the sign-off
+   In the same run sample 17's 70 °C read stopped with its fifth edge's measure out of interval,
+   and no note of a step past a stop time. Its edges came about 0.3 µs earlier than those of the
+   same deck run alone, which read a period of 6.674 µs. Every stepped read that fails now reruns
+   on the plain deck, and only the plain deck's failure fails the read.

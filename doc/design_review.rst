@@ -218,11 +218,10 @@ Review of the built specification
 
 The circuit that met every binding row was read again with runs that the project's benches did not
 have: mismatch samples at the slow and fast corners, the tester away from 27 °C, and the untrimmed
-code at each process and MIM corner. RB marks a fault found in the built circuit, PB a fault in the
-plan of the work that followed. This table holds the cases that the trim range, the tester window
-and the MIM index answer; the review's cases on the start-up after a dip (RB-3), the supply-dip
-deck's memory (RB-4), CI's time on two cores (RB-5), the slow-corner model bins (RB-6), and the
-plan for drawing the other blocks (PB-1, PB-2, PB-5) are not in it yet.
+code at each process and MIM corner, a 20 µs dip to 0.9 V, and every device size with ngspice's
+model check on. RB marks a fault found in the built circuit, PB a fault in the plan of the work that
+followed. The case on drawing the period-setting blocks (PB-5) belongs to that work and is not in
+this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -265,3 +264,53 @@ plan for drawing the other blocks (PB-1, PB-2, PB-5) are not in it yet.
        groups of ``make process-readout``, and three rows each hold it on their own corners.
      - mim_index_tt (20 samples), mim_index_ss and mim_index_ff; ``make process-readout``;
        tests/test_process.py.
+   * - RB-3
+     - After a dip the start-up took a core at a few percent for a running one, because both of its
+       senses compare a copy of the core with sinks that scale with it. A 20 µs dip to 0.9 V at ss,
+       0 °C, 1.62 V left the reference starved for about 200 µs, and a dip with a 50 µs return at
+       ff, 70 °C, 1.62 V took 102 µs.
+     - A brown-out leaves the reference starved, and the conversion ends in the watchdog's error.
+     - A current floor pulls the core line down while a copy of the core carries less than a fixed
+       current from eight trim segments at full gate drive; it trips between 16 % and 58 % of a
+       core unit and never at a running core.
+     - supply_dip_recovery with the 0.9 V, 20 µs dip among its five cases at every corner, and
+       supply_dip_crossing at ff, 70 °C, 1.62 V; wake, start-up, loop and power rows.
+   * - RB-4
+     - The supply-dip deck held five whole circuits, 3.6 GB in one process, and the start-up decks
+       two.
+     - A CI run that fails for want of memory when several such runs share a machine.
+     - One circuit a run: the dip case is a swept parameter and each run is judged against its own
+       current before the dip; the start-up decks ramp, power down and step the enable in one copy.
+     - supply_dip_recovery, supply_dip_crossing and both start-up rows; the largest process of the
+       CI run in the README's CPU table.
+   * - RB-5
+     - A two-core clean-clone CI run took 101.2 minutes and 191.8 CPU-minutes, against a stop at
+       120 minutes, before any more blocks are drawn.
+     - A submission that doesn't land on a two-core machine.
+     - Freer steps in the stepped reads, KLU and fewer repeated runs brought the run to 59.4
+       minutes; the supply-dip deck's one-copy runs take less again.
+     - The README's CPU table, with each bench's share and largest process, from a two-core
+       clean-clone run.
+   * - RB-6
+     - The OTA's pfet mirror (W 1, L 20), the start-up sense (W 1, L 10) and the cascode bias
+       (W 0.42, L 20) sit in bins of the combined models whose Pclm is negative at ss, which
+       ngspice refuses with its model check on, and the sign-off runs with that check off.
+     - Slow-corner figures that rest on parameters the simulator refuses.
+     - The mirror is two W 0.5, L 19 in series a side, the sense two W 1, L 5 in series, and the
+       cascode bias four W 0.42, L 15; girth_core was redrawn.
+     - tests/test_model_bins.py, which runs every MOSFET size of the netlists with the check on at
+       tt, ss, ff, sf and fs in both model sets, and the 'tool:' row model_check; the loop, wake,
+       start-up and mismatch rows.
+   * - PB-1
+     - The wake, start-up and supply-dip decks and the model's blocks deck read currents at devices
+       inside pnp_ref, the comparator and the ramp, which vanish once those blocks are drawn and
+       extracted.
+     - Rows with no value, and faults that can't be shown caught, after the next blocks are drawn.
+     - girth_analog holds 0 V sources on those ports, and every bench reads its currents there.
+     - wake_time, both start-up rows, model_period and both dip rows; tests/test_model.py for the
+       blocks deck.
+   * - PB-2
+     - The plan spent CPU time that the drawn blocks still need.
+     - See RB-5.
+     - CI is held to 90 minutes and 170 CPU-minutes on two cores before more blocks are drawn.
+     - The README's CPU table.

@@ -259,24 +259,24 @@ PAST_STOP = "would set breakpoint in the past"
 
 
 def simulate_read(deck, bench, plain_deck):
-    """Run a stepped read and return the deck that gave its edges. A read whose trip came inside
-    a free step is rerun on the deck that plain_deck() writes, which caps the step at 20 ns
-    throughout, because the stepped deck can't tell such an edge from a numerical one. So is a
-    read that failed after a step had passed one of its stop times, which the stepped deck assumes
-    no step does."""
+    """Run a stepped read and return the deck that gave its edges. A stepped read that fails is
+    rerun on the deck that plain_deck() writes, which caps the step at 20 ns throughout, and only
+    the plain deck's failure fails the read. A trip inside a free step can't be told from a
+    numerical edge, a step may pass a stop time that the stepped deck assumes no step passes, and
+    under the sign-off a stepped read has also lost its last edge's measure while the same deck run
+    alone read it."""
     try:
         read_figures(simulate(deck, bench), ["period_us"])
         return deck
-    except BenchError:
+    except BenchError as error:
         log, notes = deck.with_suffix(".log"), deck.with_suffix(".err")
         text = log.read_text() if log.exists() else ""
-        passed_stop = notes.exists() and PAST_STOP in notes.read_text()
         if EARLY_EDGE in text:
             why = "tripped early inside a free step"
-        elif passed_stop:
+        elif notes.exists() and PAST_STOP in notes.read_text():
             why = "failed after a step passed a stop time"
         else:
-            raise
+            why = f"failed ({error})"
     say(f"{bench}: {deck.stem} {why}, rerunning on the plain deck")
     plain = plain_deck()
     read_figures(simulate(plain, bench), ["period_us"])

@@ -3,7 +3,7 @@
 # device sizes in um: model, W, L, fingers; they follow the schematics, and LVS holds them to it
 set size {
     trim_segment  {pfet 0.45 19  1}
-    cascode_bias  {pfet 0.42 20  1}
+    cascode_bias  {pfet 0.42 15  1}
     cascode       {pfet 4    1   1}
     switch        {pfet 1    0.5 1}
     inverter_n    {nfet 0.5  0.5 1}
@@ -13,7 +13,7 @@ set size {
     core_pfet     {pfet 8    20  2}
     ota_input     {pfet 250  2   50}
     ota_nmirror   {nfet 0.75 16  1}
-    ota_pmirror   {pfet 1    20  1}
+    ota_pmirror   {pfet 0.5  19  1}
 }
 
 # compensation capacitor, cap_mim_m3_1 W and L in um
@@ -24,7 +24,8 @@ set count {
     wi_m1_chains 2  wi_m1_series 2  wi_m2 63
     mi_m4_chains 1  mi_m4_series 3  mi_m3_series 21  scm_rows 5
     unit_segments 8  fixed_segments 4  fixed_stacks 16  trim_bits 5
-    diode_segments 23  tap_segments 8  cascode_bias_series 3
+    diode_segments 23  tap_segments 8  cascode_bias_series 4
+    ota_pmirror_series 2
     nmirror_diode 4  bias_sink 12  cascode_sink 1
 }
 
@@ -824,8 +825,13 @@ proc rows {} {
 
     lassign [dims cascode_bias] model width length
     set stack [concat VDDA [lrepeat [expr {[num cascode_bias_series] - 1}] ""] pcas]
-    # the p mirror is two single fingers side by side, which no order can centre
-    set load [concat [fingers ota_pmirror {otaout VDDA} fold] [fingers ota_pmirror {fold VDDA} fold]]
+    # the p mirror is two series stacks side by side, which no order can centre
+    lassign [dims ota_pmirror] load_model load_width load_length
+    set inner [lrepeat [expr {[num ota_pmirror_series] - 1}] ""]
+    set load {}
+    foreach drain {otaout fold} {
+        lappend load [list $load_model $load_width $load_length [concat $drain $inner VDDA] fold]
+    }
     set load [concat [list [dummy_of [lindex $load 0]]] $load [list [dummy_of [lindex $load 0]]]]
     lappend rows [list load pfet [concat $load {{space 2}} [list [list $model $width $length $stack pcas]]]]
 

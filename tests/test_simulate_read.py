@@ -36,8 +36,16 @@ def test_early_trip_reruns_plain(tmp_path, monkeypatch, capsys):
     assert "rerunning on the plain deck" in capsys.readouterr().out
 
 
-def test_other_failure_raises(tmp_path, monkeypatch):
+def test_other_failure_reruns_plain(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(oscillator, "simulate", fake_simulate({"read": "error: osc stopped after 3 edges\n"}))
+    plain = tmp_path / "read_plain.sp"
+    assert oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: plain) == plain
+    assert "read failed (ngspice failed on read.sp), rerunning" in capsys.readouterr().out
+
+
+def test_other_failure_with_plain_failure_raises(tmp_path, monkeypatch):
+    failures = {"read": "error: osc stopped after 3 edges\n", "read_plain": "error: osc stopped after 3 edges\n"}
+    monkeypatch.setattr(oscillator, "simulate", fake_simulate(failures))
     with pytest.raises(BenchError):
         oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: tmp_path / "read_plain.sp")
 
@@ -71,12 +79,13 @@ def test_failure_after_past_stop_reruns_plain(tmp_path, monkeypatch, capsys, fai
     assert "failed after a step passed a stop time" in capsys.readouterr().out
 
 
-def test_missed_edge_without_past_stop_raises(tmp_path, monkeypatch):
+def test_missed_edge_without_past_stop_reruns_plain(tmp_path, monkeypatch, capsys):
     text = "error: the osc period moved by more than half, so an edge was missed\n"
     monkeypatch.setattr(oscillator, "simulate", fake_simulate({"read": text}))
     (tmp_path / "read.err").write_text("Warning: some other note\n")
-    with pytest.raises(BenchError):
-        oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: tmp_path / "read_plain.sp")
+    plain = tmp_path / "read_plain.sp"
+    assert oscillator.simulate_read(tmp_path / "read.sp", "bench", lambda: plain) == plain
+    assert "read failed (" in capsys.readouterr().out
 
 
 def test_plain_failure_after_past_stop_raises(tmp_path, monkeypatch):

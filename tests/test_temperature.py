@@ -191,11 +191,11 @@ def test_early_trip_in_a_free_step_rereads_on_the_plain_deck(monkeypatch, tmp_pa
     assert result.code == 2048
 
 
-def test_other_failures_are_not_reread(monkeypatch, tmp_path):
+def test_other_failures_are_reread_on_the_plain_deck(monkeypatch, tmp_path):
     decks = fake_simulation(monkeypatch, tmp_path, "error: osc stopped after 3 edges\n")
-    with pytest.raises(bench.BenchError):
-        bench.read(tmp_path, 27, 17, 8, 1.8, (8.0, 0.2))
-    assert decks == ["read_27c_w17_8p.sp"]
+    result = bench.read(tmp_path, 27, 17, 8, 1.8, (8.0, 0.2))
+    assert decks == ["read_27c_w17_8p.sp", "read_27c_w17_8p_plain.sp"]
+    assert result.code == 2048
 
 
 def test_predicted_first_edge_steps_freely_from_osc_en():

@@ -1,0 +1,3 @@
+* a model library with a typical section only
+.lib tt
+.endl tt
