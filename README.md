@@ -189,8 +189,10 @@ temperature and supply.
 | ff, 70 °C, 1.98 V, high res and cap | 45.9 | 57.8° | 128.9 | 3.00 | 46.9 |
 
 Every bench ran. supply_dip_recovery missed its 100 µs at fast and hot with a low supply, where the
-dip with a slow supply return recovered in 104.8 µs (the other dips took 36.9 to 51.8 µs). It
-stands in signoff/pending. The comparator's delay change is a stretch row, missed at the slow
+dip with a slow supply return recovered in 104.8 µs (the other dips took 36.9 to 51.8 µs), because
+the start-up took a core at a few percent for a running one. The start-up now has a current floor,
+and the row supply_dip_crossing holds every dip case at that crossing in CI (see Results). The
+table above has not been run again since. The comparator's delay change is a stretch row, missed at the slow
 corner's 70 °C and at fast and hot with a low supply. wake_time's stretch row (30 µs) is missed
 everywhere.
 
@@ -330,6 +332,11 @@ in signoff/pending.
 | `make sim` | Builds the netlists and the co-simulated logic, trims an oscillator-only run at tt, 27 °C, and runs one whole-circuit conversion at the trimmed word. It prints the trim word, the code and the temperature that the code reads. |
 | `make test` | Installs the Python packages, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/. CI runs this through .ci/run. |
 
+The sign-off's simulations run ngspice with its model parameter check off, so pytest runs every
+MOSFET size of the netlists at tt, ss, ff, sf and fs in both of the kit's model sets with the check
+on (tests/test_model_bins.py, or `python3 -m girth.modelbins` alone), and fails on any size that a
+model bin refuses. signoff/pending lists this as the 'tool:' row model_check.
+
 Other targets:
 
 | Command | What it does |
@@ -357,11 +364,11 @@ Other targets:
 | model/ | The real-number SystemVerilog model of girth_analog, its generated parameter sets and the records script |
 | flow/ | The stock OpenROAD flow's configuration, constraints and timing script for girth_ctrl |
 | benches/ | ngspice decks and the command benches (conversion, device parameters, logic) |
-| girth/ | Python: trim procedure, device-parameter extraction, SCM sizing, bench support |
+| girth/ | Python: trim procedure, device-parameter extraction, SCM sizing, the model-bin check, bench support |
 | tests/ | pytest and Icarus tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | layout/ | The Magic script that draws girth_core and the script that renders its picture |
-| tools/ | The sampler that sums each bench's CPU time, and the script that draws the datasheet's plots |
+| tools/ | The sampler that sums each bench's CPU time and largest process, and the script that draws the datasheet's plots |
 | doc/ | Datasheet, design review, design notes, and the plots and layout picture |
 
 ## Bench CPU time
