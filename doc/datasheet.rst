@@ -137,20 +137,20 @@ tester temperatures of 15, 27, 35 and 45 °C and read each at 0, 27 and 70 °C (
 the circuit of commit e972c0e). The worst errors were 2.49, 2.53, 2.37 and 2.96 °C, none above the
 3.0 °C limit. No tester temperature outside 15 to 45 °C was run, so find_trim refuses one.
 
-An example, from the temperature bench at tt in the sign-off run inside the two-core clean-clone CI run of commit 8acb785 (2026-12-25):
+An example, from the temperature bench at tt in the sign-off run inside the two-core clean-clone CI run of commit 3d62763 (2026-12-25):
 
 .. code-block:: python
 
    from girth.trim import Characteristic, find_trim, read_temperature
 
    characteristic = Characteristic.load("girth/characteristic.json")
-   trim = find_trim(1993, 16, 27.0, characteristic)   # word 16 reads 1993 at 27.0 °C
-   trim.word                                          # 15, with a residual of −12.73 codes
-   read_temperature(1649, trim, characteristic)     # 70.11 °C, read at 70 °C
+   trim = find_trim(1986, 16, 27.0, characteristic)   # word 16 reads 1986 at 27.0 °C
+   trim.word                                          # 15, with a residual of −19.88 codes
+   read_temperature(1644, trim, characteristic)     # 70.02 °C, read at 70 °C
 
 The untrimmed spread is large, because the reference current, the ramp capacitor and V_EB all move
 with process. With word 16 at 27 °C the three corners read as follows (temperature bench, sign-off
-run inside the two-core clean-clone CI run of commit 8acb785 (2026-12-25)).
+run inside the two-core clean-clone CI run of commit 3d62763 (2026-12-25)).
 
 .. list-table::
    :header-rows: 1
@@ -161,20 +161,20 @@ run inside the two-core clean-clone CI run of commit 8acb785 (2026-12-25)).
      - Trim word
      - MIM index
    * - tt, 1.8 V
-     - 1993
-     - 32.8 °C
+     - 1986
+     - 33.6 °C
      - 15
-     - +0.03 % (mim_nominal)
+     - −0.33 % (mim_nominal)
    * - ss, 1.62 V, high capacitors
-     - 2304
-     - 1.0 °C
+     - 2294
+     - 2.0 °C
      - 22
-     - +15.91 % (mim_high)
+     - +15.40 % (mim_high)
    * - ff, 1.98 V, low capacitors
-     - 1706
-     - 64.7 °C
+     - 1702
+     - 65.1 °C
      - 8
-     - −14.62 % (mim_low)
+     - −14.82 % (mim_low)
 
 Over the 20 mismatch samples at tt the trim words were 12 to 18. ``make trim-record`` trimmed the
 20 samples at each end corner (run of 2026-12-25 on the circuit of commit e972c0e): at ss they
@@ -225,7 +225,7 @@ the MIM corner, not as a screen.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run inside the two-core clean-clone CI run of commit 8acb785 (2026-12-25). The corners
+Every figure below comes from the sign-off run inside the two-core clean-clone CI run of commit 3d62763 (2026-12-25). The corners
 are tt at 27 °C and 1.8 V, ss at 0 °C and 1.62 V with high resistors and capacitors, and ff at
 70 °C and 1.98 V with low resistors and capacitors. The reference core is simulated from its
 extracted layout and every other block from its schematic with estimated wire loads, so the figures
@@ -242,22 +242,22 @@ marked "extracted core" hold the drawn core.
      - From
    * - Temperature error after trim, 0 to 70 °C
      - each corner
-     - 0.47 °C (ss)
+     - 0.50 °C (ss)
      - ±3.0 °C
      - transistor periods, extracted core
    * - Temperature error after trim, 0 to 70 °C
      - 20 mismatch samples at tt
-     - 2.53 °C (sample 16), mean 1.03 °C
+     - 2.94 °C (sample 1), mean 1.16 °C
      - ±3.0 °C
      - transistor periods, extracted core
    * - Conversion time, wake included
      - 0, 27 and 70 °C, each corner
-     - 396.9 to 399.2 µs
+     - 395.8 to 397.8 µs
      - 500 µs
      - whole circuit with co-simulated logic, extracted core
    * - Code at 27 °C after trim
      - tt
-     - 2034
+     - 2028
      - 2007 to 2089
      - whole circuit, extracted core
    * - Code monotonic in temperature
@@ -267,47 +267,52 @@ marked "extracted core" hold the drawn core.
      - whole circuit, extracted core
    * - Wake-up, enable to reference within 1 %
      - each corner
-     - 37.8 to 52.8 µs
+     - 45.3 to 51.9 µs
      - 100 µs
      - extracted core
    * - Period line sensitivity, 1.62 to 1.98 V
      - each corner
-     - 0.007 to 0.049 %/V
+     - 0.094 to 0.283 %/V
      - 0.5 %/V
      - extracted core
    * - Analog active power
      - tt, 1.8 V, 27 °C
-     - 3.08 µW
+     - 3.28 µW
      - 5 µW
      - extracted core
    * - Analog power-down current
      - ff, 1.98 V, 70 °C, after a conversion
-     - 1.29 nA
+     - 1.31 nA
      - 50 nA
      - extracted core
    * - OTA loop phase margin
      - each corner
-     - 54.3 to 62.9°
+     - 50.4 to 58.6°
      - 45°
      - extracted core
    * - Start-up settling, 10 µs supply ramp
      - each corner
-     - 49.3 to 66.5 µs
+     - 38.4 to 63.6 µs
      - 100 µs
      - extracted core
    * - Start-up settling, 1 ms supply ramp
      - each corner
-     - 0 to 23.5 µs
+     - 0 to 6.5 µs
      - 100 µs
      - extracted core
    * - Recovery from a supply dip
-     - each corner
-     - 52.3 to 73.3 µs
+     - each corner; 5 µs to 0.6, 0 and 1.2 V, 0.6 V with a 50 µs return, 0.9 V for 20 µs
+     - 34.1 to 55.3 µs
+     - 100 µs (the project's own row)
+     - extracted core
+   * - Recovery from a supply dip
+     - ff, 70 °C, 1.62 V; the same five dips
+     - 39.2 to 64.4 µs
      - 100 µs (the project's own row)
      - extracted core
    * - Model period against transistors
      - 0, 27 and 70 °C, each corner
-     - 0.108 % worst
+     - 0.068 % worst
      - 0.5 %
      - model against extracted core
    * - Logic: setup slack
@@ -387,19 +392,18 @@ Real-number model
 model/girth_analog.sv models girth_analog for system simulation in Icarus. It has the same pins,
 and you set only TEMPERATURE_C to get a typical part at that temperature. doc/model.rst gives its
 equations and parameters. Against the transistor oscillator at word 16 its period is within
-0.108 % at 0, 27 and 70 °C at every corner (limit 0.5 %).
+0.068 % at 0, 27 and 70 °C at every corner (limit 0.5 %).
 
 Limitations
 -----------
 
 These figures of the same sign-off run miss the project's stretch goals, which gate nothing.
 
-- Wake-up takes 52.8 µs at ss against a 30 µs goal.
-- One of the 20 mismatch samples reads more than 2.0 °C off after trim (2.53 °C).
-- The comparator delay changes by up to 10.81 ns/V over the supply at tt, 70 °C, against a 4 ns/V
-  goal, and the ramp starts up to 0.125 mV above ground against 0.1 mV. The benches resolve a delay
+- Wake-up takes 51.9 µs at ff against a 30 µs goal.
+- Two of the 20 mismatch samples read more than 2.0 °C off after trim (worst 2.94 °C).
+- The comparator delay changes by up to 6.31 ns/V over the supply at ss, 70 °C, against a 4 ns/V
+  goal, and the ramp starts up to 0.124 mV above ground against 0.1 mV. The benches resolve a delay
   change to about 5 ns/V and a ramp start to about 0.05 mV, so these figures scatter.
 
-At the crossing of the fast corner, 70 °C and 1.62 V, a supply dip to 0.6 V that returns over 50 µs
-recovered in 104.8 µs (``make crossings``, 2026-12-24, on the circuit before the trim range was
-centred). After such a dip, allow 110 µs before you start a conversion.
+After a supply dip, allow 65 µs before you start a conversion. The slowest of the five dips at the
+three corners and at the crossing of ff, 70 °C and 1.62 V recovered in 64.4 µs.

@@ -169,7 +169,7 @@ circuit or its benches, PR a fault in the plan of the work that followed.
        of them. The conversion deck then lifted XSPICE's step limit on code-model inputs, which had
        cost about ten Newton iterations a sensed clock edge, and the line and comparator decks stopped
        repeating their first run at the slow and fast corners.
-     - The README's CPU table from a clean-clone run (pending, ``cpu_budget``).
+     - The README's CPU table from a two-core clean-clone run (see RB-5).
    * - CR-6
      - girth_ctrl gates its clock with a behavioural latch and an AND, which synthesis maps to plain
        logic on the clock path.
@@ -288,7 +288,8 @@ this table yet.
        120 minutes, before any more blocks are drawn.
      - A submission that doesn't land on a two-core machine.
      - Freer steps in the stepped reads, KLU and fewer repeated runs brought the run to 59.4
-       minutes; the supply-dip deck's one-copy runs take less again.
+       minutes (commit 8acb785). With the one-copy dip runs, the floor and the new model bins, the
+       two-core clean-clone run of commit 3d62763 took 64.7 minutes and 125.0 CPU-minutes.
      - The README's CPU table, with each bench's share and largest process, from a two-core
        clean-clone run.
    * - RB-6

@@ -27,72 +27,78 @@ ramp trim word, and one fixed characteristic maps codes to temperature.
 
 ## Results
 
-The figures come from the sign-off runs inside the clean-clone CI run of commit 8acb785 on
+The figures come from the sign-off runs inside the clean-clone CI run of commit 3d62763 on
 2026-12-25: `bash .ci/run` with an empty HOME, held to two cores with `taskset -c 0,1` as on a 2-core
-CI machine. It passed in 59.4 minutes of wall time and 114.4 CPU-minutes, and both signoff/girth.toml
+CI machine. It passed in 64.7 minutes of wall time and 125.0 CPU-minutes, and both signoff/girth.toml
 and signoff/girth_core.toml ended in SIGNOFF PASS; the missed stretch rows, which gate nothing,
-stand in signoff/pending. Two earlier clean-clone runs of this circuit failed, and gave the same
-figure for every row that they measured: the eight-core run of commit dcb44f4, where the conversion bench's trim read
-at ff stopped on steps that ngspice took past their stop times, and the two-core run of commit
-bea587d, where a line from another thread split one mismatch sample's MIM index; the design notes
-give both causes and fixes. girth_core is simulated from its extraction and every other block from
+stand in signoff/pending. Layout work and single benches on other commits ran on the machine's
+other six cores meanwhile. girth_core is simulated from its extraction and every other block from
 its schematic with estimated wire loads, although signoff labels each row "schematic" because the
 other blocks are. Corners are tt_027C_1v80, ss_000C_1v62 (high res and cap) and ff_070C_1v98 (low
 res and cap). doc/datasheet.rst gives the same figures as a user guide.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| temp_error | ≤ 3.0 °C | 0.47 °C | ss | temperature | met (0.20 tt, 0.25 ff) |
-| temp_error_mismatch | ≤ 3.0 °C | 2.53 °C | tt, sample 16 | temperature | met over 20 samples |
-| temp_error_stretch | ≤ 2.0 °C | 0.47 °C | ss | temperature | met |
-| temp_error_mismatch_stretch | ≤ 2.0 °C | 2.53 °C | tt, sample 16 | temperature | missed, 1 of 20 samples above |
-| conversion_code_typical | 2007 to 2089 | 2034 | tt | conversion | met |
-| conversion_time | ≤ 500 µs | 399.2 µs | ss | conversion | met (396.9 to 399.2) |
+| temp_error | ≤ 3.0 °C | 0.50 °C | ss | temperature | met (0.20 tt, 0.07 ff) |
+| temp_error_mismatch | ≤ 3.0 °C | 2.94 °C | tt, sample 1 | temperature | met over 20 samples |
+| temp_error_stretch | ≤ 2.0 °C | 0.50 °C | ss | temperature | met |
+| temp_error_mismatch_stretch | ≤ 2.0 °C | 2.94 °C | tt, sample 1 | temperature | missed, 2 of 20 samples above |
+| conversion_code_typical | 2007 to 2089 | 2028 | tt | conversion | met |
+| conversion_time | ≤ 500 µs | 397.8 µs | ss | conversion | met (395.8 to 397.8) |
 | conversion_monotonic | 1 | 1 | all three | conversion | met |
-| wake_time | ≤ 100 µs | 52.8 µs | ss | wake | met |
-| wake_time_stretch | ≤ 30 µs | 52.8 µs | ss | wake | missed (37.8 µs is the least) |
-| line_sensitivity | ≤ 0.5 %/V | 0.049 %/V | tt | line | met (0.008 ss, 0.007 ff) |
-| active_power | ≤ 5 µW | 3.08 µW | tt | power | met |
-| powerdown_current | ≤ 50 nA | 1.29 nA | ff | powerdown | met, after a conversion |
-| ota_loop_phase_margin | ≥ 45° | 54.3° | ff | loop | met (59.4° tt, 62.9° ss) |
-| startup_fast_ramp | ≤ 100 µs | 66.5 µs | ss | startup_fast | met |
-| startup_slow_ramp | ≤ 100 µs | 23.5 µs | ss | startup_slow | met |
-| model_period | ≤ 0.5 % | 0.108 % | ff, 0 °C | model | met at 0, 27 and 70 °C at every corner (model against transistors) |
+| wake_time | ≤ 100 µs | 51.9 µs | ff | wake | met (45.3 tt, 47.2 ss) |
+| wake_time_stretch | ≤ 30 µs | 51.9 µs | ff | wake | missed (45.3 µs is the least) |
+| line_sensitivity | ≤ 0.5 %/V | 0.283 %/V | ss | line | met (0.174 tt, 0.094 ff) |
+| active_power | ≤ 5 µW | 3.28 µW | tt | power | met |
+| powerdown_current | ≤ 50 nA | 1.31 nA | ff | powerdown | met, after a conversion |
+| ota_loop_phase_margin | ≥ 45° | 50.4° | ff | loop | met (55.5° tt, 58.6° ss) |
+| startup_fast_ramp | ≤ 100 µs | 63.6 µs | ss | startup_fast | met (47.7 tt, 38.4 ff) |
+| startup_slow_ramp | ≤ 100 µs | 6.5 µs | ss | startup_slow | met (0 at tt and ff) |
+| model_period | ≤ 0.5 % | 0.068 % | tt, 70 °C | model | met at 0, 27 and 70 °C at every corner (model against transistors) |
 | logic_bench | 0 | 0 | RTL | logic | met, around the real-number model |
 | logic_reset | 0 | 0 | RTL | logic | met |
 | flow_violations | 0 | 0 | flow | flow | met |
 | flow_setup_slow, flow_setup_fast | ≥ 0 ns | 11.221 ns, 11.964 ns | flow | flow | met |
 | flow_hold_slow, flow_hold_fast | ≥ 0 ns | 0.627 ns, 0.156 ns | flow | flow | met |
 
+line_sensitivity rose from 0.049 %/V (tt, run of 8acb785) to the figures above. Between the two
+runs the start-up gained its current floor and the OTA its series pfet mirror, and the cause was
+not analysed. The row is taken from periods at 1.62, 1.8 and 1.98 V, where 0.1 %/V is about 3 ns of
+period over the range, about as much as the comparator delay itself moves with the supply.
+
 The drawn core's own configuration (signoff/girth_core.toml) ended in SIGNOFF PASS in the run of
-8acb785: DRC clean, LVS match, capacitance-only extraction, core_loop_phase_margin met, and its
+3d62763: DRC clean, LVS match, capacitance-only extraction, core_loop_phase_margin met, and its
 three faults caught.
 
 The project's own rows in signoff/girth.toml hold the design's own targets.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| wake_ramp | ≤ 100 µs | 58.3 µs | ss | wake | met |
-| wake_pnp | ≤ 100 µs | 52.8 µs | ss | wake | met |
-| wake_reference_current | 50 to 250 nA | 105.6 nA | ss | wake | met (119.6 nA at ff) |
-| supply_dip_recovery | ≤ 100 µs | 73.3 µs | ss | supply_dip | met (66.3 tt, 52.3 ff) |
+| wake_ramp | ≤ 100 µs | 52.7 µs | ss | wake | met |
+| wake_pnp | ≤ 100 µs | 51.9 µs | ff | wake | met |
+| wake_reference_current | 50 to 250 nA | 106.2 nA | ss | wake | met (120.0 nA at ff) |
+| supply_dip_recovery | ≤ 100 µs | 55.3 µs | ss, dip case 4 | supply_dip | met, 15 runs of 34.1 to 55.3 µs, the 0.9 V, 20 µs dip (case 5) 46.2 to 51.5 µs |
+| supply_dip_crossing | ≤ 100 µs | 64.4 µs | ff, 70 °C, 1.62 V, dip case 2 | supply_dip | met, 5 runs of 39.2 to 64.4 µs |
 | conversion_trim_word | 6 to 23 | 22 | ss | conversion | met (15 tt, 8 ff) |
-| mim_index_tt | −14 to +14 % | +7.49 % | tt, sample 15 | temperature | met over 20 samples (−6.25 to +7.49) |
-| mim_index_ss | +6.1 to +35 % | +15.91 % | ss | temperature | met, mim_high |
-| mim_index_ff | −31 to −6.2 % | −14.62 % | ff | temperature | met, mim_low |
-| temperature_window | ≤ 1 code | 0.20 | tt | temperature | met |
+| mim_index_tt | −14 to +14 % | −8.24 % | tt, sample 1 | temperature | met over 20 samples (−8.24 to +2.79) |
+| mim_index_ss | +6.1 to +35 % | +15.40 % | ss | temperature | met, mim_high |
+| mim_index_ff | −31 to −6.2 % | −14.82 % | ff | temperature | met, mim_low |
+| temperature_window | ≤ 1 code | 0.28 | ff | temperature | met |
 | model_ramp_capacitance | 0.86 to 1.22 pF | 0.919 pF, 1.161 pF | ff, ss | model | met (1.037 pF tt) |
 | logic_rtl_bench | 0 | 0 | RTL | logic | met |
-| comparator_delay_low_supply | ≤ 200 ns | 167.0 ns | ss, 70 °C | comparator | met (stretch) |
-| comparator_delay_high_supply | ≤ 200 ns | 167.4 ns | ss, 70 °C | comparator | met (stretch) |
-| comparator_delay_supply_change | ≤ 4 ns/V | 10.81 ns/V | tt, 70 °C | comparator | missed (stretch), 8.86 ns/V at ff, 70 °C and at most 2.03 ns/V elsewhere; below the deck's resolution, see the design notes |
+| comparator_delay_low_supply | ≤ 200 ns | 167.9 ns | ss, 70 °C | comparator | met (stretch) |
+| comparator_delay_high_supply | ≤ 200 ns | 165.6 ns | ss, 70 °C | comparator | met (stretch) |
+| comparator_delay_supply_change | ≤ 4 ns/V | 6.31 ns/V | ss, 70 °C | comparator | missed (stretch), 4.36 and 4.14 ns/V at ff, at most 0.81 ns/V elsewhere; below the deck's resolution, see the design notes |
 | ramp_start_low_supply | ≤ 0.1 mV | 0.090 mV | ff | line | met (stretch); scatters by about 0.05 mV with the solver's steps |
-| ramp_start_high_supply | ≤ 0.1 mV | 0.125 mV | ff | line | missed (stretch), 0.046 and 0.048 mV at tt and ss; scatters as above |
+| ramp_start_high_supply | ≤ 0.1 mV | 0.124 mV | ff | line | missed (stretch), 0.057 and 0.053 mV at tt and ss; scatters as above |
 
-The planted faults of signoff/girth.toml, all caught in the run of 8acb785, are mi_lift_on_power_down (caught by powerdown_current),
+The supply dips are five cases, one circuit a run: 5 µs to 0.6, 0 and 1.2 V (cases 1 to 3), 0.6 V
+with a 50 µs return (case 4) and 0.9 V for 20 µs (case 5). Each run is judged against its own pnp_ref
+current 140 to 150 µs after enable, before the dip.
+
+The planted faults of signoff/girth.toml, all caught in the run of 3d62763, are mi_lift_on_power_down (caught by powerdown_current),
 trip_count_fencepost in girth_ctrl (caught by logic_bench) and ramp_mim_short, a ramp MIM drawn
 12.1 µm long instead of 22.1 µm, which the model follows and model_ramp_capacitance catches.
-
 
 ### Temperature after trim
 
@@ -117,10 +123,10 @@ The trim words were 15 (tt), 22 (ss) and 8 (ff), from codes of 1993, 2304 and 17
 word 16, which read 32.8, 1.0 and 64.7 °C untrimmed. The largest error between the CI points is
 0.47 °C (ss, 70 °C).
 
-Over the 20 mismatch samples of temp_error_mismatch at tt the run of 8acb785 gave a worst error
-of 2.53 °C (sample 16), a mean of 1.03 °C and a σ of 0.72 °C, with trim words of 12 to 18. The row
-is met and its 2.0 °C stretch row is missed by one sample. Those reads measure 4 periods after the
-discarded edge; the corners' whole-window reads show that this moves the code by 0.07 to 0.20
+Over the 20 mismatch samples of temp_error_mismatch at tt the run of 3d62763 gave a worst error
+of 2.94 °C (sample 1), a mean of 1.16 °C and a σ of 0.68 °C, with trim words of 11 to 16. The row
+is met and its 2.0 °C stretch row is missed by two samples. Those reads measure 4 periods after the
+discarded edge; the corners' whole-window reads show that this moves the code by 0.10 to 0.28
 counts (temperature_window).
 
 ### Trim records
@@ -273,8 +279,8 @@ schematic with estimated wire loads.
 
 ![girth_core layout](doc/girth_core_layout.png)
 
-The picture is drawn by `make layout-png` (layout/render.py). The core measures 226.2 µm by
-231.6 µm (52 565 µm²).
+The picture is drawn by `make layout-png` (layout/render.py). The core measures 232.6 µm by
+231.1 µm (53 934 µm², girth_core.area_um2 of the run of 3d62763).
 
 ## Ports
 
@@ -373,49 +379,44 @@ Other targets:
 
 ## Bench CPU time
 
-The CPU time of each bench comes from the two-core CI run of the Results, on a clean clone of commit 9c7761c
-with an empty HOME, held to two cores with `taskset -c 0,1` (2026-12-25), so that signoff ran two
-benches at a time. `python3 tools/bench_cpu.py watch FILE PID` sampled every simulator, layout and
-flow process every 2 s while `bash .ci/run` ran, and `sum FILE` added each process's last CPU time
-under its bench, over all corners and samples. Nothing else ran on the machine's other cores
-beyond short standalone checks.
+The CPU time of each bench comes from the two-core CI run of the Results, on a clean clone of commit
+3d62763 with an empty HOME, held to two cores with `taskset -c 0,1` (2026-12-25), so that signoff ran
+two benches at a time. `python3 tools/bench_cpu.py watch FILE PID` sampled every simulator, layout and
+flow process on the machine every 2 s while `bash .ci/run` ran, and `sum FILE` added each process's
+last CPU time under its bench, over all corners and samples, with the largest resident set of any
+one process of that bench. Layout work and single benches on other commits ran on the other six
+cores meanwhile, in checkouts under /work, so the sampled lines whose command named /work were
+dropped before the sum. The ngspice runs of pytest and the few short runs of the other checkouts
+that named no path stay under "other".
 
-| Bench | CPU-minutes, all corners and samples | Plan's share |
-|---|---|---|
-| conversion (3 corners, a trim read and 3 whole-circuit conversions each) | 59.4 | 30 |
-| temperature (3 corners and 20 mismatch samples at tt) | 55.3 | 60 |
-| model (9 runs for model_period and 3 for model_ramp_capacitance) | 13.5 | 10 |
-| line (3 corners; the slow and fast corners take their first run as an end of the range) | 11.8 | 30 for these decks |
-| comparator (3 corners at 0 and 70 °C, the same) | 9.7 | |
-| supply_dip | 7.5 | |
-| loop | 4.5 | |
-| startup_slow | 3.6 | |
-| startup_fast | 2.0 | |
-| power (tt) | 1.9 | |
-| powerdown (ff) | 1.4 | |
-| wake | 1.0 | |
-| faults of signoff/girth.toml | 4.4 | 5 |
-| flow (OpenROAD and Yosys) | 2.2 | 10 for flow, logic, pytest and netlists |
-| logic, pytest and the co-simulation image (Icarus) | 0.5 | |
-| girth_core: core_loop, DRC, LVS, extraction and faults | below 0.1 as sampled | 5 |
+| Bench | CPU-minutes, all corners and samples | Largest process | Plan's share |
+|---|---|---|---|
+| conversion (3 corners, a trim read and 3 whole-circuit conversions each) | 41.5 | 0.79 GB | 30 |
+| temperature (3 corners and 20 mismatch samples at tt) | 34.2 | 0.77 GB | 60 |
+| line (3 corners; the slow and fast corners take their first run as an end of the range) | 8.8 | 0.77 GB | 30 for these decks |
+| model (9 runs for model_period and 3 for model_ramp_capacitance) | 6.0 | 0.77 GB | 10 |
+| comparator (3 corners at 0 and 70 °C, the same) | 4.9 | 0.77 GB | |
+| supply_dip (15 runs for supply_dip_recovery and 5 for supply_dip_crossing, one circuit each) | 3.9 | 0.77 GB | |
+| loop | 2.7 | 0.76 GB | |
+| power (tt) | 1.1 | 0.77 GB | |
+| startup_slow | 0.9 | 0.77 GB | |
+| startup_fast | 0.8 | 0.77 GB | |
+| powerdown (ff) | 0.8 | 0.77 GB | |
+| wake | 0.6 | 0.77 GB | |
+| faults of signoff/girth.toml | 5.9 | 0.77 GB | 5 |
+| flow (OpenROAD and Yosys) | 2.1 | 0.64 GB | 10 for flow, logic, pytest and netlists |
+| other ngspice (pytest's model-bin and deck tests), KLayout, Magic, netgen, Icarus | 3.0 | 0.46 GB | |
+| girth_core: core_loop, DRC, LVS, extraction and faults | 3.0 | 0.76 GB | 5 |
+| sum of the samples | 120.1 | 0.79 GB | 150 |
 
-The two-core run of `bash .ci/run` took 92.4 minutes of wall time and 184.0 CPU-minutes (user
-10 872 s and system 167 s, from `/usr/bin/time`), and it stopped before signoff/girth_core.toml,
-which took 4.0 CPU-minutes in the run of b4c44d7. The eight-core run of commit af06ffc, which ran
-everything, took 22.5 minutes of wall time and 147.4 CPU-minutes (user 8 669 s and system 175 s).
-The first is over the 150 CPU-minutes of the plan and the second just inside it.
+`/usr/bin/time` gave 64.7 minutes of wall time and 125.0 CPU-minutes for the whole run (user
+7 364 s and system 138 s), with 0.79 GB as the largest resident set of any process. Sampling every
+2 s misses short processes and counts no Python, so the sum of the samples is 4.9 CPU-minutes less.
+The run is inside the 90 minutes and 170 CPU-minutes that the drawn blocks were to start from. The
+supply-dip deck, which held five circuit copies in 3.7 GB, now runs one copy of 0.77 GB a run.
 
-The gap is the machine's speed, not the work. Over the 95 temperature reads that the two-core run
-and the run of b4c44d7 made with unchanged decks, each read took 1.25 times the CPU time of the
-earlier run on average, and a fixed 40 µs standalone deck took 23.2 s of analysis during the
-two-core run against 20.0 s earlier in the day. The conversions fell from 76.3 to 59.4 CPU-minutes
-even so, because the conversion deck now lifts XSPICE's step limit on code-model inputs, which had
-cost about ten Newton iterations for every sensed clock edge, and the line, comparator and fast
-start-up decks run less (see the design notes). Since the margin to 150 is smaller than that
-variation, the item stays in signoff/pending (`cpu_budget`).
+The earlier two-core run of commit 9c7761c took 92.4 minutes of wall time and 184.0 CPU-minutes,
+and the run of 8acb785 59.4 minutes and 114.4 CPU-minutes. The conversions fell from 59.4 to 41.5
+and the temperature reads from 55.3 to 34.2 CPU-minutes between the runs of 9c7761c and 3d62763.
+Why was not profiled; the same deck has run 1.25 times slower on one day than on another.
 
-The two-core clean-clone run of commit 8acb785 (2026-12-25), with the centred trim range, took 59.4
-minutes of wall time and 114.4 CPU-minutes (user 6 727 s and system 138 s, from `/usr/bin/time`)
-and ran everything, both configurations included; its largest process held 3.6 GB (maximum
-resident set size). Its bench shares were not sampled, so the table above is still that of 9c7761c,
-and why the run took so much less than that one was not profiled.
