@@ -27,24 +27,28 @@ build/netlist/sub/%.spice: build/netlist/%.spice
 clean:
 	rm -rf build
 
-# girth_core drawn by Magic from its script; a failed script leaves no layout
+# drawn cells, each by Magic from its own script; a failed script leaves no layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/girth_core.gds
+DRAWN := girth_core ramp comparator pnp_ref
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
+LAYOUT_PNGS := $(patsubst %,doc/%_layout.png,$(DRAWN))
 
 .PHONY: layout layout-png
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/girth_core.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/girth_core.tcl </dev/null >girth_core.log 2>&1
-	@grep -q '^girth_core: wrote' build/layout/girth_core.log && test -s $@ || { cat build/layout/girth_core.log; echo "no layout from layout/girth_core.tcl"; rm -f $@; exit 1; }
-	@grep '^girth_core: ' build/layout/girth_core.log
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@grep -q '^$*: wrote' build/layout/$*.log && test -s $@ || { cat build/layout/$*.log; echo "no layout from layout/$*.tcl"; rm -f $@; exit 1; }
+	@grep '^$*: ' build/layout/$*.log
 
-# picture of the layout for the documents
-layout-png: $(LAYOUT)
-	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/girth_core_layout.png -r layout/render.py
+# pictures of the layouts for the documents
+layout-png: $(LAYOUT_PNGS)
+
+doc/%_layout.png: build/layout/%.gds layout/render.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/render.py
 
 # co-simulated control logic, loaded by ngspice's d_cosim through the installed ivlng.vpi
 COSIM_VVP := build/cosim/girth_ctrl.vvp

@@ -351,7 +351,7 @@ of the same sign-off run.
 Layout
 ------
 
-The reference core measures 226.2 µm by 231.6 µm (52 565 µm²). It is drawn by
+The reference core measures 232.6 µm by 231.1 µm (53 934 µm²). It is drawn by
 layout/girth_core.tcl in Magic as one common-centroid array, with dummies at its edges and guard
 rings, and every port is labelled on metal. It passes the kit's DRC with no error and matches its
 schematic in LVS.
@@ -359,6 +359,13 @@ schematic in LVS.
 .. figure:: girth_core_layout.png
 
    girth_core, drawn by ``make layout-png``
+
+The ramp (31.9 µm by 58.6 µm), the comparator (29.4 µm by 22.7 µm) and pnp_ref (8.31 µm by
+8.31 µm) are drawn as well and pass DRC and LVS. Their extractions are checked on their own, with
+the ramp node at 0.900 to 1.142 pF, the comparator delay at 172.9 to 179.9 ns and V_EB at 0.525 to
+0.683 V at 0 and 70 °C over the corners (``signoff run signoff/girth_blocks.toml``, 2026-12-25).
+The figures of Electrical characteristics still come from their schematics with estimated wire
+loads. With the extracted comparator the period carries about 35 ns more of comparator delay.
 
 Control logic
 -------------

@@ -791,3 +791,68 @@ A stepped read that lost its last edge under the sign-off
    and no note of a step past a stop time. Its edges came about 0.3 µs earlier than those of the
    same deck run alone, which read a period of 6.674 µs. Every stepped read that fails now reruns
    on the plain deck, and only the plain deck's failure fails the read.
+
+Drawn ramp, comparator and pnp_ref
+----------------------------------
+
+Short gates that the shared strip could not contact
+   The shared gate contact narrows its poly contact with the gate length and has none left below
+   L = 0.33 µm, and for L = 0.15 µm its metal1 lands 0.135 µm from the next diffusion contact's,
+   under the 0.14 µm rule. It raised no error. layout/ramp.tcl draws its 0.15 µm strips with their
+   own contact spacing and a poly pad on each gate, and layout/comparator.tcl replaces the gate
+   contact below L = 0.33 µm with a poly pad and a full contact.
+
+Ramp wiring counted over the MIM
+   With metal4 over the whole top plate the extracted ramp node carried 47 fF of wiring, 41 fF of
+   it metal4 over metal3, which Magic counts although the MIM's own plate lies between them. The top
+   plate is now contacted and covered with metal4 only on a 2 µm column over its lead, and the
+   wiring fell to 8.8 fF (``signoff extract`` of the ramp, 2026-12-25). girth_core's compensation
+   MIM is still covered whole, so its gate line probably carries the same overcount; that was not
+   measured.
+
+Comparator delay from its own wiring
+   The comparator runs on about 100 nA, so its first-stage output (out1) costs about 16 ns for each
+   femtofarad. The first routing, through metal2 tracks and a metal3 trunk, gave 287 ns against
+   139 ns on the schematic. With the mirror load drawn finger for finger over the input pair,
+   the sink beside the clear switch, and out1, out2 and o3 on metal1 with the drain contacts at the
+   contact-to-gate minimum, the comparator alone takes 172.9 to 179.9 ns at the three corners and
+   both supplies against 138.1 to 144.2 ns on its schematic (``signoff sim`` of comparator_block,
+   2026-12-25). What is left is about 1.25 fF of out1 over the n-well, and the ABBA load with out1
+   in its middle keeps the hold switch and the gain gate from coming closer. In the whole circuit
+   on the extracted blocks the comparator delay rose by about 35 ns, and the stretch rows
+   comparator_delay_low_supply and comparator_delay_high_supply missed their 200 ns at ss, 70 °C
+   (see below). A fourth tail unit would buy back the delay for about 0.2 µW and was not tried.
+
+Whole circuit on the extracted blocks, not adopted yet
+   With the three blocks extracted, the blocks deck gave a ramp node of 1.051 pF against 1.037 pF
+   and a comparator delay of 171 ns against 137 ns at tt, and the word-16 code at 27 °C rose by
+   1.45 % (``make model-parameters`` and ``make characteristic`` on the extracted blocks,
+   2026-12-25). The slow corner then trimmed to word 23, the top of conversion_trim_word's band
+   (``signoff sim`` of the conversion bench at ss, 2026-12-25). A ramp MIM of 22.2 by 21.8 µm
+   instead of 22.2 by 22.1 µm took back the extracted wiring and the comparator input (1.037 pF
+   again), and with the model and the characteristic refitted, ``signoff run`` of the whole
+   circuit with the three layout keys failed two binding rows (2026-12-25). temp_error read
+   3.52 °C at ff, because after the second reset of the 0 °C read pbias fell by 130 mV and every
+   tap's current rose, up to four times at the pnp, for about 30 µs, so the read's window held
+   short periods. temp_error_mismatch read 3.097 °C (sample 1). The comparator stretch rows read
+   204 and 202.6 ns at ss, 70 °C. A rerun of that read without the sign-off's spinit showed no
+   such event, so the kick depends on the simulator's compatibility mode as well as on the
+   circuit, and its cause was not found. The whole circuit therefore still simulates ramp,
+   comparator and pnp_ref from their schematics, the MIM stays 22.2 by 22.1 µm, and the model and
+   characteristic are those of the schematic blocks. signoff/pending lists the item.
+
+Crossings on the extracted blocks
+   ``make crossings`` on that same circuit (2026-12-25) ran 23 of its 24 benches. The loop bench
+   stopped at ff, 70 °C, 1.62 V (ngspice's "no assignment found") and read a phase margin of
+   253.7° at ss, 70 °C, 1.62 V, which is no margin at all but a failed fit, and the comparator
+   delay reached 204 ns at the slow corner's 70 °C. wake_time was 41.0 to 52.5 µs and
+   supply_dip_recovery 29.8 to 68.3 µs over the six crossings. The README's crossing table is
+   still that of 2026-12-24.
+
+Ramp fault carried by the layout
+   Once the ramp is simulated from its extraction, a patch to its schematic would move only the
+   LVS reference. ramp_mim_short therefore draws the MIM 12.1 µm long in the schematic's device
+   table and in the layout script alike, so LVS still matches and the extraction carries the
+   slip. signoff/girth_blocks.toml catches it with ramp_block_capacitance (0.567, 0.638 and
+   0.500 pF at tt, ss and ff, ``signoff sim`` of ramp_block on a patched copy, 2026-12-25), and signoff/girth.toml with model_ramp_capacitance on the
+   schematic ramp.

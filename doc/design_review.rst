@@ -183,8 +183,10 @@ circuit or its benches, PR a fault in the plan of the work that followed.
        schematic moves only the LVS reference and the row that caught it stays met.
      - A fault check that fails.
      - Faults on the drawn core are aimed at LVS or carried by the layout script, and a fault that
-       must move a simulated figure sits in a cell that stays schematic.
-     - The faults check of both configurations.
+       must move a simulated figure sits in a cell that stays schematic. ramp_mim_short, on the
+       drawn ramp, changes the schematic's device table and the layout script alike, so LVS still
+       matches and the extraction carries it.
+     - The faults check of all three configurations.
    * - PR-2
      - The plan's CPU budget did not add up, even with conversions as cheap as oscillator runs.
      - A submission that doesn't land.
@@ -220,8 +222,7 @@ The circuit that met every binding row was read again with runs that the project
 have: mismatch samples at the slow and fast corners, the tester away from 27 °C, and the untrimmed
 code at each process and MIM corner, a 20 µs dip to 0.9 V, and every device size with ngspice's
 model check on. RB marks a fault found in the built circuit, PB a fault in the plan of the work that
-followed. The case on drawing the period-setting blocks (PB-5) belongs to that work and is not in
-this table yet.
+followed.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +316,15 @@ this table yet.
      - See RB-5.
      - CI is held to 90 minutes and 170 CPU-minutes on two cores before more blocks are drawn.
      - The README's CPU table.
+   * - PB-5
+     - Drawing the ramp, the comparator and pnp_ref moves the period that the trim range was
+       centred on, and the tester window, the trim records and the readout's thresholds would
+       describe a circuit that no longer exists.
+     - conversion_trim_word out of its band, and records that no longer hold.
+     - The three blocks are drawn and checked on their own (signoff/girth_blocks.toml). On the
+       extracted blocks the word-16 code rose by 1.45 % and ss trimmed to word 23, the top of the
+       band; a 22.2 by 21.8 µm MIM recentred it, but that circuit failed temp_error at ff and
+       temp_error_mismatch (design notes), so the whole circuit still runs the blocks' schematics
+       and the records stand for that circuit.
+     - ramp_block_capacitance, comparator_block_delay and pnp_ref_block_veb; the pending item
+       whole_circuit_drawn_blocks.

@@ -1,4 +1,4 @@
-# Layout picture of girth_core
+# Layout picture of a drawn cell
 
 import os
 import sys

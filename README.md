@@ -282,6 +282,37 @@ schematic with estimated wire loads.
 The picture is drawn by `make layout-png` (layout/render.py). The core measures 232.6 µm by
 231.1 µm (53 934 µm², girth_core.area_um2 of the run of 3d62763).
 
+The ramp, the comparator and pnp_ref are drawn too, each by its own script (layout/ramp.tcl,
+layout/comparator.tcl, layout/pnp_ref.tcl), with the primitives that they share with the core in
+layout/primitives.tcl. signoff/girth_blocks.toml runs DRC, LVS and a capacitance-only extraction on
+the three and holds one row on each block alone, from a bench of its extraction loaded by its next
+stage. The whole circuit does not simulate these extractions yet (see the design notes and
+`whole_circuit_drawn_blocks` in signoff/pending), so its rows hold their schematics.
+
+| Cell | Size | Matching | Row on the extracted block |
+|---|---|---|---|
+| ramp | 31.9 µm × 58.6 µm (1 870.5 µm²) | reset switch and its pedestal dummy under the MIM, the ramp node leaving away from the gate lines under a VSSA plate, the one-shot's four source units about its bias diode with end dummies | ramp_block_capacitance, 0.87 to 1.17 pF |
+| comparator | 29.4 µm × 22.7 µm (681.75 µm²) | input pair ABBA with end dummies, its mirror load finger for finger above it, the tail units about the bias diode | comparator_block_delay, at most 200 ns at 1.62 and 1.98 V |
+| pnp_ref | 8.31 µm × 8.31 µm (73.27 µm²) | the kit's own W3p40L3p40 cell in a substrate guard ring | pnp_ref_block_veb, 0.515 to 0.693 V at 0 and 70 °C |
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| ramp_block_capacitance | 1.017 pF | 1.142 pF | 0.900 pF |
+| comparator_block_delay, 1.62 and 1.98 V | 173.4, 173.9 ns | 172.9, 174.6 ns | 179.1, 179.9 ns |
+| pnp_ref_block_veb, 0 and 70 °C | 0.6788, 0.5304 V | 0.6826, 0.5351 V | 0.6744, 0.5250 V |
+
+The same benches on the schematics give 1.005, 1.129 and 0.888 pF, 138.1 to 144.2 ns and the same
+V_EB to 0.1 mV, because the emitter's 2 fF of wiring does not move a DC figure (`signoff sim
+signoff/girth_blocks.toml BENCH --corner C`, with and without `--schematic`, 2026-12-25). The
+comparator's extra 35 ns is the wiring and drain area on its first-stage output, which costs about
+16 ns for each femtofarad at its 100 nA bias.
+
+![ramp layout](doc/ramp_layout.png)
+
+![comparator layout](doc/comparator_layout.png)
+
+![pnp_ref layout](doc/pnp_ref_layout.png)
+
 ## Ports
 
 | Pin | Direction | Description |
@@ -349,7 +380,7 @@ Other targets:
 |---|---|
 | `make netlist` | xschem netlists of the leaf cells |
 | `make cosim` | the Icarus image that d_cosim loads |
-| `make layout`, `make layout-png` | girth_core's GDS and its picture |
+| `make layout`, `make layout-png` | the GDS of girth_core, the ramp, the comparator and pnp_ref, and their pictures |
 | `make characteristic` | refits girth/characteristic.json at tt |
 | `make temperature-sweep` | trims each corner and reads 0 to 70 °C in 10 °C steps |
 | `make breakdown` | each device group's share of the 70 °C reading's mismatch, at tt |
@@ -373,7 +404,7 @@ Other targets:
 | girth/ | Python: trim procedure, device-parameter extraction, SCM sizing, the model-bin check, bench support |
 | tests/ | pytest and Icarus tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
-| layout/ | The Magic script that draws girth_core and the script that renders its picture |
+| layout/ | The Magic scripts that draw girth_core, the ramp, the comparator and pnp_ref, their shared primitives, and the script that renders their pictures |
 | tools/ | The sampler that sums each bench's CPU time and largest process, and the script that draws the datasheet's plots |
 | doc/ | Datasheet, design review, design notes, and the plots and layout picture |
 
