@@ -362,8 +362,9 @@ schematic in LVS.
 
 The ramp (31.9 µm by 58.6 µm), the comparator (29.4 µm by 22.7 µm) and pnp_ref (8.31 µm by
 8.31 µm) are drawn as well and pass DRC and LVS. Their extractions are checked on their own, with
-the ramp node at 0.900 to 1.142 pF, the comparator delay at 172.9 to 179.9 ns and V_EB at 0.525 to
-0.683 V at 0 and 70 °C over the corners (``signoff run signoff/girth_blocks.toml``, 2026-12-25).
+the ramp node at 0.901 to 1.143 pF, the comparator delay at 172.9 to 179.9 ns and V_EB at 0.525 to
+0.683 V at 0 and 70 °C over the corners (signoff/girth_blocks.toml in the two-core clean-clone CI
+run of commit cf4c8ac, 2026-12-25).
 The figures of Electrical characteristics still come from their schematics with estimated wire
 loads. With the extracted comparator the period carries about 35 ns more of comparator delay.
 

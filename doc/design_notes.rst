@@ -835,9 +835,14 @@ Whole circuit on the extracted blocks, not adopted yet
    3.52 °C at ff, because after the second reset of the 0 °C read pbias fell by 130 mV and every
    tap's current rose, up to four times at the pnp, for about 30 µs, so the read's window held
    short periods. temp_error_mismatch read 3.097 °C (sample 1). The comparator stretch rows read
-   204 and 202.6 ns at ss, 70 °C. A rerun of that read without the sign-off's spinit showed no
-   such event, so the kick depends on the simulator's compatibility mode as well as on the
-   circuit, and its cause was not found. The whole circuit therefore still simulates ramp,
+   204 and 202.6 ns at ss, 70 °C. The kick is the solver's: the same read shows no kick without
+   KLU, with reltol = 1e-4, or with any one of the three blocks back on its schematic, even
+   pnp_ref, whose extraction adds only 2 fF (standalone ngspice runs of that deck with the kit's
+   compatibility mode, 2026-12-25). With reltol = 1e-4 in the plain read that a failed stepped
+   read falls back to, the temperature bench read 0.292 °C at ff, but the 20 samples at tt still
+   read 3.097 °C at sample 1 (``signoff sim`` of the temperature bench on the extracted blocks,
+   2026-12-25). That sample read 2.939 °C on the schematics, so the extracted comparator's delay
+   and its drift add about 0.16 °C there. The whole circuit therefore still simulates ramp,
    comparator and pnp_ref from their schematics, the MIM stays 22.2 by 22.1 µm, and the model and
    characteristic are those of the schematic blocks. signoff/pending lists the item.
 

@@ -323,8 +323,9 @@ followed.
      - conversion_trim_word out of its band, and records that no longer hold.
      - The three blocks are drawn and checked on their own (signoff/girth_blocks.toml). On the
        extracted blocks the word-16 code rose by 1.45 % and ss trimmed to word 23, the top of the
-       band; a 22.2 by 21.8 µm MIM recentred it, but that circuit failed temp_error at ff and
-       temp_error_mismatch (design notes), so the whole circuit still runs the blocks' schematics
-       and the records stand for that circuit.
+       band. A 22.2 by 21.8 µm MIM recentred it, but that circuit read temp_error_mismatch at
+       3.097 °C (sample 1) and, through a solver kick in one read, temp_error at 3.52 °C at ff
+       (design notes), so the whole circuit still runs the blocks' schematics and the records
+       stand for that circuit.
      - ramp_block_capacitance, comparator_block_delay and pnp_ref_block_veb; the pending item
        whole_circuit_drawn_blocks.

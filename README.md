@@ -37,6 +37,12 @@ its schematic with estimated wire loads, although signoff labels each row "schem
 other blocks are. Corners are tt_027C_1v80, ss_000C_1v62 (high res and cap) and ff_070C_1v98 (low
 res and cap). doc/datasheet.rst gives the same figures as a user guide.
 
+The clean-clone CI run of commit cf4c8ac, which added the drawn ramp, comparator and pnp_ref and
+their configuration, ran the same way on 2026-12-25. It gave the same figure for every row of
+signoff/girth.toml and signoff/girth_core.toml, all three configurations ended in SIGNOFF PASS
+(signoff/girth_blocks.toml with DRC, LVS, its three rows and its fault), and it took 63.6 minutes
+of wall time and 122.7 CPU-minutes.
+
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
 | temp_error | ≤ 3.0 °C | 0.50 °C | ss | temperature | met (0.20 tt, 0.07 ff) |
@@ -297,13 +303,14 @@ stage. The whole circuit does not simulate these extractions yet (see the design
 
 | Row | tt | ss | ff |
 |---|---|---|---|
-| ramp_block_capacitance | 1.017 pF | 1.142 pF | 0.900 pF |
+| ramp_block_capacitance | 1.019 pF | 1.143 pF | 0.901 pF |
 | comparator_block_delay, 1.62 and 1.98 V | 173.4, 173.9 ns | 172.9, 174.6 ns | 179.1, 179.9 ns |
 | pnp_ref_block_veb, 0 and 70 °C | 0.6788, 0.5304 V | 0.6826, 0.5351 V | 0.6744, 0.5250 V |
 
-The same benches on the schematics give 1.005, 1.129 and 0.888 pF, 138.1 to 144.2 ns and the same
-V_EB to 0.1 mV, because the emitter's 2 fF of wiring does not move a DC figure (`signoff sim
-signoff/girth_blocks.toml BENCH --corner C`, with and without `--schematic`, 2026-12-25). The
+The figures of the extracted blocks come from the CI run of cf4c8ac. The same benches on the
+schematics give 1.005, 1.129 and 0.888 pF, 138.1 to 144.2 ns and the same V_EB to 0.1 mV, because
+the emitter's 2 fF of wiring does not move a DC figure (`signoff sim signoff/girth_blocks.toml BENCH
+--corner C --schematic`, 2026-12-25). The
 comparator's extra 35 ns is the wiring and drain area on its first-stage output, which costs about
 16 ns for each femtofarad at its 100 nA bias.
 
@@ -410,44 +417,47 @@ Other targets:
 
 ## Bench CPU time
 
-The CPU time of each bench comes from the two-core CI run of the Results, on a clean clone of commit
-3d62763 with an empty HOME, held to two cores with `taskset -c 0,1` (2026-12-25), so that signoff ran
-two benches at a time. `python3 tools/bench_cpu.py watch FILE PID` sampled every simulator, layout and
-flow process on the machine every 2 s while `bash .ci/run` ran, and `sum FILE` added each process's
-last CPU time under its bench, over all corners and samples, with the largest resident set of any
-one process of that bench. Layout work and single benches on other commits ran on the other six
-cores meanwhile, in checkouts under /work, so the sampled lines whose command named /work were
-dropped before the sum. The ngspice runs of pytest and the few short runs of the other checkouts
-that named no path stay under "other".
+The CPU time of each bench comes from the two-core clean-clone CI run of commit cf4c8ac with an
+empty HOME, held to two cores with `taskset -c 0,1` (2026-12-25), so that signoff ran two benches
+at a time. `python3 tools/bench_cpu.py watch FILE PID` sampled every simulator, layout and flow
+process on the machine every 2 s while `bash .ci/run` ran, and `sum FILE` added each process's last
+CPU time under its bench, over all corners and samples, with the largest resident set of any one
+process of that bench. Single benches and standalone ngspice runs on other checkouts ran on the
+other six cores meanwhile, so every process whose command named /work, /tmp/dbg or a bare run.sp
+was dropped from the samples before the sum. The ngspice runs of pytest stay under "other".
 
 | Bench | CPU-minutes, all corners and samples | Largest process | Plan's share |
 |---|---|---|---|
-| conversion (3 corners, a trim read and 3 whole-circuit conversions each) | 41.5 | 0.79 GB | 30 |
-| temperature (3 corners and 20 mismatch samples at tt) | 34.2 | 0.77 GB | 60 |
-| line (3 corners; the slow and fast corners take their first run as an end of the range) | 8.8 | 0.77 GB | 30 for these decks |
-| model (9 runs for model_period and 3 for model_ramp_capacitance) | 6.0 | 0.77 GB | 10 |
-| comparator (3 corners at 0 and 70 °C, the same) | 4.9 | 0.77 GB | |
+| conversion (3 corners, a trim read and 3 whole-circuit conversions each) | 42.1 | 0.79 GB | 30 |
+| temperature (3 corners and 20 mismatch samples at tt) | 32.4 | 0.77 GB | 60 |
+| line (3 corners; the slow and fast corners take their first run as an end of the range) | 8.5 | 0.77 GB | 30 for these decks |
+| model (9 runs for model_period and 3 for model_ramp_capacitance) | 5.7 | 0.77 GB | 10 |
+| comparator (3 corners at 0 and 70 °C, the same) | 5.2 | 0.77 GB | |
 | supply_dip (15 runs for supply_dip_recovery and 5 for supply_dip_crossing, one circuit each) | 3.9 | 0.77 GB | |
-| loop | 2.7 | 0.76 GB | |
-| power (tt) | 1.1 | 0.77 GB | |
-| startup_slow | 0.9 | 0.77 GB | |
-| startup_fast | 0.8 | 0.77 GB | |
+| loop | 2.6 | 0.76 GB | |
+| power (tt) | 1.2 | 0.77 GB | |
 | powerdown (ff) | 0.8 | 0.77 GB | |
+| startup_slow | 0.8 | 0.77 GB | |
+| startup_fast | 0.7 | 0.77 GB | |
 | wake | 0.6 | 0.77 GB | |
-| faults of signoff/girth.toml | 5.9 | 0.77 GB | 5 |
-| flow (OpenROAD and Yosys) | 2.1 | 0.64 GB | 10 for flow, logic, pytest and netlists |
-| other ngspice (pytest's model-bin and deck tests), KLayout, Magic, netgen, Icarus | 3.0 | 0.46 GB | |
+| faults of signoff/girth.toml | 5.4 | 0.77 GB | 5 |
+| flow (OpenROAD and Yosys) | 1.6 | 0.69 GB | 10 for flow, logic, pytest and netlists |
+| other ngspice (pytest), KLayout, Magic, netgen, Icarus | 1.5 | 0.46 GB | |
 | girth_core: core_loop, DRC, LVS, extraction and faults | 3.0 | 0.76 GB | 5 |
-| sum of the samples | 120.1 | 0.79 GB | 150 |
+| girth_blocks: three benches, DRC, LVS, extraction and its fault | below 0.1 as sampled (about 15 s of wall time) | 0.12 GB | |
+| sum of the samples | 115.9 | 0.79 GB | 150 |
 
-`/usr/bin/time` gave 64.7 minutes of wall time and 125.0 CPU-minutes for the whole run (user
-7 364 s and system 138 s), with 0.79 GB as the largest resident set of any process. Sampling every
-2 s misses short processes and counts no Python, so the sum of the samples is 4.9 CPU-minutes less.
+`/usr/bin/time` gave 63.6 minutes of wall time and 122.7 CPU-minutes for the whole run (user
+7 225 s and system 135 s), with 0.79 GB as the largest resident set of any process. Sampling every
+2 s misses short processes and counts no Python, so the sum of the samples is 6.8 CPU-minutes less.
 The run is inside the 90 minutes and 170 CPU-minutes that the drawn blocks were to start from. The
 supply-dip deck, which held five circuit copies in 3.7 GB, now runs one copy of 0.77 GB a run.
+Once the whole circuit simulates the extracted ramp, comparator and pnp_ref, every whole-circuit
+run carries their wiring capacitors as well, and that cost has not been measured in CI.
 
-The earlier two-core run of commit 9c7761c took 92.4 minutes of wall time and 184.0 CPU-minutes,
-and the run of 8acb785 59.4 minutes and 114.4 CPU-minutes. The conversions fell from 59.4 to 41.5
-and the temperature reads from 55.3 to 34.2 CPU-minutes between the runs of 9c7761c and 3d62763.
-Why was not profiled; the same deck has run 1.25 times slower on one day than on another.
+The run of commit 3d62763 took 64.7 minutes and 125.0 CPU-minutes, the run of 8acb785 59.4 minutes
+and 114.4 CPU-minutes, and the earlier run of 9c7761c 92.4 minutes and 184.0 CPU-minutes. The
+conversions fell from 59.4 to 42.1 and the temperature reads from 55.3 to 32.4 CPU-minutes between
+the runs of 9c7761c and cf4c8ac. Why was not profiled; the same deck has run 1.25 times slower on
+one day than on another.
 
