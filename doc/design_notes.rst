@@ -841,8 +841,12 @@ Whole circuit on the extracted blocks, not adopted yet
    compatibility mode, 2026-12-25). With reltol = 1e-4 in the plain read that a failed stepped
    read falls back to, the temperature bench read 0.292 °C at ff, but the 20 samples at tt still
    read 3.097 °C at sample 1 (``signoff sim`` of the temperature bench on the extracted blocks,
-   2026-12-25). That sample read 2.939 °C on the schematics, so the extracted comparator's delay
-   and its drift add about 0.16 °C there. The whole circuit therefore still simulates ramp,
+   2026-12-25). That sample read 2.939 °C on the schematics. A third run with only the comparator
+   back on its schematic read 3.294 °C at sample 1, but the mismatch draws changed with the
+   netlist (the MIM index spread moved from −7.6 to +4.5 % to −6.9 to +6.9 %), and the characteristic of that run was still the one fitted on all three
+   extractions, so the runs do not isolate the comparator. What they show is that the worst of
+   the 20 samples moves by about 0.35 °C from one draw to the next, against 0.06 °C of margin on
+   the schematics. The whole circuit therefore still simulates ramp,
    comparator and pnp_ref from their schematics, the MIM stays 22.2 by 22.1 µm, and the model and
    characteristic are those of the schematic blocks. signoff/pending lists the item.
 
