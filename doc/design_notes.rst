@@ -796,11 +796,26 @@ Drawn ramp, comparator and pnp_ref
 ----------------------------------
 
 Short gates that the shared strip could not contact
-   The shared gate contact narrows its poly contact with the gate length and has none left below
-   L = 0.33 µm, and for L = 0.15 µm its metal1 lands 0.135 µm from the next diffusion contact's,
-   under the 0.14 µm rule. It raised no error. layout/ramp.tcl draws its 0.15 µm strips with their
-   own contact spacing and a poly pad on each gate, and layout/comparator.tcl replaces the gate
-   contact below L = 0.33 µm with a poly pad and a full contact.
+   The shared gate contact narrowed its poly contact with the gate length and had none left below
+   L = 0.33 µm, and it raised no error. The comparator's first cut drew its L = 0.15 µm logic with
+   broken contacts. The shared gate contact now draws a poly pad with a full contact below that
+   length, with its metal1 kept 0.26 µm wide for the spacing to the diffusion stubs beside an
+   L = 0.15 µm gate. The ramp keeps its own strip for its 0.15 µm gates, with the contacts 0.27 µm
+   from each gate, as it was drawn and extracted.
+
+Comparator rows that did not fit
+   A dummy made from a four-finger strip came out four fingers wide, which shifted the load off the
+   pair and broke the metal1 spacing, so the load row ends in one-finger dummies. A mirrored strip's
+   contact foot rounded just above its diffusion and passed for a gate, which stopped the script,
+   so the test now keeps a 1 nm margin. Splitting the hold switch into two fingers shifted the p
+   row until a p-row stub met an n-row stub in the gap and shorted out2 to o3, which LVS found, so
+   the switch stays one finger. A 0.45 µm track pitch broke the metal1 and metal2 spacing and did
+   not lower the delay, so the pitch stays 0.6 µm.
+
+pnp_ref bench measures
+   A ``meas dc … at=113n`` failed as out of interval even at the sweep's own points, so the deck
+   checks that the sweep gave three points and reads them by index. A ``let veb`` had silently
+   replaced the node vector v(veb), so the deck's own vectors have names of their own.
 
 Ramp wiring counted over the MIM
    With metal4 over the whole top plate the extracted ramp node carried 47 fF of wiring, 41 fF of

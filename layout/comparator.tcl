@@ -21,20 +21,6 @@ set row_left 4.0
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-# The shared gate contact narrows its licon with L and has none left below
-# L 0.33, so a short gate gets a poly pad with a full contact. Its m1 is kept
-# 0.26 wide, which leaves the m1 spacing to the diffusion stubs beside an L 0.15 gate.
-rename gate_contact shared_gate_contact
-proc gate_contact {middle pc_y half net} {
-    if {$half >= 0.085} { return [shared_gate_contact $middle $pc_y $half $net] }
-    rect poly [expr {$middle - 0.135}] [expr {$pc_y - 0.225}] [expr {$middle + 0.135}] [expr {$pc_y + 0.165}]
-    rect pc [expr {$middle - 0.085}] [expr {$pc_y - 0.085}] [expr {$middle + 0.085}] [expr {$pc_y + 0.085}]
-    rect li [expr {$middle - 0.165}] [expr {$pc_y - 0.085}] [expr {$middle + 0.165}] [expr {$pc_y + 0.085}]
-    rect mcon [expr {$middle - 0.085}] [expr {$pc_y - 0.085}] [expr {$middle + 0.085}] [expr {$pc_y + 0.085}]
-    rect m1 [expr {$middle - 0.13}] [expr {$pc_y - 0.145}] [expr {$middle + 0.13}] [expr {$pc_y + 0.145}]
-    return [list $net $middle [expr {$pc_y - 0.145}]]
-}
-
 # A strip of model pfet_up or nfet_up is drawn mirrored about its diffusion's
 # middle, gates above. Its gate terminals carry the word above.
 set mirror ""
@@ -44,8 +30,7 @@ proc rect {layer x1 y1 x2 y2} {
     shared_rect $layer $x1 $y1 $x2 $y2
 }
 
-# The shared strip, with each contact's gap to its gates set by its net. A
-# strip marked tight sets the contacts of out1, out2, o3 and a at the 0.055 um
+# A strip marked tight sets the contacts of out1, out2, o3 and a at the 0.055 um
 # licon-to-gate minimum, so that their drains come to about 0.29 W as in the
 # schematic. Only contacts whose m1 leaves away from the gate contacts are
 # marked, since a tight stub passing a gate pad breaks the m1 spacing.
@@ -53,58 +38,8 @@ set tight_nets {a out1 out2 o3}
 set tight 0
 proc contact_gap {net} { return [expr {$::tight && $net in $::tight_nets ? 0.055 : 0.25}] }
 
-proc plain_strip {model width length nets gate x y} {
-    set diff [expr {$model eq "nfet" ? "ndiff" : "pdiff"}]
-    set cont [expr {$model eq "nfet" ? "ndc" : "pdc"}]
-    set terminals {}
-    set gates {}
-    set cursor $x
-    set last [expr {[llength $nets] - 1}]
-    for {set i 0} {$i <= $last} {incr i} {
-        set net [lindex $nets $i]
-        if {$i == 0} {
-            set centre [expr {$cursor + 0.145}]
-        } elseif {$net eq ""} {
-            lappend gates $gate_left
-            set cursor [expr {$gate_left + $length + 0.3}]
-            set gate_left $cursor
-            continue
-        } else {
-            lappend gates $gate_left
-            set centre [expr {$gate_left + $length + [contact_gap $net] + 0.085}]
-        }
-        diff_contact $cont $centre $y [expr {$y + $width}] 1
-        lappend terminals [list $net $centre $y]
-        set gate_left [expr {$centre + 0.085 + [contact_gap $net]}]
-    }
-    set right [expr {$centre + 0.145}]
-    rect $diff $x $y $right [expr {$y + $width}]
-
-    # gates, and a bar below that joins them; a lone gate gets a neck to its contact
-    set half [expr {min($length - 0.16, 1.0) / 2.0}]
-    set pc_y [expr {$y - 0.575}]
-    if {[llength $gate] > 1} {
-        if {[llength $gate] != [llength $gates]} { error "strip: [llength $gate] gate nets for [llength $gates] fingers" }
-        foreach left $gates net $gate {
-            rect poly $left [expr {$y - 0.8}] [expr {$left + $length}] [expr {$y + $width + 0.15}]
-            lappend terminals [gate_contact [expr {$left + $length / 2.0}] $pc_y $half $net]
-        }
-        return [list $right $terminals]
-    }
-    set first [lindex $gates 0]
-    set middle [expr {$first + $length / 2.0}]
-    if {[llength $gates] > 1} {
-        foreach left $gates {
-            rect poly $left [expr {$y - 0.35}] [expr {$left + $length}] [expr {$y + $width + 0.15}]
-        }
-        rect poly $first [expr {$y - 0.8}] [expr {[lindex $gates end] + $length}] [expr {$y - 0.35}]
-    } else {
-        rect poly $first [expr {$y - 0.15}] [expr {$first + $length}] [expr {$y + $width + 0.15}]
-        rect poly [expr {$middle - $half - 0.08}] [expr {$y - 0.8}] [expr {$middle + $half + 0.08}] [expr {$y - 0.15}]
-    }
-    lappend terminals [gate_contact $middle $pc_y $half $gate]
-    return [list $right $terminals]
-}
+# the shared strip, with the contact gap above
+rename strip plain_strip
 
 # Models read nfet or pfet, then _up for a mirrored strip and _tight for a tight one.
 proc strip {model width length nets gate x y} {
@@ -221,14 +156,7 @@ proc rows {} {
 # an empty track below the nets under its span, because every femtofarad on it
 # adds some 16 ns of delay.
 proc pack {terminals} {
-    set span {}
-    foreach terminal $terminals {
-        lassign $terminal net x
-        set points [list $x]
-        if {[dict exists $::trunk $net]} { lappend points [dict get $::trunk $net] }
-        if {[dict exists $span $net]} { lappend points {*}[dict get $span $net] }
-        dict set span $net [list [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
-    }
+    set span [net_spans $terminals]
     set order [lsort -real -index 1 [lmap net [dict keys $span] { list $net [lindex [dict get $span $net] 0] }]]
     set ends {}
     set result {}
@@ -237,11 +165,7 @@ proc pack {terminals} {
         if {$net eq "out1"} { continue }
         lassign [dict get $span $net] low high
         set track -1
-        if {$net ni {ramp veb}} {
-            for {set i 0} {$i < [llength $ends]} {incr i} {
-                if {[lindex $ends $i] < $low - 1.0} { set track $i; break }
-            }
-        }
+        if {$net ni {ramp veb}} { set track [free_track $ends $low] }
         if {$track < 0} { set track [llength $ends]; lappend ends 0 }
         lset ends $track [expr {$net in {ramp veb} ? 1e9 : $high}]
         dict set result $net $track
@@ -258,17 +182,6 @@ proc pack {terminals} {
     return $result
 }
 
-proc track_count {tracks} {
-    return [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
-}
-
-# height from the channel bottom to the diffusion bottom of the row above it,
-# with room for a tie strip or, in the gap below the p row, without
-proc channel_height {tracks tie} {
-    set height [expr {0.45 + ([track_count $tracks] - 1) * $::track_pitch + 1.0}]
-    return [expr {$tie ? $height - 0.1 + 0.205 + 0.5 + 0.8 : $height}]
-}
-
 # Draw the stubs, vias and tracks of a channel whose bottom is at y. A terminal
 # {net x from} reaches its track on m1 from y = from, above or below it.
 proc route_channel {terminals tracks y} {
@@ -280,19 +193,7 @@ proc route_channel {terminals tracks y} {
         via1_at $x $level v
         dict lappend span $net $x
     }
-    dict for {net xs} $span {
-        set level [expr {$y + 0.45 + [dict get $tracks $net] * $::track_pitch}]
-        if {[dict exists $::trunk $net]} {
-            set x [dict get $::trunk $net]
-            lappend xs $x
-            via2_at $x $level
-            dict lappend ::trunk_levels $net $level
-        }
-        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
-        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
-        rect m2 $low [expr {$level - 0.13}] $high [expr {$level + 0.13}]
-        dict set ::track_place $net [list [expr {($low + $high) / 2.0}] $level]
-    }
+    draw_tracks $span $tracks $y {}
 }
 
 # Split a row's terminals into those that go down and those that go up. A
@@ -335,31 +236,17 @@ dict set channel_terminals top [concat $up [list [list VDDA [expr {$row_left - 1
 # A net in more than one channel gets a vertical m3 trunk near the middle of
 # its stubs, a trunk pitch clear of the trunks beside it.
 set order [concat [lmap row $plan { lindex $row 0 }] top]
-set span {}
-set xs {}
-dict for {name terminals} $channel_terminals {
-    set index [lsearch $order $name]
-    foreach terminal $terminals {
-        lassign $terminal net x
-        dict lappend span $net $index
-        dict lappend xs $net $x
-    }
-}
+lassign [trunk_spans $channel_terminals $order] span xs
 set trunk {}
 set placed {}
 foreach net [lsort [dict keys $span]] {
     set low [tcl::mathfunc::min {*}[dict get $span $net]]
     set high [tcl::mathfunc::max {*}[dict get $span $net]]
     if {$low == $high} { continue }
-    set sorted [lsort -real [dict get $xs $net]]
-    set wanted [expr {$trunk_pitch * round([lindex $sorted [expr {[llength $sorted] / 2}]] / $trunk_pitch)}]
+    set wanted [median_trunk [dict get $xs $net]]
     for {set step 0} {1} {incr step} {
-        set x [expr {$wanted + ($step % 2 ? -1 : 1) * $trunk_pitch * (($step + 1) / 2)}]
-        set free 1
-        foreach other $placed {
-            lassign $other ox olow ohigh
-            if {abs($ox - $x) < $trunk_pitch - 1e-6 && $olow <= $high && $ohigh >= $low} { set free 0 }
-        }
+        set x [trunk_try $wanted $step]
+        set free [trunk_clear $x $low $high $placed]
         if {$free} { break }
     }
     dict set trunk $net $x
@@ -441,19 +328,7 @@ tap_column psc [expr {$outer_left + 0.205}] -0.205 [expr {$outer_top + 0.205}]
 tap_column psc [expr {$outer_right - 0.205}] -0.205 [expr {$outer_top + 0.205}]
 
 # port labels on the trunks, or on the track of a net that has none
-foreach net {VDDA VSSA en ramp veb icomp trip} {
-    if {[dict exists $trunk $net]} {
-        set levels [dict get $trunk_levels $net]
-        set x [dict get $trunk $net]
-        set ly [expr {([tcl::mathfunc::min {*}$levels] + [tcl::mathfunc::max {*}$levels]) / 2.0}]
-        set layer metal3
-    } else {
-        lassign [dict get $track_place $net] x ly
-        set layer metal2
-    }
-    box values [snapped [expr {$x - 0.1}]]um [snapped [expr {$ly - 0.1}]]um [snapped [expr {$x + 0.1}]]um [snapped [expr {$ly + 0.1}]]um
-    label $net c $layer
-}
+foreach net {VDDA VSSA en ramp veb icomp trip} { label_net $net }
 
 select top cell
 save comparator

@@ -51,14 +51,7 @@ set loop_nets {vref vx wi_gate mi_gate tail left right fold otaout pgate}
 # effect; a grounded shield there cost more margin than the coupling it removed.
 # Returns {net track ...}.
 proc pack {terminals} {
-    set span {}
-    foreach terminal $terminals {
-        lassign $terminal net x
-        set points [list $x]
-        if {[dict exists $::trunk $net]} { lappend points [dict get $::trunk $net] }
-        if {[dict exists $span $net]} { lappend points {*}[dict get $span $net] }
-        dict set span $net [list [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
-    }
+    set span [net_spans $terminals]
     set order [lsort -real -index 1 [lmap net [dict keys $span] { list $net [lindex [dict get $span $net] 0] }]]
     set ends {}
     set result {}
@@ -66,10 +59,7 @@ proc pack {terminals} {
         set net [lindex $item 0]
         if {$net in $::loop_nets} { continue }
         lassign [dict get $span $net] low high
-        set track -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] < $low - 1.0} { set track $i; break }
-        }
+        set track [free_track $ends $low]
         if {$track < 0} { set track [llength $ends]; lappend ends 0 }
         lset ends $track $high
         dict set result $net $track
@@ -81,16 +71,6 @@ proc pack {terminals} {
         incr next 2
     }
     return $result
-}
-
-proc track_count {tracks} {
-    if {[dict size $tracks] == 0} { return 0 }
-    return [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
-}
-
-# height from the channel bottom to the diffusion bottom of the row above it
-proc channel_height {tracks} {
-    return [expr {0.45 + ([track_count $tracks] - 1) * $::track_pitch + 0.9 + 0.205 + 0.5 + 0.8}]
 }
 
 # Draw the stubs, vias and tracks of a channel whose bottom is at y. A terminal
@@ -109,19 +89,7 @@ proc route_channel {name terminals tracks y} {
         }
         dict lappend span $net $x
     }
-    dict for {net xs} $span {
-        set level [expr {$y + 0.45 + [dict get $tracks $net] * $::track_pitch}]
-        if {[dict exists $::trunk $net]} {
-            set x [dict get $::trunk $net]
-            lappend xs $x
-            via2_at $x $level
-            dict lappend ::trunk_levels $net $level
-        }
-        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
-        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
-        rect m2 $low [expr {$level - 0.13}] $high [expr {$level + 0.13}]
-        dict set ::track_place $net [list $name [expr {($low + $high) / 2.0}] $level]
-    }
+    draw_tracks $span $tracks $y [list $name]
 }
 
 # ---------------------------------------------------------------- trim mirror array
@@ -696,16 +664,7 @@ dict set row_terminals switches [concat [dict get $row_terminals switches] $trim
 # A net that leaves one channel gets a vertical m3 trunk near the middle of its
 # stubs, clear of the other trunks beside it and of the trim array's lines.
 set order [lmap row $plan { lindex $row 0 }]
-set span {}
-set xs {}
-dict for {name terminals} $row_terminals {
-    set index [lsearch $order $name]
-    foreach terminal $terminals {
-        lassign $terminal net x
-        dict lappend span $net $index
-        dict lappend xs $net $x
-    }
-}
+lassign [trunk_spans $row_terminals $order] span xs
 set trim_index [lsearch $order trim]
 
 # The capacitor sits over the middle of the trim array, and no trunk that
@@ -727,18 +686,13 @@ foreach net $nets {
     set low [tcl::mathfunc::min {*}[dict get $span $net]]
     set high [tcl::mathfunc::max {*}[dict get $span $net]]
     if {$low == $high && $net ne "pgate"} { continue }
-    set sorted [lsort -real [dict get $xs $net]]
-    set wanted [expr {$trunk_pitch * round([lindex $sorted [expr {[llength $sorted] / 2}]] / $trunk_pitch)}]
+    set wanted [median_trunk [dict get $xs $net]]
     if {$net eq "pgate"} { set wanted [expr {$trunk_pitch * round(($mim_left + $mim_right) / 2.0 / $trunk_pitch)}] }
     set crossing [expr {$low < $trim_index && $high > $trim_index}]
     set avoid [expr {$low <= $trim_index + 1 && $high >= $trim_index ? $trim_lines : {}}]
     for {set step 0} {1} {incr step} {
-        set x [expr {$wanted + ($step % 2 ? -1 : 1) * $trunk_pitch * (($step + 1) / 2)}]
-        set free 1
-        foreach other $placed {
-            lassign $other ox olow ohigh
-            if {abs($ox - $x) < $trunk_pitch - 1e-6 && $olow <= $high && $ohigh >= $low} { set free 0 }
-        }
+        set x [trunk_try $wanted $step]
+        set free [trunk_clear $x $low $high $placed]
         foreach line $avoid { if {abs($line - $x) < 0.9} { set free 0 } }
         if {$crossing && $x > $mim_left - 1.6 && $x < $mim_right + 1.6} { set free 0 }
         if {$free} { break }
@@ -829,19 +783,7 @@ tap_column psc [expr {$outer_right - 0.205}] -0.205 [expr {$outer_top + 0.205}]
 
 # port labels on the trunks, or on the track of a net that has none
 set ports {VDDA VSSA otaout pgate pbias pcas nbias mi_gate wi_gate trim0 trim1 trim2 trim3 trim4 iramp ipnp icomp ishot}
-foreach net $ports {
-    if {[dict exists $trunk $net]} {
-        set levels [dict get $trunk_levels $net]
-        set x [dict get $trunk $net]
-        set ly [expr {([tcl::mathfunc::min {*}$levels] + [tcl::mathfunc::max {*}$levels]) / 2.0}]
-        set layer metal3
-    } else {
-        lassign [dict get $track_place $net] channel x ly
-        set layer metal2
-    }
-    box values [snapped [expr {$x - 0.1}]]um [snapped [expr {$ly - 0.1}]]um [snapped [expr {$x + 0.1}]]um [snapped [expr {$ly + 0.1}]]um
-    label $net c $layer
-}
+foreach net $ports { label_net $net }
 
 select top cell
 save girth_core

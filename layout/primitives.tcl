@@ -1,6 +1,7 @@
 # Drawing primitives shared by the layout scripts: rectangles on the 5 nm grid, contacts,
 # vias, tap strips, transistor strips and symmetric rows. A script sets ::size (model, W, L,
-# fingers by name), ::row_left and ::dry before it draws; with dry set, nothing is painted.
+# fingers by name), ::row_left and ::dry before it draws, and ::trunk, ::track_pitch,
+# ::trunk_levels and ::track_place before it routes a channel; with dry set, nothing is painted.
 
 # ---------------------------------------------------------------- primitives
 
@@ -67,6 +68,9 @@ proc tap_column {type x y1 y2} {
 
 # ---------------------------------------------------------------- transistor strips
 
+# gap from a diffusion contact to its gates; a script may tighten it for some nets
+proc contact_gap {net} { return 0.25 }
+
 # One strip of diffusion, current along x, with gates in series. nets holds the
 # diffusion nodes from left to right, "" where two gates share uncontacted
 # diffusion. With one gate net, all gates join on a poly bar below the strip,
@@ -91,11 +95,11 @@ proc strip {model width length nets gate x y} {
             continue
         } else {
             lappend gates $gate_left
-            set centre [expr {$gate_left + $length + 0.25 + 0.085}]
+            set centre [expr {$gate_left + $length + [contact_gap $net] + 0.085}]
         }
         diff_contact $cont $centre $y [expr {$y + $width}] 1
         lappend terminals [list $net $centre $y]
-        set gate_left [expr {$centre + 0.085 + 0.25}]
+        set gate_left [expr {$centre + 0.085 + [contact_gap $net]}]
     }
     set right [expr {$centre + 0.145}]
     rect $diff $x $y $right [expr {$y + $width}]
@@ -126,8 +130,19 @@ proc strip {model width length nets gate x y} {
     return [list $right $terminals]
 }
 
-# poly contact of a gate, with its m1 stub start
+# Poly contact of a gate, with its m1 stub start. The contact narrows with L and
+# has none left below L 0.33, so a short gate gets a poly pad with a full
+# contact. Its m1 is kept 0.26 wide, which leaves the m1 spacing to the
+# diffusion stubs beside an L 0.15 gate.
 proc gate_contact {middle pc_y half net} {
+    if {$half < 0.085} {
+        rect poly [expr {$middle - 0.135}] [expr {$pc_y - 0.225}] [expr {$middle + 0.135}] [expr {$pc_y + 0.165}]
+        rect pc [expr {$middle - 0.085}] [expr {$pc_y - 0.085}] [expr {$middle + 0.085}] [expr {$pc_y + 0.085}]
+        rect li [expr {$middle - 0.165}] [expr {$pc_y - 0.085}] [expr {$middle + 0.165}] [expr {$pc_y + 0.085}]
+        rect mcon [expr {$middle - 0.085}] [expr {$pc_y - 0.085}] [expr {$middle + 0.085}] [expr {$pc_y + 0.085}]
+        rect m1 [expr {$middle - 0.13}] [expr {$pc_y - 0.145}] [expr {$middle + 0.13}] [expr {$pc_y + 0.145}]
+        return [list $net $middle [expr {$pc_y - 0.145}]]
+    }
     rect pc [expr {$middle - $half}] [expr {$pc_y - 0.085}] [expr {$middle + $half}] [expr {$pc_y + 0.085}]
     rect li [expr {$middle - $half - 0.08}] [expr {$pc_y - 0.085}] [expr {$middle + $half + 0.08}] [expr {$pc_y + 0.085}]
     mcon_at $middle $pc_y
@@ -202,4 +217,110 @@ proc place_row {cells y} {
         set top [expr {max($top, $y + $width + 0.15)}]
     }
     return [list [expr {$x - 0.5}] $top $terminals]
+}
+
+# ---------------------------------------------------------------- channels
+
+# span of each net along a channel, from its stubs and its trunk if it has one
+proc net_spans {terminals} {
+    set span {}
+    foreach terminal $terminals {
+        lassign $terminal net x
+        set points [list $x]
+        if {[dict exists $::trunk $net]} { lappend points [dict get $::trunk $net] }
+        if {[dict exists $span $net]} { lappend points {*}[dict get $span $net] }
+        dict set span $net [list [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
+    }
+    return $span
+}
+
+# first track whose last net ends 1 um before low, or -1
+proc free_track {ends low} {
+    for {set i 0} {$i < [llength $ends]} {incr i} {
+        if {[lindex $ends $i] < $low - 1.0} { return $i }
+    }
+    return -1
+}
+
+proc track_count {tracks} {
+    if {[dict size $tracks] == 0} { return 0 }
+    return [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
+}
+
+# height from the channel bottom to the diffusion bottom of the row above it,
+# with room for a tie strip or, without one, only for the gate contacts
+proc channel_height {tracks {tie 1}} {
+    if {!$tie} { return [expr {0.45 + ([track_count $tracks] - 1) * $::track_pitch + 1.0}] }
+    return [expr {0.45 + ([track_count $tracks] - 1) * $::track_pitch + 0.9 + 0.205 + 0.5 + 0.8}]
+}
+
+# Draw each net's m2 track over its stubs, with a via2 to its trunk if it has
+# one, and record where the track lies as place followed by its x and y.
+proc draw_tracks {span tracks y place} {
+    dict for {net xs} $span {
+        set level [expr {$y + 0.45 + [dict get $tracks $net] * $::track_pitch}]
+        if {[dict exists $::trunk $net]} {
+            set x [dict get $::trunk $net]
+            lappend xs $x
+            via2_at $x $level
+            dict lappend ::trunk_levels $net $level
+        }
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
+        rect m2 $low [expr {$level - 0.13}] $high [expr {$level + 0.13}]
+        dict set ::track_place $net [concat $place [list [expr {($low + $high) / 2.0}] $level]]
+    }
+}
+
+# ---------------------------------------------------------------- trunks
+
+# Channel indices and stub positions of each net over the channels, whose
+# names are listed bottom up in order. Returns {span xs}.
+proc trunk_spans {channels order} {
+    set span {}
+    set xs {}
+    dict for {name terminals} $channels {
+        set index [lsearch $order $name]
+        foreach terminal $terminals {
+            lassign $terminal net x
+            dict lappend span $net $index
+            dict lappend xs $net $x
+        }
+    }
+    return [list $span $xs]
+}
+
+# trunk place on the pitch nearest the middle stub
+proc median_trunk {xs} {
+    set sorted [lsort -real $xs]
+    return [expr {$::trunk_pitch * round([lindex $sorted [expr {[llength $sorted] / 2}]] / $::trunk_pitch)}]
+}
+
+# the step-th place out from wanted, right and left in turn
+proc trunk_try {wanted step} {
+    return [expr {$wanted + ($step % 2 ? -1 : 1) * $::trunk_pitch * (($step + 1) / 2)}]
+}
+
+# whether a trunk at x over channels low to high keeps a pitch from the placed ones
+proc trunk_clear {x low high placed} {
+    foreach other $placed {
+        lassign $other ox olow ohigh
+        if {abs($ox - $x) < $::trunk_pitch - 1e-6 && $olow <= $high && $ohigh >= $low} { return 0 }
+    }
+    return 1
+}
+
+# label a net on metal3 in the middle of its trunk, or on metal2 on its track
+proc label_net {net} {
+    if {[dict exists $::trunk $net]} {
+        set levels [dict get $::trunk_levels $net]
+        set x [dict get $::trunk $net]
+        set y [expr {([tcl::mathfunc::min {*}$levels] + [tcl::mathfunc::max {*}$levels]) / 2.0}]
+        set layer metal3
+    } else {
+        lassign [lrange [dict get $::track_place $net] end-1 end] x y
+        set layer metal2
+    }
+    box values [snapped [expr {$x - 0.1}]]um [snapped [expr {$y - 0.1}]]um [snapped [expr {$x + 0.1}]]um [snapped [expr {$y + 0.1}]]um
+    label $net c $layer
 }

@@ -36,9 +36,8 @@ source [file join [file dirname [info script]] primitives.tcl]
 
 # ---------------------------------------------------------------- short gates
 
-# Strip for 0.15 um gates, which the primitive strip cannot contact. Its
-# diffusion contacts sit 0.27 um from each gate so that a gate contact's m1
-# clears theirs.
+# Strip for 0.15 um gates, with its diffusion contacts 0.27 um from each gate
+# and a poly pad under every gate, so that a gate contact's m1 clears theirs.
 proc short_strip {model width length nets gate x y} {
     set diff [expr {$model eq "nfet" ? "ndiff" : "pdiff"}]
     set cont [expr {$model eq "nfet" ? "ndc" : "pdc"}]
@@ -82,24 +81,11 @@ proc short_strip {model width length nets gate x y} {
     return [list $right $terminals]
 }
 
-# row of cells from row_left, diffusion bottom at y
-proc place_cells {cells y} {
-    set x $::row_left
-    set top $y
-    set terminals {}
-    foreach cell $cells {
-        if {[lindex $cell 0] eq "space"} {
-            set x [expr {$x + [lindex $cell 1]}]
-            continue
-        }
-        lassign $cell model width length nets gate
-        set draw [expr {$length < 0.35 ? "short_strip" : "strip"}]
-        lassign [$draw $model $width $length $nets $gate $x $y] right found
-        foreach terminal $found { lappend terminals [concat $terminal m1] }
-        set x [expr {$right + 0.5}]
-        set top [expr {max($top, $y + $width + 0.15)}]
-    }
-    return [list [expr {$x - 0.5}] $top $terminals]
+# draw gates shorter than 0.35 um by short_strip, the rest by the shared strip
+rename strip long_strip
+proc strip {model width length nets gate x y} {
+    set draw [expr {$length < 0.35 ? "short_strip" : "long_strip"}]
+    return [$draw $model $width $length $nets $gate $x $y]
 }
 
 proc device {name nets gate} {
@@ -113,39 +99,19 @@ proc rail {model} { return [expr {$model eq "nfet" ? "VSSA" : "VDDA"}] }
 
 # one m2 track a net, shared where the spans leave room
 proc pack {terminals} {
-    set span {}
-    foreach terminal $terminals {
-        lassign $terminal net x
-        set points [list $x]
-        if {[dict exists $::trunk $net]} { lappend points [dict get $::trunk $net] }
-        if {[dict exists $span $net]} { lappend points {*}[dict get $span $net] }
-        dict set span $net [list [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
-    }
+    set span [net_spans $terminals]
     set order [lsort -real -index 1 [lmap net [dict keys $span] { list $net [lindex [dict get $span $net] 0] }]]
     set ends {}
     set result {}
     foreach item $order {
         set net [lindex $item 0]
         lassign [dict get $span $net] low high
-        set track -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] < $low - 1.0} { set track $i; break }
-        }
+        set track [free_track $ends $low]
         if {$track < 0} { set track [llength $ends]; lappend ends 0 }
         lset ends $track $high
         dict set result $net $track
     }
     return $result
-}
-
-proc track_count {tracks} {
-    if {[dict size $tracks] == 0} { return 0 }
-    return [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
-}
-
-# channel bottom to the diffusion of the row above
-proc channel_height {tracks} {
-    return [expr {0.45 + ([track_count $tracks] - 1) * $::track_pitch + 0.9 + 0.205 + 0.5 + 0.8}]
 }
 
 # stubs, vias and tracks of a channel
@@ -158,19 +124,7 @@ proc route_channel {name terminals tracks y} {
         via1_at $x $level v
         dict lappend span $net $x
     }
-    dict for {net xs} $span {
-        set level [expr {$y + 0.45 + [dict get $tracks $net] * $::track_pitch}]
-        if {[dict exists $::trunk $net]} {
-            set x [dict get $::trunk $net]
-            lappend xs $x
-            via2_at $x $level
-            dict lappend ::trunk_levels $net $level
-        }
-        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
-        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
-        rect m2 $low [expr {$level - 0.13}] $high [expr {$level + 0.13}]
-        dict set ::track_place $net [list $name [expr {($low + $high) / 2.0}] $level]
-    }
+    draw_tracks $span $tracks $y [list $name]
 }
 
 # ---------------------------------------------------------------- capacitors
@@ -254,7 +208,7 @@ set widest 0
 set ramp_contacts {}
 foreach row $plan {
     lassign $row name model cells
-    lassign [place_cells $cells 0] right top terminals
+    lassign [place_row $cells 0] right top terminals
     set kept {}
     foreach terminal $terminals {
         if {[lindex $terminal 0] eq "ramp"} { lappend ramp_contacts [lindex $terminal 1]; continue }
@@ -283,16 +237,7 @@ set fixed [dict create VSSA $vss_x cascode_source [dict get $pad_x cascode_sourc
 
 # place a trunk for each net that leaves its channel
 set order [lmap row $plan { lindex $row 0 }]
-set span {}
-set xs {}
-dict for {name terminals} $row_terminals {
-    set index [lsearch $order $name]
-    foreach terminal $terminals {
-        lassign $terminal net x
-        dict lappend span $net $index
-        dict lappend xs $net $x
-    }
-}
+lassign [trunk_spans $row_terminals $order] span xs
 set trunk {}
 set placed {}
 dict for {net x} $fixed {
@@ -310,15 +255,10 @@ foreach net $nets {
     set low [tcl::mathfunc::min {*}[dict get $span $net]]
     set high [tcl::mathfunc::max {*}[dict get $span $net]]
     if {$low == $high} { continue }
-    set sorted [lsort -real [dict get $xs $net]]
-    set wanted [expr {$trunk_pitch * round([lindex $sorted [expr {[llength $sorted] / 2}]] / $trunk_pitch)}]
+    set wanted [median_trunk [dict get $xs $net]]
     for {set step 0} {1} {incr step} {
-        set x [expr {$wanted + ($step % 2 ? -1 : 1) * $trunk_pitch * (($step + 1) / 2)}]
-        set free [expr {$x > $vss_x + 0.5}]
-        foreach other $placed {
-            lassign $other ox olow ohigh
-            if {abs($ox - $x) < $trunk_pitch - 1e-6 && $olow <= $high && $ohigh >= $low} { set free 0 }
-        }
+        set x [trunk_try $wanted $step]
+        set free [expr {$x > $vss_x + 0.5 && [trunk_clear $x $low $high $placed]}]
         if {$free} { break }
     }
     dict set trunk $net $x
@@ -356,7 +296,7 @@ foreach row $plan {
     set tracks [pack $terminals]
     puts "ramp: row $name, [track_count $tracks] tracks for [dict size $tracks] nets"
     set row_y [expr {$y + [channel_height $tracks]}]
-    lassign [place_cells $cells $row_y] right top drawn
+    lassign [place_row $cells $row_y] right top drawn
     set kept {}
     foreach terminal $drawn {
         if {[lindex $terminal 0] ne "ramp"} { lappend kept $terminal }
@@ -404,19 +344,7 @@ set outer_top [expr {$mim_top + 0.14}]
 
 # label the ports, and rst, which the whole-circuit benches probe
 set ports {VDDA VSSA en osc_en ishot trip shot_gate rst}
-foreach net $ports {
-    if {[dict exists $trunk $net]} {
-        set levels [dict get $trunk_levels $net]
-        set x [dict get $trunk $net]
-        set ly [expr {([tcl::mathfunc::min {*}$levels] + [tcl::mathfunc::max {*}$levels]) / 2.0}]
-        set layer metal3
-    } else {
-        lassign [dict get $track_place $net] channel x ly
-        set layer metal2
-    }
-    box values [snapped [expr {$x - 0.1}]]um [snapped [expr {$ly - 0.1}]]um [snapped [expr {$x + 0.1}]]um [snapped [expr {$ly + 0.1}]]um
-    label $net c $layer
-}
+foreach net $ports { label_net $net }
 lassign [dict get $plate_place ramp] x ly
 box values [snapped [expr {$x - 0.1}]]um [snapped [expr {$ly - 0.1}]]um [snapped [expr {$x + 0.1}]]um [snapped [expr {$ly + 0.1}]]um
 label ramp c metal4
