@@ -2,9 +2,9 @@ GIRTH temperature and process monitor
 =====================================
 
 GIRTH is a die temperature monitor for SKY130, delivered as a hard macro with its control logic.
-After a one-point trim at 27 °C (or anywhere from 15 to 45 °C) it reads the die temperature within
-±3.0 °C from 0 to 70 °C, and a conversion, wake-up included, takes about 0.4 ms. Its untrimmed code
-also gives a MIM index, which tells the corner of the part's MIM capacitors. The analog part draws about 1.7 µA from a
+After a one-point trim at 27 °C it reads the die temperature within ±3.0 °C from 0 to 70 °C, and a
+conversion, wake-up included, takes about 0.4 ms. Its untrimmed code also gives a MIM index, which
+tells the corner of the part's MIM capacitors. The analog part draws about 1.7 µA from a
 1.62 to 1.98 V supply while it converts and about 1 nA in power-down.
 
 Design
@@ -114,7 +114,9 @@ edges, or 4000 cycles after osc_en. The counter saturates at 8191.
 Trim and temperature reading
 ----------------------------
 
-Trim each part once, at a known tester temperature T0 between 15 and 45 °C (the tester window).
+Trim each part once, at a known tester temperature T0 of 27 °C, where the ±3.0 °C holds.
+find_trim accepts a tester temperature from 15 to 45 °C (the tester window), but a trim away from
+27 °C carries no accuracy figure.
 
 1. Convert with trim word 16 and read the code c.
 2. Call ``girth.trim.find_trim(c, 16, T0, characteristic)``. It returns the word w1 and the residual
@@ -134,8 +136,12 @@ tester temperatures outside the tester window are refused. When the needed word 
 Mismatch tilts a part's code through its trim point, so the error after trim grows with the distance
 from the tester temperature. ``make tester-window`` trimmed the 20 mismatch samples at tt from
 tester temperatures of 15, 27, 35 and 45 °C and read each at 0, 27 and 70 °C (run of 2026-12-25 on
-the circuit of commit e972c0e). The worst errors were 2.49, 2.53, 2.37 and 2.96 °C, none above the
-3.0 °C limit. No tester temperature outside 15 to 45 °C was run, so find_trim refuses one.
+the circuit of commit e972c0e, whose ramp, comparator and pnp_ref were schematics). The worst errors
+were 2.49, 2.53, 2.37 and 2.96 °C, so the limit held on those 20 samples, with 0.04 °C to spare at
+45 °C. On the drawn ramp, comparator and pnp_ref a mismatch sample trimmed at 45 °C read more than
+3.0 °C off at 0 °C (one draw at tt and 1.8 V with the three blocks extracted, run outside the
+project's benches), so only the 27 °C trim is specified. No tester temperature outside 15 to 45 °C
+was run, so find_trim refuses one.
 
 An example, from the temperature bench at tt in the sign-off run inside the two-core clean-clone CI run of commit 3d62763 (2026-12-25):
 
@@ -311,7 +317,7 @@ marked "extracted core" hold the drawn core.
      - 100 µs (the project's own row)
      - extracted core
    * - Model period against transistors
-     - 0, 27 and 70 °C, each corner
+     - 0, 27 and 70 °C, each corner, parameters extracted at each point
      - 0.068 % worst
      - 0.5 %
      - model against extracted core
@@ -398,9 +404,12 @@ Real-number model
 -----------------
 
 model/girth_analog.sv models girth_analog for system simulation in Icarus. It has the same pins,
-and you set only TEMPERATURE_C to get a typical part at that temperature. doc/model.rst gives its
-equations and parameters. Against the transistor oscillator at word 16 its period is within
-0.068 % at 0, 27 and 70 °C at every corner (limit 0.5 %).
+and you set only TEMPERATURE_C to run the stored typical set at that temperature. doc/model.rst
+gives its equations and parameters. With parameters that the model bench extracts at each corner
+and temperature, its period at word 16 is within 0.068 % of the transistor oscillator's at 0, 27 and
+70 °C at every corner (limit 0.5 %). The stored sets that you get (model/girth_analog_tt.svh and
+model/corners) come from the circuit of commit e972c0e, and no bench of the project has compared
+them with the transistors since.
 
 Limitations
 -----------

@@ -247,7 +247,9 @@ followed.
        through the trim point, so the error grows with the distance from it.
      - Parts outside the specification for a user who trims on a warm tester.
      - The tester window is 15 to 45 °C, where the 20 samples at tt stayed within 3.0 °C after a
-       trim at 15, 27, 35 and 45 °C; find_trim refuses a tester temperature outside it.
+       trim at 15, 27, 35 and 45 °C; find_trim refuses a tester temperature outside it. Only the
+       27 °C trim is specified, because on the drawn blocks a sample trimmed at 45 °C read more than
+       3.0 °C off at 0 °C.
      - ``make tester-window`` and its record in the README and the datasheet; pytest cases at the
        window's edges.
    * - PB-3

@@ -14,7 +14,7 @@ Using the model
 ---------------
 
 You compile the model with ``-I model`` so that it finds its default set, and you set only
-TEMPERATURE_C to get a typical part at that temperature:
+TEMPERATURE_C to run the stored typical set at that temperature:
 
 .. code-block:: systemverilog
 
@@ -99,31 +99,14 @@ for CI, and writes build/model-records.txt.
 Results
 -------
 
-``signoff sim signoff/girth.toml model -j 1`` ran the row's nine points on commit 0f333b4
-(2026-12-25). Every figure is met, and the model reads a shorter period than the transistors at
-every point.
+In the sign-off run inside the two-core clean-clone CI run of commit 3d62763 (2026-12-25)
+model_period met the 0.5 % limit at all nine points, with 0.068 % at worst (tt, 70 °C). Each point
+compares the model with parameters that the bench extracted at that corner and temperature. The
+project records only that worst point, not the other eight.
 
-============  ==  ======================  =================  =========
-Corner        °C  Transistor period (µs)  Model period (µs)  Error (%)
-============  ==  ======================  =================  =========
-tt_027C_1v80  0   9.5005                  9.4961             0.046
-tt_027C_1v80  27  8.4061                  8.4026             0.041
-tt_027C_1v80  70  6.8154                  6.8133             0.032
-ss_000C_1v62  0   10.984                  10.978             0.053
-ss_000C_1v62  27  9.7208                  9.7156             0.053
-ss_000C_1v62  70  7.8877                  7.8816             0.078
-ff_070C_1v98  0   8.1373                  8.1347             0.032
-ff_070C_1v98  27  7.2020                  7.1954             0.092
-ff_070C_1v98  70  5.8344                  5.8321             0.040
-============  ==  ======================  =================  =========
-
-The nine runs took 496 CPU-s (user and system time of the command, with signoff's own share),
-55 CPU-s a run.
-
-``make model-records`` (2026-12-25, on the sets of commit 0f333b4) trimmed each corner's set at
-27 °C from word 16 to words 19, 29 and 10, the words that the transistor benches find, and read
-2316, 2324 and 2304 at 0 °C and 1664, 1671 and 1653 at 70 °C at tt, ss and ff. The largest error
-from 0 to 70 °C was 0.32, 0.39 and 0.17 °C, and the code fell with temperature from −40 to 125 °C
-and with every trim word at every corner. Over 50 parts a corner, the trim procedure refused 11 of
-the slow corner's parts, whose code at word 31 is still above the target, and left no part above
-3.0 °C at any corner.
+The stored sets (model/girth_analog_tt.svh and model/corners) were written by
+``make model-parameters`` on commit e972c0e. Later commits changed the circuit, among them the OTA
+mirror and the start-up, and the typical word-16 code at 27 °C moved from 1992.4
+(``make characteristic`` on commit e972c0e) to 1986 (temperature bench of the run above). No bench
+of the project has compared the stored sets with the transistors since they were written. The
+README gives the records of ``make model-records`` on those sets under Real-number model.
