@@ -99,14 +99,28 @@ for CI, and writes build/model-records.txt.
 Results
 -------
 
-In the sign-off run inside the two-core clean-clone CI run of commit 3d62763 (2026-12-25)
-model_period met the 0.5 % limit at all nine points, with 0.068 % at worst (tt, 70 °C). Each point
-compares the model with parameters that the bench extracted at that corner and temperature. The
-project records only that worst point, not the other eight.
+The sign-off run inside the two-core clean-clone CI run of commit efaa7ee (2026-12-26) gave these
+nine points of model_period. Each compares the model with parameters that the bench extracted at
+that corner and temperature. The worst, 0.068 % at tt and 70 °C, is the figure of the run of commit
+3d62763 that the README quotes.
+
+============  ==  ======================  =================  =========
+Corner        °C  Transistor period (µs)  Model period (µs)  Error (%)
+============  ==  ======================  =================  =========
+tt_027C_1v80  0   8.7639                  8.7597             0.048
+tt_027C_1v80  27  7.7582                  7.7531             0.067
+tt_027C_1v80  70  6.2934                  6.2891             0.068
+ss_000C_1v62  0   10.1218                 10.1166            0.051
+ss_000C_1v62  27  8.9618                  8.9630             0.014
+ss_000C_1v62  70  7.2758                  7.2724             0.047
+ff_070C_1v98  0   7.5080                  7.5037             0.057
+ff_070C_1v98  27  6.6457                  6.6422             0.054
+ff_070C_1v98  70  5.3873                  5.3851             0.040
+============  ==  ======================  =================  =========
 
 The stored sets (model/girth_analog_tt.svh and model/corners) were written by
 ``make model-parameters`` on commit e972c0e. Later commits changed the circuit, among them the OTA
 mirror and the start-up, and the typical word-16 code at 27 °C moved from 1992.4
-(``make characteristic`` on commit e972c0e) to 1986 (temperature bench of the run above). No bench
-of the project has compared the stored sets with the transistors since they were written. The
-README gives the records of ``make model-records`` on those sets under Real-number model.
+(``make characteristic`` on commit e972c0e) to 1986 (temperature bench at tt in both runs above).
+No bench of the project has compared the stored sets with the transistors since they were written.
+The README gives the records of ``make model-records`` on those sets under Real-number model.
