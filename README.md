@@ -225,7 +225,7 @@ In CI the model bench runs that blocks deck at the corner and temperature it is 
 parameters, runs the model in Icarus and compares its period with the transistor oscillator at
 word 16 over four periods after a cold enable. girth_core comes from its extraction in both. The
 0.068 % of model_period therefore holds for parameters that the bench extracts at each corner and
-temperature, not for the stored sets.
+temperature.
 
 `make model-records` uses the model for what is too long for CI (run of 2026-12-25 on the circuit
 and parameter sets of commit e972c0e with the spread of commit dcb44f4, build/model-records.txt).
