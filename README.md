@@ -461,6 +461,9 @@ supply-dip deck, which held five circuit copies in 3.7 GB, now runs one copy of 
 Once the whole circuit simulates the extracted ramp, comparator and pnp_ref, every whole-circuit
 run carries their wiring capacitors as well, and that cost has not been measured in CI.
 
+The two-core clean-clone CI run of commit efaa7ee (2026-12-26), on the benches and GDS of cf4c8ac,
+took 70.3 minutes and 136.2 CPU-minutes (user 8 016 s, system 153 s), with 0.79 GB as the largest
+process. Its benches were not sampled, so the table above stays that of cf4c8ac.
 The run of commit 3d62763 took 64.7 minutes and 125.0 CPU-minutes, the run of 8acb785 59.4 minutes
 and 114.4 CPU-minutes, and the earlier run of 9c7761c 92.4 minutes and 184.0 CPU-minutes. The
 conversions fell from 59.4 to 42.1 and the temperature reads from 55.3 to 32.4 CPU-minutes between
